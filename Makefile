@@ -1,0 +1,52 @@
+# jabtile: `make` installs and draws every layout and netlist, `make test` runs pytest and signoff.
+SHELL := /bin/bash
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+LAYOUTS := build/devices.gds build/pr9t.gds
+NETLISTS := build/netlists/pr9t.spice
+SOURCES := $(wildcard jabtile/*.py jabtile/cells/*.py) jabtile/sizes.toml
+
+# one line per stage with its wall-clock seconds
+stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all install layouts netlists extract test pytest signoff clean
+
+all: install layouts netlists
+
+install: build/installed
+build/installed: pyproject.toml
+	@mkdir -p build
+	@$(call stage,install,$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]')
+	@touch $@
+
+layouts: $(LAYOUTS)
+netlists: $(NETLISTS)
+
+build/devices.gds: build/installed $(SOURCES) jabtile/klayout_pcells.py
+	$(PYTHON) -m jabtile.devices
+
+build/pr9t.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.cells.pr9t
+
+build/netlists/%.spice: jabtile/templates/%.spice.j2 $(SOURCES) build/installed
+	$(PYTHON) -m jabtile.netlists
+
+extract: all
+	signoff extract signoff/array8x8.toml
+
+test: all
+	@$(MAKE) --no-print-directory pytest signoff
+
+pytest:
+	@$(call stage,pytest,$(PYTHON) -m pytest -q)
+
+# The verdict is repeated after the stage time so that signoff's own line stays the last one.
+signoff:
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	@start=$$(date +%s); signoff run signoff/array8x8.toml | tee build/signoff.out; status=$${PIPESTATUS[0]}; \
+	 echo "stage signoff: $$(( $$(date +%s) - start )) s"; tail -n 1 build/signoff.out; exit $$status
+
+clean:
+	rm -rf build

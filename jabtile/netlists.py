@@ -1,0 +1,35 @@
+"""Renders the schematics in build/netlists/ from jabtile/sizes.toml through the Jinja2 templates."""
+
+from pathlib import Path
+
+import jinja2
+
+from . import sizes
+
+TEMPLATES = Path(__file__).with_name("templates")
+OUT = Path("build") / "netlists"
+CELLS = ("pr9t",)
+
+
+def render(cell, size_of=None):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    template = environment.get_template(f"{cell}.spice.j2")
+    return template.render(sizes=size_of or sizes.load(cell))
+
+
+def write(cell, out_dir=OUT):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{cell}.spice"
+    path.write_text(render(cell))
+    return path
+
+
+def main():
+    for cell in CELLS:
+        print(f"wrote {write(cell)}")
+
+
+if __name__ == "__main__":
+    main()
