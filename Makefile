@@ -11,9 +11,9 @@ SOURCES := $(wildcard jabtile/*.py jabtile/cells/*.py) jabtile/sizes.toml
 # one line per stage with its wall-clock seconds
 stage = start=$$(date +%s); $(2); status=$$?; echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all install layouts netlists extract test pytest signoff clean
+.PHONY: all install layouts netlists extracted test pytest signoff clean
 
-all: install layouts netlists
+all: install layouts netlists extracted
 
 install: build/installed
 build/installed: pyproject.toml
@@ -33,8 +33,10 @@ build/pr9t.gds: build/devices.gds $(SOURCES)
 build/netlists/%.spice: jabtile/templates/%.spice.j2 $(SOURCES) build/installed
 	$(PYTHON) -m jabtile.netlists
 
-extract: all
-	signoff extract signoff/array8x8.toml
+# Magic's extraction through signoff, for the benches that run outside it
+extracted: build/extracted/pr9t.spice
+build/extracted/%.spice: build/%.gds build/netlists/%.spice signoff/array8x8.toml
+	signoff extract signoff/array8x8.toml $*
 
 test: all
 	@$(MAKE) --no-print-directory pytest signoff

@@ -90,13 +90,13 @@ def _devices_layout(path=devices.DEVICES_GDS):
     return _device_library[path]
 
 
-def _import(layout, name):
-    """The device cell `name` of devices.gds inside `layout`, copied once."""
+def _import(layout, name, library=devices.DEVICES_GDS):
+    """The device cell `name` of the device library inside `layout`, copied once."""
     if layout.has_cell(name):
         return layout.cell(name)
-    source = _devices_layout()
+    source = _devices_layout(library)
     if not source.has_cell(name):
-        raise rules.RuleError(f"{devices.DEVICES_GDS} has no cell {name}; run `make` after changing sizes.toml")
+        raise rules.RuleError(f"{library} has no cell {name}; run `make` after changing sizes.toml")
     cell = layout.create_cell(name)
     cell.copy_tree(source.cell(name))
     return cell
@@ -107,11 +107,11 @@ def boxes(cell, name):
     return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
 
 
-def device(kind, w, l, fingers=1, layout=None):
+def device(kind, w, l, fingers=1, layout=None, library=devices.DEVICES_GDS):
     """One PCell device of devices.gds; ports S, G, D (lists of boxes) and its netlist line."""
     size = rules.check(kind, w, l, fingers)
     layout = layout or new_layout()
-    cell = _import(layout, size.name)
+    cell = _import(layout, size.name, library)
     metal = boxes(cell, "metal1")
     gates = boxes(cell, "gatpoly")
     if len(metal) != size.fingers + 1 or len(gates) != size.fingers:
@@ -127,9 +127,9 @@ def device(kind, w, l, fingers=1, layout=None):
     return Drawn(layout, cell, ports, [line])
 
 
-def tap(kind, layout=None):
+def tap(kind, layout=None, library=devices.DEVICES_GDS):
     """A substrate (ptap1) or n-well (ntap1) tie of devices.gds; port T is its first metal."""
     spec = {"ptap": devices.PTAP, "ntap": devices.NTAP}[kind]
     layout = layout or new_layout()
-    cell = _import(layout, spec.name)
+    cell = _import(layout, spec.name, library)
     return Drawn(layout, cell, {"T": [("metal1", box) for box in boxes(cell, "metal1")]}, [])

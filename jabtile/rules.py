@@ -98,11 +98,10 @@ def check(device, w, l, fingers=1):
         raise RuleError(f"W {w_nm / 1000:g} um is outside {W_MIN_NM / 1000:g} to {W_MAX_NM / 1000:g} um")
     if not L_MIN_NM <= l_nm <= L_MAX_NM:
         raise RuleError(f"L {l_nm / 1000:g} um is outside {L_MIN_NM / 1000:g} to {L_MAX_NM / 1000:g} um")
-    if w_nm % fingers:
-        raise RuleError(f"W {w_nm / 1000:g} um in {fingers} fingers is off the 1 nm grid")
+    if w_nm % (fingers * GRID_NM):
+        raise RuleError(f"W {w_nm / 1000:g} um in {fingers} fingers gives fingers of {w_nm / fingers:.4g} nm, "
+                        f"off the {GRID_NM} nm grid")
     finger = w_nm // fingers
-    if finger % GRID_NM:
-        raise RuleError(f"W {w_nm / 1000:g} um in {fingers} fingers gives {finger} nm, off the {GRID_NM} nm grid")
     if finger < W_MIN_NM:
         raise RuleError(f"W {w_nm / 1000:g} um in {fingers} fingers gives {finger} nm, under {W_MIN_NM} nm")
     # the PCell drops the contacts of such a finger and KLayout goes on

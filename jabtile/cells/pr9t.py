@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .. import prims, rules, sizes
+from .. import devices, prims, rules, sizes
 from ..prims import CONT, VIA, rect, square
 
 PORTS = ["WBL", "RBL", "WL", "WLPU", "WLPD", "VVSS", "VDD", "VSS"]
@@ -36,7 +36,7 @@ def _centre_y(box):
 class _Row:
     """A diffusion chain of equal-pitch devices placed with their activ centred on y."""
 
-    def __init__(self, cell, size_of, names, x0, y):
+    def __init__(self, cell, size_of, names, x0, y, library):
         self.placed = {}
         self.columns = []
         self.gates = {}
@@ -44,7 +44,7 @@ class _Row:
         pitch = None
         for index, name in enumerate(names):
             drawn = prims.device(size_of[name].device, size_of[name].w_um, size_of[name].l_um,
-                                 size_of[name].fingers, layout=cell.layout())
+                                 size_of[name].fingers, layout=cell.layout(), library=library)
             source = drawn.ports["S"][0][1]
             drain = drawn.ports["D"][0][1]
             gate = drawn.ports["G"][0][1]
@@ -99,7 +99,7 @@ def _strap(cell, box, cy):
     square(cell, "via1", cx, cy, VIA)
 
 
-def draw(size_of=None, layout=None):
+def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     """Draw pr9t from the sizes file; returns a prims.Drawn with ports and the drawn netlist."""
     size_of = size_of or sizes.load("pr9t")
     missing = set(GATES) - set(size_of)
@@ -109,7 +109,7 @@ def draw(size_of=None, layout=None):
     cell = layout.create_cell("pr9t")
 
     # NMOS row at y = 0
-    nrow = _Row(cell, size_of, NMOS_CHAIN, 0, 0)
+    nrow = _Row(cell, size_of, NMOS_CHAIN, 0, 0, library)
     _check_contacts(nrow, "NMOS")
     col = nrow.columns
     q, qb, vss = col[1], col[4], col[3]
@@ -121,18 +121,18 @@ def draw(size_of=None, layout=None):
 
     # PMOS chain over the NMOS devices PD1, PGN, PD2, then MDR beside it
     probe = prims.device(size_of["PU1"].device, size_of["PU1"].w_um, size_of["PU1"].l_um,
-                         size_of["PU1"].fingers, layout=layout)
+                         size_of["PU1"].fingers, layout=layout, library=library)
     half_p = max(size_of[n].w_nm for n in PMOS_CHAIN + ["MDR"]) // 2
     y_p = prow_bottom + half_p
     x_p = nrow.placed["PD1"][1].disp.x
     if probe.ports["D"][0][1].left - probe.ports["S"][0][1].left != nrow.pitch:
         raise rules.RuleError("pr9t layout: the PMOS and NMOS chains need one gate length")
-    prow = _Row(cell, size_of, PMOS_CHAIN, x_p, y_p)
+    prow = _Row(cell, size_of, PMOS_CHAIN, x_p, y_p, library)
     _check_contacts(prow, "PMOS")
     mdr = prims.device(size_of["MDR"].device, size_of["MDR"].w_um, size_of["MDR"].l_um,
-                       size_of["MDR"].fingers, layout=layout)
+                       size_of["MDR"].fingers, layout=layout, library=library)
     x_mdr = max(prow.right + SPACE_ACTIV, prow.columns[-1].right + SPACE_M1 - mdr.ports["S"][0][1].left)
-    mrow = _Row(cell, size_of, ["MDR"], x_mdr, y_p)
+    mrow = _Row(cell, size_of, ["MDR"], x_mdr, y_p, library)
     pcol = prow.columns
     p_top = max(prow.top, mrow.top)
     p_bottom = min(prow.bottom, mrow.bottom)
@@ -213,8 +213,8 @@ def draw(size_of=None, layout=None):
         rect(cell, "metal1", _centre(box) - 150, _centre_y(box) - 150, _centre(box) + 150, _centre_y(box) + 150)
 
     # taps under the rails
-    ptap = prims.tap("ptap", layout)
-    ntap = prims.tap("ntap", layout)
+    ptap = prims.tap("ptap", layout, library)
+    ntap = prims.tap("ntap", layout, library)
     pt = ptap.ports["T"][0][1]
     nt = ntap.ports["T"][0][1]
     # each rail is as tall as the tie's diffusion, which it covers

@@ -1,0 +1,65 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+GOOD = ["--dev", "sg13_lv_nmos", "--w", "0.3", "--l", "0.13"]
+
+
+def jabtile(args, tmp_path, **env_changes):
+    env = dict(os.environ)
+    for key, value in env_changes.items():
+        if value is None:
+            env.pop(key, None)
+        else:
+            env[key] = value
+    return subprocess.run([sys.executable, "-m", "jabtile.cli", *args], cwd=tmp_path, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+def refused(result, tmp_path, words):
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and words in lines[0], result.stderr
+    assert result.stdout == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--dev", "sg13_lv_nmos", "--w", "0.155", "--l", "0.13"], "155 nm"),
+    (["--dev", "sg13_lv_nmos", "--w", "0.1525", "--l", "0.13"], "0.1525 um is off the 5 nm grid"),
+    (["--dev", "sg13_lv_nmos", "--w", "0.5", "--l", "0.13", "--fingers", "3"], "in 3 fingers"),
+    (["--dev", "sg13_lv_nmos", "--w", "0.3", "--l", "0.125"], "L 0.125 um"),
+    (["--dev", "nokit", "--w", "0.3", "--l", "0.13"], "nokit"),
+    (["--dev", "sg13_lv_nmos", "--w", "0.3"], "--l"),
+])
+def test_bad_arguments_write_nothing(tmp_path, args, words):
+    refused(jabtile(["prim", "device", *args, "-o", "out/device.gds"], tmp_path), tmp_path, words)
+
+
+def test_missing_pdk_root_writes_nothing(tmp_path):
+    result = jabtile(["prim", "device", *GOOD, "-o", "device.gds"], tmp_path, PDK_ROOT=None)
+    refused(result, tmp_path, "PDK_ROOT is not set")
+
+
+def test_missing_klayout_writes_nothing(tmp_path):
+    path = os.pathsep.join(p for p in os.environ["PATH"].split(os.pathsep)
+                           if not os.path.exists(os.path.join(p, "klayout")))
+    result = jabtile(["prim", "device", *GOOD, "-o", "device.gds"], tmp_path, PATH=path)
+    refused(result, tmp_path, "KLayout")
+
+
+def test_device_is_drawn(tmp_path):
+    result = jabtile(["prim", "device", "--dev", "sg13_lv_pmos", "--w", "1.0", "--l", "0.13", "--fingers", "2",
+                      "-o", "pmos.gds"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pmos.gds"))
+    gates = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(5, 0))).merged()
+    assert gates.count() == 2
+
+
+def test_unknown_command(tmp_path):
+    refused(jabtile(["tile"], tmp_path), tmp_path, "tile")

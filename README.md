@@ -1,0 +1,41 @@
+# jabtile
+
+jabtile draws and signs off small memories on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. Its first product is an 8x8 memory whose standby supply current does not depend on the stored data, built from a PMOS-reading 9T bitcell (`pr9t`) with a power-gated write path and an always-off balancing device, and a pulsed PMOS sense amplifier. Layouts are drawn by our own klayout.db code on the kit's SG13_dev PCells, schematics are rendered by Jinja2 from `jabtile/sizes.toml`, and benches are ngspice decks.
+
+## Set-up
+
+    make
+    make test
+
+`make` installs the Python package and builds every layout and netlist into `build/`. `make test` runs pytest and then `signoff run signoff/array8x8.toml`.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
+| KLayout (`klayout`) | runs the kit's PCells when `build/devices.gds` is drawn |
+| Magic, Netgen | extraction and LVS inside `signoff` |
+| ngspice | the benches |
+| the ihp-sg13g2 kit | under `$PDK_ROOT` (default `/opt/pdk`) |
+
+Benches need `PDK=ihp-sg13g2` in the environment, which the Makefile sets. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make test` prints first.
+
+## Commands
+
+    jabtile prim device --dev sg13_lv_pmos --w 1.0 --l 0.13 --fingers 2 -o build/pmos.gds
+    jabtile cell pr9t -o build/pr9t.gds
+    jabtile bench leak --corner all --temp -40,25,125 --netlist extracted
+    jabtile signoff build/array8x8
+
+A bad argument gets one line that names it and a non-zero exit, and nothing is written.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `jabtile/` | the library: `rules.py`, `devices.py`, `prims.py`, `cells/`, `netlists.py`, `bench.py`, `templates/`, `cli.py` |
+| `benches/` | ngspice decks |
+| `signoff/` | the configuration, the locked limits copy and `pending` |
+| `doc/` | design review, sizing record and budget |
+| `tests/` | pytest tests |
