@@ -1,0 +1,122 @@
+Design review
+=============
+
+This table carries the findings of the review of the first architecture, and the cases of the second review of the plan, into the project. Each row names the failing case, how severe it is, what the design does about it, the test or run that covers it and where that stands today. A row whose part is not built yet says which step of the order of work brings it, and its open item stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Skewing only the second inverter to make write 1 work leaves one off pull-down and one off pull-up leaking in each state with different strengths. The hold-1 to hold-0 ratio falls to about 0.4 and MAD cannot mend it, since it only cancels AC1.
+     - high
+     - Both inverters have the same W and L and MAD equals AC1. ``sizes.toml`` holds one entry per device, and a test holds PU1 = PU2, PD1 = PD2 and MAD = AC1.
+     - ``cell_ratio`` at five corners and three temperatures on the extracted cell; ``tests/test_pr9t.py``
+     - met with minimum devices, 0.967 to 1.000 (see ``doc/sizing.rst``). The ratio beside each write candidate comes with step 2.
+   * - 2
+     - With identical inverters and WL at VDD, write 1 at ss, 1.08 V, -40 °C reaches only Q = 0.52 V.
+     - high
+     - The row driver bootstraps WL 10 to 20 % above VDD, with every thin-oxide gate-source voltage at or below 1.65 V.
+     - ``write_trip`` at ss, sf, fs and three temperatures; a project row on ``write.max_gate_v``
+     - open, step 2 (write bench and study)
+   * - 3
+     - A fixed sense edge 1 ns after the read strobe finds RBL and REF settled close together, or outside the input pair's range.
+     - high
+     - SAE comes from a replica bitline and detector inside the block; the read bench prints the input common mode at SAE.
+     - ``bitline_swing_read0``, ``bitline_swing_read1``, ``read_access``
+     - open, steps 5 and 6
+   * - 4
+     - One shared REF line for eight sense amplifiers is loaded three times as heavily as RBL and takes eight kickbacks.
+     - high
+     - Each column has its own reference bitline loaded like RBL, with two-PMOS reference stacks whose gates are tied to VSS.
+     - the bitline swing rows on ``column8``, the pattern test
+     - open, step 5
+   * - 5
+     - The worse of read 0 and read 1 in each sample, taken against the absolute offset, is 0.4 sigma too lenient.
+     - medium
+     - Two rows, ``read.margin0_mv`` and ``read.margin1_mv``, with the offset from one ramp at the input levels present at SAE. A ramp without a decision is an error.
+     - the two locked rows, ramp tests with a case past the range
+     - open, step 5
+   * - 6
+     - A cell with taps only in strap rows extracts nine floating bodies, and LVS fails on a correct drawing.
+     - medium
+     - ``pr9t`` carries its own n-well tie (ntap1) and substrate tie (ptap1) under its rails. The mirrored pair will share one of each.
+     - ``signoff extract`` and ``lvs`` of ``pr9t``, run before any other layout work
+     - met for ``pr9t``; ``pr9t2`` comes with step 3
+   * - 7
+     - The first budget needed about 167 core-minutes of CI against 120.
+     - high
+     - Standby figures come from ``.op`` with one 200 ns transient as a cross-check. A budget table for 2 cores is kept against measured times.
+     - the stage times that ``.ci/run`` prints, ``doc/budget.rst``
+     - measured for step 1
+   * - 8
+     - Two steps of the first plan held three to four times a step's work.
+     - medium
+     - Ten smaller steps, each landing green with the rest pending.
+     - the issue list
+     - in use
+   * - 9
+     - The first pattern left half the cells without both values and never read a 1 under seven 1s.
+     - medium
+     - A march ⇑(w0), ⇑(r0,w1), ⇓(r1,w0), ⇑(r0) and a checkerboard, 40 cycles through the controller.
+     - ``pattern`` and ``pattern_cycles``
+     - open, step 8
+   * - 10
+     - A read of the held DOUT value gives no edge, so access time is missing or negative.
+     - medium
+     - Each timed read follows a read of the opposite value, and a missing edge is an error.
+     - ``read_access``
+     - open, step 7
+   * - 11
+     - W 0.155 um, W off the 5 nm grid and 0.5 um in three fingers were accepted, and the PCell drew fingers without contacts.
+     - medium
+     - One size check in ``jabtile/rules.py`` for the command line, the primitives and the sizes file.
+     - ``tests/test_rules.py``, ``tests/test_cli.py`` (each refusal writes nothing)
+     - met
+   * - 12
+     - The XSPICE bridges default to 1.0 V levels, 1 ns edges and 1.0 V and 2.0 V thresholds, so a 1.2 V clock reads as unknown.
+     - medium
+     - Bridge levels follow ``{vdd}`` and edges are 30 to 50 ps.
+     - the controller benches at every corner
+     - open, step 7
+
+Cases of the second review
+--------------------------
+
+These cases came from reading the plan. Each one held for the plan, and each part it concerns is not built yet, so each stands in ``signoff/pending`` under ``jabtile:case:`` and its rule is written below for the step that builds the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 28 20 14
+
+   * - #
+     - Case
+     - Rule for the part
+     - Check
+     - State
+   * - 13
+     - The bootstrapped word line gains about VDD times Cb/(Cb+CL). A bootstrap sized against one cell gives 20 % on the write bench and about 3 % in the array, where CL is eight cells and the wire. At ss, 1.08 V the array's WL then reaches only 1.11 V, which does not write a 1 at -40 °C, while every row that loads WL with one cell still passes.
+     - The write bench drives WL through the extracted row driver loaded by the array's extracted word line and all eight cells, and measures both the trip margin and ``write.max_gate_v`` with that load.
+     - ``write_trip`` and the project row on ``write.max_gate_v``, from step 6 on
+     - not built yet (step 6)
+   * - 14
+     - The swing rows run on ``column8`` with an SAE edge supplied by the bench, while the replica column that times SAE in the product comes in ``array8x8``. At ff RBL rises at about 10 V/ns, so 30 ps of replica or detector error moves it by 300 mV.
+     - Once the replica exists, the read bench drives SAE through the extracted replica column, detector and buffer, loaded by eight sense amplifiers, with mismatch drawn in all of them.
+     - ``bitline_swing_read0``, ``bitline_swing_read1``
+     - not built yet (steps 5 and 6)
+   * - 15
+     - DOUT holds the last word read through standby. A single-ended output stage leaks through its NMOS when high and through its PMOS when low, so standby current follows the Hamming weight of that word. A buffer of W 1.0 um PMOS and 0.5 um NMOS leaks 25.4 pA holding 1 and 54.0 pA holding 0 at tt, 25 °C, so FF and 00 differ by 229 pA over eight outputs, about 9 % of the 2.5 nA that the 64 cells leak (run below).
+     - Each output latch and buffer is balanced by a complementary stage, so that one NMOS and one PMOS of equal size are off in either state. Both array leakage benches hold DOUT at a word read from the stored pattern.
+     - ``array_spread``, ``hw_correlation``
+     - not built yet (step 7)
+
+The figures of case 15 come from ``benches/studies/dout_leak.sp``, run with ``ngspice -b dout_leak.sp`` in a folder holding the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``. The 64-cell figure is 64 times the 39.4 pA that the extracted ``pr9t`` leaks holding 1 at tt, 25 °C with WBL low, from ``jabtile bench leak --corner tt``.
