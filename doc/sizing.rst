@@ -38,7 +38,7 @@ pr9t
      - 0.30
      - 0.13
 
-We start from minimum contacted devices. A narrower device (0.15 um) would need a dog-bone diffusion in the PCell and gives no standby benefit that the ratio needs.
+We start from minimum contacted devices. W 0.3 um is the narrowest width that the PCell draws with a straight diffusion and a contact at each end.
 
 Runs
 ----
@@ -62,4 +62,4 @@ Runs
      - 0.9905 with WBL low, 0.9913 with WBL high; the 200 ns transient gives 0.9908 and 0.9908
      - 
 
-The cell leaks 39.3 pA holding 1 and 39.6 pA holding 0 at tt, 25 °C with WBL low. The ratio sits closest to the lower limit when cold, where the skewed corners separate the NMOS and PMOS off-currents most. The write margin at these sizes is not measured yet, since the write bench comes with the write study.
+The cell leaks 39.3 pA holding 1 and 39.6 pA holding 0 at tt, 25 °C with WBL low. The lowest ratio is at sf, -40 °C. The write margin at these sizes is not measured yet, since the write bench comes with the write study.

@@ -17,6 +17,7 @@ GATES = {"AC1": "WL", "PD1": "QB", "PGN": "WLPD", "PD2": "Q", "MAD": "VSS",
 
 SPACE_M1 = 180
 SPACE_ACTIV = 210
+SPACE_CONT = 180
 POLY_ENCLOSURE = 70
 PAD_W = 320           # first-metal pad under a via, 0.09 um2 (M1.d)
 PAD_H = 290
@@ -34,44 +35,51 @@ def _centre_y(box):
 
 
 class _Row:
-    """A diffusion chain of equal-pitch devices placed with their activ centred on y."""
+    """A diffusion chain placed with its activ centred on y.
+
+    Neighbours of equal width share one contact column. Where the width changes, the wider device
+    moves out by a contact pitch, so that the narrower gate's end cap keeps clear of the wider activ
+    (Gat.d), and the two contact columns are joined by activ and first metal.
+    """
 
     def __init__(self, cell, size_of, names, x0, y, library):
         self.placed = {}
         self.columns = []
         self.gates = {}
-        x = x0
-        pitch = None
-        for index, name in enumerate(names):
+        previous = None
+        for name in names:
             drawn = prims.device(size_of[name].device, size_of[name].w_um, size_of[name].l_um,
                                  size_of[name].fingers, layout=cell.layout(), library=library)
             source = drawn.ports["S"][0][1]
             drain = drawn.ports["D"][0][1]
-            gate = drawn.ports["G"][0][1]
             activ = drawn.ports["activ"][0][1]
-            step = drain.left - source.left
-            if pitch is not None and step != pitch:
-                raise rules.RuleError(f"pr9t layout: {name} has another gate length than its chain")
-            pitch = step
+            if previous is None:
+                x = x0
+            else:
+                shared = self.columns[-1]
+                x = shared.left - source.left
+                if size_of[name].w_nm != size_of[previous].w_nm:
+                    x += CONT + SPACE_CONT
             trans = db.Trans(x, y - (activ.bottom + activ.top) // 2)
             cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
             self.placed[name] = (drawn, trans)
-            if index == 0:
-                self.columns.append(source.transformed(trans))
+            here = source.transformed(trans)
+            if previous is None:
+                self.columns.append(here)
+            elif here != self.columns[-1]:
+                self._join(cell, self.columns[-1], here, min(size_of[name].w_nm, size_of[previous].w_nm), y)
             self.columns.append(drain.transformed(trans))
-            self.gates[name] = gate.transformed(trans)
-            x += pitch
-        self.pitch = pitch
+            self.gates[name] = drawn.ports["G"][0][1].transformed(trans)
+            previous = name
         self.bottom = min(d.ports["activ"][0][1].transformed(t).bottom for d, t in self.placed.values())
         self.top = max(d.ports["activ"][0][1].transformed(t).top for d, t in self.placed.values())
         self.right = max(d.ports["activ"][0][1].transformed(t).right for d, t in self.placed.values())
 
-
-def _check_contacts(row, name):
-    # centred devices of one chain share contacts only if their contact columns coincide
-    heights = {box.height() for box in row.columns}
-    if len(heights) > 1:
-        raise rules.RuleError(f"pr9t layout: the {name} chain mixes widths with different contact counts")
+    def _join(self, cell, left, right, width, y):
+        rect(cell, "activ", left.right, y - width // 2, right.left, y + width // 2)
+        joined = db.Box(left.left, min(left.bottom, right.bottom), right.right, max(left.top, right.top))
+        rect(cell, "metal1", joined.left, joined.bottom, joined.right, joined.top)
+        self.columns[-1] = joined
 
 
 def _poly_pad(cell, gate, cx, cy):
@@ -110,7 +118,6 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
 
     # NMOS row at y = 0
     nrow = _Row(cell, size_of, NMOS_CHAIN, 0, 0, library)
-    _check_contacts(nrow, "NMOS")
     col = nrow.columns
     q, qb, vss = col[1], col[4], col[3]
 
@@ -124,11 +131,8 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
                          size_of["PU1"].fingers, layout=layout, library=library)
     half_p = max(size_of[n].w_nm for n in PMOS_CHAIN + ["MDR"]) // 2
     y_p = prow_bottom + half_p
-    x_p = nrow.placed["PD1"][1].disp.x
-    if probe.ports["D"][0][1].left - probe.ports["S"][0][1].left != nrow.pitch:
-        raise rules.RuleError("pr9t layout: the PMOS and NMOS chains need one gate length")
+    x_p = nrow.gates["PD1"].left - probe.ports["G"][0][1].left
     prow = _Row(cell, size_of, PMOS_CHAIN, x_p, y_p, library)
-    _check_contacts(prow, "PMOS")
     mdr = prims.device(size_of["MDR"].device, size_of["MDR"].w_um, size_of["MDR"].l_um,
                        size_of["MDR"].fingers, layout=layout, library=library)
     x_mdr = max(prow.right + SPACE_ACTIV, prow.columns[-1].right + SPACE_M1 - mdr.ports["S"][0][1].left)
@@ -146,7 +150,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
 
     # Q and QB straps between the rows
     for n_box, p_box in ((q, pcol[0]), (qb, pcol[3])):
-        rect(cell, "metal1", n_box.left, n_box.top, n_box.right, p_box.bottom)
+        rect(cell, "metal1", p_box.left, n_box.top, p_box.right, p_box.bottom)
 
     # track B: Q to the gate of PD2/PU2, pad held clear of the QB strap
     half_pad = CONT // 2 + 50
