@@ -67,11 +67,12 @@ def klayout_binary():
 
 def build(items, out=DEVICES_GDS):
     """Draw the given sizes with the kit's PCells into the GDS file `out`."""
-    env = dict(os.environ, KLAYOUT_PATH=str(klayout_path()), KLAYOUT_HOME=tempfile.mkdtemp(prefix="klayout-home-"))
+    kit = klayout_path()
     binary = klayout_binary()
     out = Path(out)
     spec = [{"name": item.name, "pcell": item.pcell, "params": _params(item)} for item in items]
     with tempfile.TemporaryDirectory(prefix="jabtile-devices-") as work:
+        env = dict(os.environ, KLAYOUT_PATH=str(kit), KLAYOUT_HOME=str(Path(work) / "home"))
         spec_path = Path(work) / "spec.json"
         spec_path.write_text(json.dumps(spec))
         partial = Path(work) / "devices.gds"
