@@ -2,7 +2,7 @@
 * One cell is written from 1 to 0 and one from 0 to 1 in each transient. Each bitline level is
 * found by bisection between a level that writes and one that does not.
 
-.param wl_boost=1.175
+.param wl_boost=1.15
 .csparam supply = {vdd}
 .option reltol=1e-4
 

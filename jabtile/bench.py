@@ -66,11 +66,17 @@ def parse_figures(text):
     return figures
 
 
-def _deck(bench, corner, temp, netlist):
+def _deck(bench, corner, temp, netlist, params):
     deck = BENCHES / f"{bench}.sp"
     if not deck.is_file():
         raise BenchError(f"no bench deck {deck}")
     lines = deck.read_text().splitlines()
+    for name, value in params.items():
+        found = [i for i, line in enumerate(lines) if re.match(rf"\.param\s+{re.escape(name)}\s*=", line, re.I)]
+        if not found:
+            raise BenchError(f"{deck} has no .param {name} to set")
+        for index in found:
+            lines[index] = f".param {name}={value:g}"
     if not lines or not lines[0].startswith("*"):
         raise BenchError(f"{deck} does not begin with a title line")
     models = rules.pdk_root() / "libs.tech" / "ngspice" / "models"
@@ -83,7 +89,7 @@ def _deck(bench, corner, temp, netlist):
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
 
 
-def run(bench, corner, temp=None, netlist="extracted", cell="pr9t"):
+def run(bench, corner, temp=None, netlist="extracted", cell="pr9t", params=None):
     """Run one bench at one corner and temperature; returns the figures it printed."""
     if netlist not in NETLISTS:
         raise BenchError(f"netlist {netlist!r} is neither schematic nor extracted")
@@ -94,10 +100,11 @@ def run(bench, corner, temp=None, netlist="extracted", cell="pr9t"):
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
     temp = corner.temp if temp is None else temp
-    folder = RUNS / bench / netlist / f"{corner.name}_{temp:g}"
+    tag = "".join(f"_{name}_{value:g}" for name, value in sorted((params or {}).items()))
+    folder = RUNS / bench / netlist / f"{corner.name}_{temp:g}{tag}"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(rules.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(_deck(bench, corner, temp, source))
+    (folder / "run.sp").write_text(_deck(bench, corner, temp, source, params or {}))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(rules.pdk_root().parent), OMP_NUM_THREADS="1")
     try:
         result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,

@@ -64,3 +64,27 @@ def test_leak_ratio_agrees_with_the_transient_at_tt():
     figures = bench.run("leak", tt, netlist="extracted")
     assert len(figures["ratio"]) == 2
     assert bench.worst_disagreement(figures["ratio"], figures["ratio_tran"]) <= 0.02
+
+
+def test_write_search_without_a_trip_is_an_error():
+    """With WL only at VDD, ss at -40 C does not write a 1 even from the rail, so no margin may be printed."""
+    ss = [c for c in bench.corners() if c.name == "ss"][0]
+    with pytest.raises(bench.BenchError, match="ngspice exited"):
+        bench.run("write", ss, temp=-40, netlist="schematic", params={"wl_boost": 1.0})
+    log = (bench.RUNS / "write" / "schematic" / "ss_-40_wl_boost_1" / "run.log").read_text()
+    assert "not written to 1 with WBL at VDD" in log
+    assert "trip_margin_mv" not in log
+
+
+def test_write_margin_at_the_planned_boost():
+    ss = [c for c in bench.corners() if c.name == "ss"][0]
+    figures = bench.run("write", ss, temp=-40, netlist="schematic", params={"wl_boost": 1.175})
+    assert figures["trip_margin_mv"][0] == min(figures["write0_mv"][0], figures["write1_mv"][0])
+    assert 0 < figures["trip_margin_mv"][0] < 1080
+    assert figures["wl_boost"] == [pytest.approx(1.175, abs=1e-3)]
+
+
+def test_unknown_parameter_fails():
+    tt = [c for c in bench.corners() if c.name == "tt"][0]
+    with pytest.raises(bench.BenchError, match="no .param wl_level"):
+        bench.run("write", tt, netlist="schematic", params={"wl_level": 1.0})
