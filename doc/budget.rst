@@ -1,30 +1,30 @@
 Budget
 ======
 
-CI may run on a machine with 2 cores, so each stage is planned for 2 cores and 60 minutes in all. ``.ci/run`` prints a line ``stage NAME: N s`` for each stage, and this page keeps the measured figures beside the plan.
+CI may run on a machine with 2 cores, so each stage is planned for 2 cores and 60 minutes in all, which is 120 core-minutes. ``.ci/run`` prints a line ``stage NAME: N s`` for each stage, and this page keeps the measured figures beside the plan.
 
-.. list-table:: Step 1, measured on a clean clone of commit 0f5c498 on an 8-core machine
+.. list-table:: Measured by ``.ci/run`` on a clean clone of commit 814c24f, on an 8-core machine
    :header-rows: 1
 
    * - Stage
      - What runs
      - Planned core-minutes
-     - Measured (s)
+     - Wall time (s)
    * - ci-install
      - pip install of the package and its test extras
      - part of 8
-     - 6
+     - 5
    * - make
      - device library through KLayout, ``pr9t`` layout, rendered schematic, ``signoff extract``
      - part of 8
      - 9
    * - pytest
-     - 53 tests, one leak bench run at tt
+     - 74 tests, among them one leak bench run and three write bench runs
      - part of 8
-     - 8
+     - 18
    * - signoff
-     - lock, DRC, LVS and extraction of ``pr9t``, ``cell_ratio`` at 15 corner and temperature points
-     - 10 for layout, 5 for the cell rows
-     - 7
+     - lock, DRC, LVS and extraction of ``pr9t``; ``cell_ratio`` at 15 points, ``hold_snm`` at 5, ``write_trip`` at 9 and ``write_gate_voltage`` at 15; the ``wide_balancer_cell`` fault
+     - 10 for layout, 5 for the cell rows, part of 20 for faults
+     - 43
 
-The whole of ``.ci/run`` took about half a minute. The later steps bring the array, the read benches and the pattern runs, which hold most of the 86 planned core-minutes.
+A local ``signoff run`` of the same tree took 36 s of wall time and 230 s of processor time, so the signoff stage needs about 4 core-minutes and should take two to three minutes on 2 cores. The whole of ``.ci/run`` took 75 s here. The later steps bring the array, the read benches and the pattern runs, which hold most of the 86 planned core-minutes.

@@ -42,7 +42,7 @@ We keep minimum contacted devices and boost WL to 1.15 times VDD.
 
 W 0.3 um is the narrowest width that the PCell draws with a straight diffusion and a contact at each end. The word-line level is the parameter ``wl_boost`` of ``benches/write.sp``. It stands for the row driver's bootstrap until that driver is drawn.
 
-The figures below are from ``signoff run signoff/array8x8.toml`` on the extracted cell with ``parasitics = "rc"``, at the sizes above and ``wl_boost`` 1.15.
+The figures below are from ``signoff run signoff/array8x8.toml`` in ``.ci/run`` on a clean clone of commit 814c24f, on the extracted cell with ``parasitics = "rc"``, at the sizes above and ``wl_boost`` 1.15.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ The figures below are from ``signoff run signoff/array8x8.toml`` on the extracte
      - 1.242 to 1.518 V (15 points)
      - ff, -40 °C
 
-The cell leaks 39.3 pA holding 1 and 39.6 pA holding 0 at tt, 25 °C with WBL low, from the same run.
+The extracted cell leaks 39.3 pA holding 1 and 39.6 pA holding 0 at tt, 25 °C with WBL low (``hold1_pa`` and ``hold0_pa`` of the leak bench in that run). The transient cross-check of the leak bench gives 0.9908 at tt, 25 °C against 0.9905 and 0.9913 from ``.op``.
 
 Write study
 -----------
