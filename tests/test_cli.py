@@ -63,3 +63,15 @@ def test_device_is_drawn(tmp_path):
 
 def test_unknown_command(tmp_path):
     refused(jabtile(["tile"], tmp_path), tmp_path, "tile")
+
+
+def test_bench_with_an_unknown_corner(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "jabtile.cli", "bench", "leak", "--corner", "nocorner"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and "nocorner" in lines[0]
+
+
+def test_cell_not_drawn_yet(tmp_path):
+    refused(jabtile(["cell", "sense_amp", "-o", "sense_amp.gds"], tmp_path), tmp_path, "sense_amp")
