@@ -24,13 +24,15 @@ build/installed: pyproject.toml
 layouts: $(LAYOUTS)
 netlists: $(NETLISTS)
 
-build/devices.gds: build/installed $(SOURCES) jabtile/klayout_pcells.py
+# Layouts and netlists do not depend on the install, so that a fault's rebuild in a copy of the
+# tree never repoints the installed package at that copy.
+build/devices.gds: $(SOURCES) jabtile/klayout_pcells.py
 	$(PYTHON) -m jabtile.devices
 
 build/pr9t.gds: build/devices.gds $(SOURCES)
 	$(PYTHON) -m jabtile.cells.pr9t
 
-build/netlists/%.spice: jabtile/templates/%.spice.j2 $(SOURCES) build/installed
+build/netlists/%.spice: jabtile/templates/%.spice.j2 $(SOURCES)
 	$(PYTHON) -m jabtile.netlists
 
 # Magic's extraction through signoff, for the benches that run outside it

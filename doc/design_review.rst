@@ -57,7 +57,7 @@ Findings of the first review
      - high
      - Standby figures come from ``.op`` with one 200 ns transient as a cross-check. A budget table for 2 cores is kept against measured times.
      - the stage times that ``.ci/run`` prints, ``doc/budget.rst``
-     - measured for step 1
+     - measured for steps 1 and 2
    * - 8
      - Two steps of the first plan held three to four times a step's work.
      - medium
@@ -119,4 +119,4 @@ These cases came from reading the plan. Each one held for the plan, and each par
      - ``array_spread``, ``hw_correlation``
      - not built yet (step 7)
 
-The figures of case 15 come from ``benches/studies/dout_leak.sp``, run with ``ngspice -b dout_leak.sp`` in a folder holding the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``. The 64-cell figure is 64 times the 39.4 pA that the extracted ``pr9t`` leaks holding 1 at tt, 25 °C with WBL low, from ``jabtile bench leak --corner tt``.
+The figures of case 15 come from ``benches/studies/dout_leak.sp``, run with ``ngspice -b dout_leak.sp`` in a folder holding the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``. The 64-cell figure is 64 times the 39.3 pA that the extracted ``pr9t`` leaks holding 1 at tt, 25 °C with WBL low, from the leak bench in the CI run of commit 814c24f.
