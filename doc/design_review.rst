@@ -21,13 +21,13 @@ Findings of the first review
      - high
      - Both inverters have the same W and L and MAD equals AC1. ``sizes.toml`` holds one entry per device, and a test holds PU1 = PU2, PD1 = PD2 and MAD = AC1.
      - ``cell_ratio`` at five corners and three temperatures on the extracted cell; ``tests/test_pr9t.py``; the ratio beside each write candidate in ``doc/write_study.rst``
-     - met, 0.967 to 1.000 on the extracted cell (see ``doc/sizing.rst``)
+     - met, 0.967 to 1.000 on the extracted cell in the CI run of commit 814c24f (see ``doc/sizing.rst``)
    * - 2
      - With identical inverters and WL at VDD, write 1 at ss, 1.08 V, -40 °C reaches only Q = 0.52 V.
      - high
      - The row driver bootstraps WL 10 to 20 % above VDD, with every thin-oxide gate-source voltage at or below 1.65 V.
      - ``write_trip`` at ss, sf, fs and three temperatures; the project row ``write_gate_voltage`` on ``write.max_gate_v``; ``tests/test_bench.py`` holds the failed write with WL at VDD as an error
-     - met with WL at 1.15 times VDD from a source, 485 mV and 1.518 V on the extracted cell. The row driver's own bootstrap comes with step 6.
+     - met with WL at 1.15 times VDD from a source, 485 mV and 1.518 V on the extracted cell in the CI run of commit 814c24f. The row driver's own bootstrap comes with step 6.
    * - 3
      - A fixed sense edge 1 ns after the read strobe finds RBL and REF settled close together, or outside the input pair's range.
      - high
