@@ -27,7 +27,7 @@ Findings of the first review
      - high
      - The row driver bootstraps WL 10 to 20 % above VDD, with every thin-oxide gate-source voltage at or below 1.65 V.
      - ``write_trip`` at ss, sf, fs and three temperatures; the project row ``write_gate_voltage`` on ``write.max_gate_v``; ``tests/test_bench.py`` holds the failed write with WL at VDD as an error
-     - met with WL at 1.15 times VDD from a source, 485 mV and 1.518 V on the extracted cell in the CI run of commit 814c24f. The row driver's own bootstrap comes with step 6.
+     - met with WL at 1.15 times VDD from a source, 485 mV and 1.518 V on the extracted cell in the CI run of commit 814c24f. The row driver's own bootstrap comes with step 4.
    * - 3
      - A fixed sense edge 1 ns after the read strobe finds RBL and REF settled close together, or outside the input pair's range.
      - high
@@ -39,19 +39,19 @@ Findings of the first review
      - high
      - Each column has its own reference bitline loaded like RBL, with two-PMOS reference stacks whose gates are tied to VSS.
      - the bitline swing rows on ``column8``, the pattern test
-     - open, step 5
+     - open, step 6
    * - 5
      - The worse of read 0 and read 1 in each sample, taken against the absolute offset, is 0.4 sigma too lenient.
      - medium
-     - Two rows, ``read.margin0_mv`` and ``read.margin1_mv``, with the offset from one ramp at the input levels present at SAE. A ramp without a decision is an error.
-     - the two locked rows, ramp tests with a case past the range
-     - open, step 5
+     - Two rows, ``read.margin0_mv`` and ``read.margin1_mv``, with the offset found at the input levels present at SAE by a bounded bisection (finding 17). A search without a decision is an error.
+     - the two locked rows, bisection tests with a case past the range
+     - open, steps 5 and 6
    * - 6
      - A cell with taps only in strap rows extracts nine floating bodies, and LVS fails on a correct drawing.
      - medium
      - ``pr9t`` carries its own n-well tie (ntap1) and substrate tie (ptap1) under its rails. The mirrored pair will share one of each.
      - ``signoff extract`` and ``lvs`` of ``pr9t``, run before any other layout work
-     - met for ``pr9t``; ``pr9t2`` comes with step 3
+     - met for ``pr9t`` and ``pr9t2``, whose drc, lvs and pex pass in signoff
    * - 7
      - The first budget needed about 167 core-minutes of CI against 120.
      - high
@@ -69,13 +69,13 @@ Findings of the first review
      - medium
      - A march ⇑(w0), ⇑(r0,w1), ⇓(r1,w0), ⇑(r0) and a checkerboard, 40 cycles through the controller.
      - ``pattern`` and ``pattern_cycles``
-     - open, step 8
+     - open, step 9
    * - 10
      - A read of the held DOUT value gives no edge, so access time is missing or negative.
      - medium
      - Each timed read follows a read of the opposite value, and a missing edge is an error.
      - ``read_access``
-     - open, step 7
+     - open, step 8
    * - 11
      - W 0.155 um, W off the 5 nm grid and 0.5 um in three fingers were accepted, and the PCell drew fingers without contacts.
      - medium
@@ -87,7 +87,7 @@ Findings of the first review
      - medium
      - Bridge levels follow ``{vdd}`` and edges are 30 to 50 ps.
      - the controller benches at every corner
-     - open, step 7
+     - open, step 8
 
 Cases of the second review
 --------------------------
@@ -106,13 +106,13 @@ These cases came from reading the plan. Each one held for the plan, and each par
    * - 13
      - The bootstrapped word line gains about VDD times Cb/(Cb+CL). A bootstrap sized against one cell gives 20 % on the write bench and about 3 % in the array, where CL is eight cells and the wire. At ss, 1.08 V the array's WL then reaches only 1.11 V, which does not write a 1 at -40 °C, while every row that loads WL with one cell still passes.
      - The write bench drives WL through the extracted row driver loaded by the array's extracted word line and all eight cells, and measures both the trip margin and ``write.max_gate_v`` with that load.
-     - ``write_trip`` and the project row on ``write.max_gate_v``, from step 6 on
-     - not built yet (step 6)
+     - ``write_trip`` and the project row on ``write.max_gate_v``, from step 4 on
+     - not built yet (step 4)
    * - 14
      - The swing rows run on ``column8`` with an SAE edge supplied by the bench, while the replica column that times SAE in the product comes in ``array8x8``. At ff RBL rises at about 10 V/ns, so 30 ps of replica or detector error moves it by 300 mV.
      - Once the replica exists, the read bench drives SAE through the extracted replica column, detector and buffer, loaded by eight sense amplifiers, with mismatch drawn in all of them.
      - ``bitline_swing_read0``, ``bitline_swing_read1``
-     - not built yet (steps 5 and 6)
+     - not built yet (step 6)
    * - 15
      - DOUT holds the last word read through standby. A single-ended output stage leaks through its NMOS when high and through its PMOS when low, so standby current follows the Hamming weight of that word. A buffer of W 1.0 um PMOS and 0.5 um NMOS leaks 25.4 pA holding 1 and 54.0 pA holding 0 at tt, 25 °C, so FF and 00 differ by 229 pA over eight outputs, about 9 % of the 2.5 nA that the 64 cells leak (run below).
      - Each output latch and buffer is balanced by a complementary stage, so that one NMOS and one PMOS of equal size are off in either state. Both array leakage benches hold DOUT at a word read from the stored pattern.
@@ -120,3 +120,49 @@ These cases came from reading the plan. Each one held for the plan, and each par
      - not built yet (step 7)
 
 The figures of case 15 come from ``benches/studies/dout_leak.sp``, run with ``ngspice -b dout_leak.sp`` in a folder holding the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``. The 64-cell figure is 64 times the 39.3 pA that the extracted ``pr9t`` leaks holding 1 at tt, 25 °C with WBL low, from the leak bench in the CI run of commit 814c24f.
+
+Findings of the review of steps 3 to 6
+--------------------------------------
+
+A later review read the plan for the pair, the row driver, the sense amplifier and the column, and worked each case by hand with short schematic simulations. The numbering follows the cases above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 16
+     - The replica follows RBL only until the detector trips. The buffers that drive eight tail devices then need 167 ps at ss and 70 ps at ff, both at -40 °C, and RBL goes on rising by 0.25 V and 0.7 V meanwhile. A trip set low enough for ss lets ff reach 0.81 V, above the PMOS threshold, where unselected cells holding 1 pull RBL and REF together.
+     - high
+     - The detector's first stage turns off NMOS isolation devices between the bitlines and the pair's gates, so the latch decides on the levels held at the trip, and SAE follows with no race. The replica ratio sets the trip near 0.1 V of RBL.
+     - the isolation devices inside ``sense_amp`` (step 5); project rows on the sampled input common mode at ss and ff, -40 °C, with the unselected cells at 1 and at 0 (step 6)
+     - not built yet; ``jabtile:cell:sense_amp`` and ``jabtile:row:sampled_common_mode`` in ``signoff/pending``
+   * - 17
+     - An offset ramp of 400 decisions took 4.7 s on the schematic latch. Over 200 samples with its fault that is 31 core-minutes the budget did not hold, and the total came to at least 131 against 120.
+     - high
+     - The offset comes from a bounded bisection of single-decision transients, and every new row and fault enters the budget table, whose planned total is 112 core-minutes.
+     - the stage times in ``doc/budget.rst``, measured before each step lands
+     - open, step 5
+   * - 18
+     - A MOS boost capacitor sized from Cb/(Cb+CL) for 15 % into 15.9 fF gave 10.6 % at ss, -40 °C, because only 0.16 V is left across it at the end and it is depleted. The boost also follows corner and row data, from 16.0 % (ss, row at 0) to 23.7 % (ff, row at 1) at one width, and a width that gives 18.1 % at ss puts 1.670 V on a gate at ff.
+     - medium
+     - The boost capacitor is the kit's MIM capacitor, or a MOS capacitor sized from simulated charge. The lowest boost (ss, -40 °C, row at 0) and the highest gate voltage (ff, -40 °C, row at 1) are both measured through the extracted driver.
+     - project rows ``wl_boost`` and ``write_gate_voltage`` with both row patterns (step 4)
+     - not built yet; ``jabtile:row:wl_boost`` and ``jabtile:cell:rowdrv`` in ``signoff/pending``
+   * - 19
+     - A signed offset judged at its mean plus three sigma against a maximum lets a large negative offset pass. A halved device that moves the offset by -80 mV with 10 mV sigma scores -50 mV against a 40 mV row, and two read faults that halve the same device can catch only one.
+     - medium
+     - The offset bench prints the offset and its negation, each held to 40 mV at three sigma, so the row bounds the mean's magnitude plus three sigma. The offset faults halve each side of the pair in turn, and the two read faults of the specification halve opposite devices.
+     - ``sense_offset``, ``half_sense_offset_left`` and ``_right`` (step 5), ``half_sense_read0`` and ``_read1`` (step 6)
+     - not built yet; their rows and faults are in ``signoff/pending``
+   * - 20
+     - The locked swing rows run ss only at 125 °C, where the PMOS threshold is 0.43 V. At ss, -40 °C it is 0.56 V, so a column whose sampled read-1 level is 0.42 V passes every locked row and fails when cold.
+     - medium
+     - Project rows repeat ``read.margin0_mv``, ``read.margin1_mv`` and the offset at ss, -40 °C, at the input levels that the column gives at SAE.
+     - ``sense_offset_cold`` (step 5) and the swing rows at ss, -40 °C (step 6)
+     - not built yet; ``jabtile:row:sense_offset_cold`` in ``signoff/pending``

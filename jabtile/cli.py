@@ -7,7 +7,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import bench, devices, netlists, prims, rules
+from . import devices, netlists, prims, rules
+
+CONFIG = Path("signoff") / "array8x8.toml"
 
 
 class _Parser(argparse.ArgumentParser):
@@ -47,34 +49,49 @@ def _prim(args):
 def _cell(args):
     if args.name != "pr9t":
         raise rules.RuleError(f"cell {args.name!r} is not drawn by jabtile yet (pr9t is)")
-    from .cells import pr9t
-
-    drawn = pr9t.draw()
+    if args.mirror:
+        from .cells import pr9t2
+        drawn = pr9t2.draw()
+    else:
+        from .cells import pr9t
+        drawn = pr9t.draw()
     print(f"wrote {_write_gds(drawn, args.o)}")
 
 
+def sim_command(args):
+    """The `signoff sim` command line that `jabtile bench` hands over to."""
+    command = ["signoff", "sim", str(CONFIG), args.name]
+    if args.corner != "all":
+        command += ["--corner", args.corner]
+    if args.temp:
+        command += ["--at", f"temp={args.temp}"]
+    if args.netlist == "schematic":
+        command.append("--schematic")
+    if args.mc is not None:
+        command += ["--samples", str(args.mc)]
+    if args.seed is not None:
+        command += ["--seed", str(args.seed)]
+    return command
+
+
+def _exec(command):
+    binary = shutil.which(command[0])
+    if binary is None:
+        raise rules.RuleError(f"{command[0]} is not on PATH")
+    os.execv(binary, command)
+
+
 def _bench(args):
-    every = bench.corners()
-    chosen = every if args.corner == "all" else [c for c in every if c.name == args.corner]
-    if not chosen:
-        raise rules.RuleError(f"--corner {args.corner} is none of {', '.join(c.name for c in every)}, all")
-    temps = [float(t) for t in args.temp.split(",")] if args.temp else [None]
-    for corner in chosen:
-        for temp in temps:
-            figures = bench.run(args.name, corner, temp, args.netlist)
-            shown = corner.temp if temp is None else temp
-            for name, values in figures.items():
-                print(f"{args.name}.{name} {corner.name} {shown:g} C = {' '.join(f'{v:.6g}' for v in values)}")
+    if not CONFIG.is_file():
+        raise rules.RuleError(f"no signoff configuration {CONFIG}; run jabtile from the project's root")
+    _exec(sim_command(args))
 
 
 def _signoff(args):
     config = Path("signoff") / f"{Path(args.folder).name}.toml"
     if not config.is_file():
         raise rules.RuleError(f"no signoff configuration {config} for {args.folder}")
-    binary = shutil.which("signoff")
-    if binary is None:
-        raise rules.RuleError("signoff is not on PATH")
-    os.execv(binary, ["signoff", "run", str(config)])
+    _exec(["signoff", "run", str(config)])
 
 
 def _netlists(args):
@@ -98,14 +115,17 @@ def parser():
 
     cell = commands.add_parser("cell", help="draw a library cell")
     cell.add_argument("name")
+    cell.add_argument("--mirror", action="store_true", help="draw the mirrored pair, pr9t2 for pr9t")
     cell.add_argument("-o", type=Path, required=True)
     cell.set_defaults(run=_cell)
 
-    run = commands.add_parser("bench", help="run a bench deck in ngspice")
-    run.add_argument("name", help="a deck of benches/, such as leak")
-    run.add_argument("--corner", default="tt", help="a corner of the limits file, or all")
-    run.add_argument("--temp", help="temperatures in C, separated by commas (default: the corner's)")
-    run.add_argument("--netlist", default="extracted", choices=sorted(bench.NETLISTS))
+    run = commands.add_parser("bench", help="hand a bench over to signoff sim")
+    run.add_argument("name", help="a bench of signoff/array8x8.toml, such as leak")
+    run.add_argument("--corner", default="all", help="corners separated by commas, or all for each row's own")
+    run.add_argument("--temp", help="temperatures in C, separated by commas (default: each row's)")
+    run.add_argument("--netlist", default="extracted", choices=["extracted", "schematic"])
+    run.add_argument("--mc", type=int, help="mismatch samples for the rows that have any")
+    run.add_argument("--seed", type=int, help="another fixed draw of samples")
     run.set_defaults(run=_bench)
 
     render = commands.add_parser("netlists", help="render the schematics into build/netlists")
@@ -117,11 +137,23 @@ def parser():
     return top
 
 
+def _joined_values(argv):
+    """`--temp -40,25` as `--temp=-40,25`, since argparse takes a leading minus for an option."""
+    out = []
+    for word in argv:
+        if out and out[-1] == "--temp" and word.startswith("-"):
+            out[-1] = f"--temp={word}"
+        else:
+            out.append(word)
+    return out
+
+
 def main(argv=None):
     try:
-        args = parser().parse_args(argv)
+        argv = sys.argv[1:] if argv is None else argv
+        args = parser().parse_args(_joined_values(argv))
         args.run(args)
-    except (rules.RuleError, bench.BenchError) as error:
+    except rules.RuleError as error:
         print(f"jabtile: {error}", file=sys.stderr)
         return 2
     return 0

@@ -133,3 +133,97 @@ def tap(kind, layout=None, library=devices.DEVICES_GDS):
     layout = layout or new_layout()
     cell = _import(layout, spec.name, library)
     return Drawn(layout, cell, {"T": [("metal1", box) for box in boxes(cell, "metal1")]}, [])
+
+
+def mirror(drawn, rail, name, numbered=(), order=None):
+    """Two copies of a drawn cell, the second mirrored about the centre line of the port `rail`.
+
+    Both copies share that rail and the taps under it. Ports named in `numbered` take the suffix 0 in
+    the first copy and 1 in the mirrored one; every other port keeps its name, and where the two
+    copies' shapes of a port touch, they become one shape. `order` fixes the port order of the netlist.
+    """
+    if rail not in drawn.ports:
+        raise rules.RuleError(f"{drawn.cell.name} has no port {rail} to mirror about")
+    metal, line = drawn.ports[rail][0]
+    layout = drawn.layout
+    if line.width() >= line.height():
+        axis = line.center().y
+        copies = [db.Trans(), db.Trans(db.Trans.M0, 0, 2 * axis)]
+    else:
+        axis = line.center().x
+        copies = [db.Trans(), db.Trans(db.Trans.M90, 2 * axis, 0)]
+
+    outline = db.Box()
+    for trans in copies:
+        outline += drawn.cell.bbox().transformed(trans)
+
+    top = layout.create_cell(name)
+    for trans in copies:
+        top.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+    top.flatten(1, True)
+    _drop_doubles(top)
+
+    # the copies' own labels and outlines go; the pair gets its own
+    for layer_name in LAYERS:
+        if layer_name.endswith((".pin", ".text")) or layer_name == "boundary":
+            top.shapes(layer(layout, layer_name)).clear()
+
+    ports = {}
+    for port, shapes in drawn.ports.items():
+        for index, trans in enumerate(copies):
+            renamed = f"{port}{index}" if port in numbered else port
+            for metal_name, box in shapes:
+                ports.setdefault(renamed, []).append((metal_name, box.transformed(trans)))
+    for port, shapes in ports.items():
+        merged = []
+        for metal_name in sorted({m for m, _ in shapes}):
+            region = db.Region([box for m, box in shapes if m == metal_name]).merged()
+            merged += [(metal_name, polygon.bbox()) for polygon in region.each()]
+        ports[port] = merged
+        for metal_name, box in merged:
+            label(top, metal_name, port, box)
+
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise rules.RuleError(f"{name}: port order {' '.join(order)} does not name the ports "
+                                  f"{' '.join(sorted(ports))}")
+        ports = {port: ports[port] for port in order}
+
+    rect(top, "boundary", outline.left, outline.bottom, outline.right, outline.top)
+
+    netlist = _mirror_netlist(drawn.netlist, name, ports, numbered)
+    return Drawn(layout, top, ports, netlist)
+
+
+def _drop_doubles(cell):
+    """Delete an instance whose drawing lands exactly on another's, such as a tie on the shared rail."""
+    def drawing(inst):
+        layout = cell.layout()
+        return [db.Region(inst.cell.begin_shapes_rec(index)).transformed(inst.cplx_trans)
+                for index in layout.layer_indexes()]
+
+    kept = []
+    for inst in list(cell.each_inst()):
+        twin = next((k for k in kept if k.cell_index == inst.cell_index and k.bbox() == inst.bbox()), None)
+        if twin is not None and all((a ^ b).is_empty() for a, b in zip(drawing(twin), drawing(inst))):
+            inst.delete()
+        else:
+            kept.append(inst)
+
+
+def _mirror_netlist(lines, name, ports, numbered):
+    """Both copies' device lines, with numbered ports and inner nets suffixed by the copy."""
+    header = lines[0].split()
+    if header[0].lower() != ".subckt":
+        raise rules.RuleError(f"a drawn netlist begins with {lines[0]!r}, not .subckt")
+    shared = set(header[2:]) - set(numbered)
+    out = [f".subckt {name} {' '.join(ports)}"]
+    for index in (0, 1):
+        def net(word):
+            return word if word in shared else f"{word}{index}"
+        for line in lines[1:-1]:
+            instance, *nets_and_model = line.split()
+            terminals, rest = nets_and_model[:4], nets_and_model[4:]
+            out.append(" ".join([f"{instance}_{index}", *map(net, terminals), *rest]))
+    out.append(f".ends {name}")
+    return out

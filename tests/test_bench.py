@@ -1,90 +1,84 @@
+import csv
+import re
+import shlex
+import subprocess
+from pathlib import Path
+
 import pytest
 
-from jabtile import bench
+from jabtile import cli
 
-LOG = """
-Circuit: * run at tt
-Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
-ratio = 0.990498
-ratio = 0.991317
-a1l                 =  3.926900e-11 from=  2.000000e-08 to=  2.000000e-07
-ratio_tran = 0.99081
-"""
+README = Path("README.md")
 
 
-def test_figures_in_print_order():
-    figures = bench.parse_figures(LOG)
-    assert figures["ratio"] == [0.990498, 0.991317]
-    assert figures["ratio_tran"] == [0.99081]
-    assert "a1l" not in figures
+def command(line):
+    return cli.sim_command(cli.parser().parse_args(cli._joined_values(shlex.split(line))))
 
 
-@pytest.mark.parametrize("line", ["ratio = 0.99x", "ratio = nan", "ratio = inf", "ratio = "])
-def test_garbled_figure_fails(line):
-    with pytest.raises(bench.BenchError):
-        figures = bench.parse_figures(line)
-        assert figures["ratio"]
+def test_bench_maps_every_option_onto_signoff_sim():
+    assert command("bench snm --corner ss --temp -40,125 --netlist schematic --mc 40 --seed 7") == [
+        "signoff", "sim", "signoff/array8x8.toml", "snm", "--corner", "ss", "--at", "temp=-40,125",
+        "--schematic", "--samples", "40", "--seed", "7"]
 
 
-def test_limits_without_corners_fail(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('kind = "analog"\n')
-    with pytest.raises(bench.BenchError, match="names no corner"):
-        bench.corners(limits)
-    limits.write_text("[[corner]\n")
-    with pytest.raises(bench.BenchError):
-        bench.corners(limits)
+def test_bench_defaults_leave_each_row_its_own_corners():
+    assert command("bench leak") == ["signoff", "sim", "signoff/array8x8.toml", "leak"]
+    assert command("bench leak --corner all --netlist extracted") == ["signoff", "sim", "signoff/array8x8.toml",
+                                                                      "leak"]
 
 
-def test_disagreement_just_past_two_percent():
-    assert bench.worst_disagreement([1.0], [1.0199]) < 0.02
-    assert bench.worst_disagreement([1.0], [1.0201]) > 0.02
+@pytest.mark.parametrize("line", ["bench leak --netlist drawn", "bench leak --mc many", "bench"])
+def test_bad_bench_options_are_refused(line):
+    with pytest.raises(cli.rules.RuleError):
+        command(line)
 
 
-def test_disagreement_picks_the_worst_pair_in_either_order():
-    assert bench.worst_disagreement([1.0, 1.0], [1.01, 1.05]) == pytest.approx(0.05)
-    assert bench.worst_disagreement([1.0, 1.0], [1.05, 1.01]) == pytest.approx(0.05)
+def test_every_readme_command_parses():
+    lines = [line.strip() for line in README.read_text().splitlines() if line.startswith("    jabtile ")]
+    assert len(lines) >= 4
+    for line in lines:
+        cli.parser().parse_args(cli._joined_values(shlex.split(line)[1:]))
 
 
-@pytest.mark.parametrize("first, second", [([], []), ([1.0], [1.0, 1.0]), ([0.0], [1.0])])
-def test_disagreement_refuses_missing_values(first, second):
-    with pytest.raises(bench.BenchError):
-        bench.worst_disagreement(first, second)
+def sim(*args, out):
+    result = subprocess.run(["signoff", "sim", "signoff/array8x8.toml", *args, "--out", out],
+                            capture_output=True, text=True, timeout=600)
+    return result.stdout + result.stderr
 
 
-def test_missing_deck_fails():
-    corner = bench.corners()[0]
-    with pytest.raises(bench.BenchError, match="no bench deck"):
-        bench.run("nodeck", corner)
+def rows(out):
+    """Values of signoff's values.csv by row, for a run at one point."""
+    with (Path(out) / "spec" / "values.csv").open() as handle:
+        found = {}
+        for row in csv.DictReader(handle):
+            found.setdefault(row["row"], []).append(float(row["value"]))
+        return found
 
 
 def test_leak_ratio_agrees_with_the_transient_at_tt():
-    """The .op ratio and the 200 ns transient average must agree within 2 % on the extracted cell."""
-    tt = [c for c in bench.corners() if c.name == "tt"][0]
-    figures = bench.run("leak", tt, netlist="extracted")
-    assert len(figures["ratio"]) == 2
-    assert bench.worst_disagreement(figures["ratio"], figures["ratio_tran"]) <= 0.02
+    """The .op ratio and the 200 ns transient average agree within 2 % on the extracted cell."""
+    out = "build/test_bench/leak"
+    sim("leak", "--corner", "tt", "--at", "temp=25", out=out)
+    found = rows(out)
+    op, tran = found["cell_ratio"], found["cell_ratio_tran"]
+    assert len(op) == len(tran) == 2
+    for a, b in zip(op, tran):
+        assert abs(a - b) / a <= 0.02
 
 
 def test_write_search_without_a_trip_is_an_error():
     """With WL only at VDD, ss at -40 C does not write a 1 even from the rail, so no margin may be printed."""
-    ss = [c for c in bench.corners() if c.name == "ss"][0]
-    with pytest.raises(bench.BenchError, match="ngspice exited"):
-        bench.run("write", ss, temp=-40, netlist="schematic", params={"wl_boost": 1.0})
-    log = (bench.RUNS / "write" / "schematic" / "ss_-40_wl_boost_1" / "run.log").read_text()
+    out = "build/test_bench/write_at_vdd"
+    text = sim("write", "--corner", "ss", "--at", "temp=-40", "--at", "wl_boost=1.0", "--schematic", out=out)
+    assert re.search(r"row write_trip, not measured", text), text
+    log = next(Path(out).glob("spec/write/*/run.log")).read_text()
     assert "not written to 1 with WBL at VDD" in log
-    assert "trip_margin_mv" not in log
+    assert "trip_margin_mv =" not in log
 
 
 def test_write_margin_at_the_planned_boost():
-    ss = [c for c in bench.corners() if c.name == "ss"][0]
-    figures = bench.run("write", ss, temp=-40, netlist="schematic", params={"wl_boost": 1.175})
-    assert figures["trip_margin_mv"][0] == min(figures["write0_mv"][0], figures["write1_mv"][0])
-    assert 0 < figures["trip_margin_mv"][0] < 1080
-    assert figures["wl_boost"] == [pytest.approx(1.175, abs=1e-3)]
-
-
-def test_unknown_parameter_fails():
-    tt = [c for c in bench.corners() if c.name == "tt"][0]
-    with pytest.raises(bench.BenchError, match="no .param wl_level"):
-        bench.run("write", tt, netlist="schematic", params={"wl_level": 1.0})
+    out = "build/test_bench/write_planned"
+    sim("write", "--corner", "ss", "--at", "temp=-40", "--schematic", out=out)
+    found = rows(out)
+    margin = found["write_trip"]
+    assert len(margin) == 1 and 150 < margin[0] < 1080

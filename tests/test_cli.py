@@ -65,12 +65,29 @@ def test_unknown_command(tmp_path):
     refused(jabtile(["tile"], tmp_path), tmp_path, "tile")
 
 
-def test_bench_with_an_unknown_corner(tmp_path):
+def test_bench_hands_over_to_signoff_sim(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "jabtile.cli", "bench", "leak", "--corner", "tt", "--temp",
+                             "-40,25", "--netlist", "schematic"], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert "row cell_ratio, met on the schematic" in result.stdout
+    assert result.stdout.rstrip().splitlines()[-1].startswith("Not a sign-off.")
+
+
+def test_bench_with_an_unknown_corner():
     result = subprocess.run([sys.executable, "-m", "jabtile.cli", "bench", "leak", "--corner", "nocorner"],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
-    lines = result.stderr.strip().splitlines()
-    assert len(lines) == 1 and "nocorner" in lines[0]
+    assert "nocorner" in result.stdout + result.stderr
+
+
+def test_mirrored_pair_is_drawn(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "jabtile.cli", "cell", "pr9t", "--mirror", "-o",
+                             str(tmp_path / "pr9t2.gds")], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(tmp_path / "pr9t2.gds"))
+    assert layout.top_cell().name == "pr9t2"
 
 
 def test_cell_not_drawn_yet(tmp_path):
