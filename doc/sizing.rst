@@ -70,6 +70,31 @@ The figures below are from ``signoff run signoff/array8x8.toml`` in ``.ci/run`` 
 
 The extracted cell leaks 39.3 pA holding 1 and 39.6 pA holding 0 at tt, 25 °C with WBL low (``hold1_pa`` and ``hold0_pa`` of the leak bench in that run). The transient cross-check of the leak bench gives 0.9908 at tt, 25 °C against 0.9905 and 0.9913 from ``.op``.
 
+pr9t2
+-----
+
+The mirrored pair ``pr9t2`` is what the array steps. Row 1 is row 0 mirrored about the centre line of the VDD rail, so the two rows share that rail, its n-well tie and one n-well over both PMOS rows. Each outer edge carries a VSS rail with its substrate tie, and a column of pairs stepped at 8.42 um puts these rails on top of each other, so every rail and tie is shared in the array. WBL and RBL run through both rows on one third-metal track each, and the row lines keep their row's number (``WL0``, ``WL1`` and so on). The schematic is rendered flat from the ``[pr9t]`` table, so LVS compares all 18 devices and their sizes.
+
+.. list-table:: Area per bit
+   :header-rows: 1
+
+   * - Cell
+     - Outline (um)
+     - Area per bit (um2)
+   * - ``pr9t``
+     - 3.67 x 5.10
+     - 18.717
+   * - ``pr9t2`` on its own
+     - 3.67 x 9.20
+     - 16.882
+   * - ``pr9t2`` stepped in a column, pitch 8.42 um
+     - 3.67 x 8.42
+     - 15.451
+
+The outlines are signoff's ``pr9t.area_um2`` (18.717) and ``pr9t2.area_um2`` (33.764). The stepped figure takes the pitch between the two VSS rails of the drawn pair. A stack of three pairs at that pitch passes the kit's DRC deck when run through ``signoff run --only drc`` on a configuration that lists the stack alone. It is not part of CI.
+
+The project row ``pair_spread`` holds the standby current of the four stored words of the extracted pair within 10 %, with WBL low and high, at every corner and at -40, 25 and 125 °C. ``signoff sim signoff/array8x8.toml pair_leak`` on commit 2a1c824 gave 0.012 % to 3.306 % over the 30 values, the worst at sf, -40 °C. Words 01 and 10 draw the same current, so the mirror itself adds nothing. The spread comes from the cells' own small imbalance, which the two rows add up in words 00 and 11.
+
 Write study
 -----------
 

@@ -8,7 +8,7 @@ from . import sizes
 
 TEMPLATES = Path(__file__).with_name("templates")
 OUT = Path("build") / "netlists"
-CELLS = ("pr9t", "pr9t2")
+CELLS = ("pr9t", "pr9t2", "rowdrv")
 # cells drawn from another cell's sizes table
 SIZES_OF = {"pr9t2": "pr9t"}
 
