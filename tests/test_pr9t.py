@@ -53,7 +53,7 @@ def test_the_layout_follows_the_sizes_file(tmp_path):
     size_of["MDR"] = rules.check("sg13_lv_pmos", 0.5, 0.13)
     library = tmp_path / "devices.gds"
     devices.build(list({s.name: s for s in size_of.values()}.values()) + [devices.NTAP, devices.PTAP], library)
-    drawn = pr9t.draw(size_of, library=library)
+    drawn = pr9t.draw(size_of=size_of, library=library)
     assert drawn.layout.has_cell("pmos_w500_l130_f1")
     assert [line for line in drawn.netlist if line.startswith("XMDR")] == \
         ["XMDR RBL QB VVSS VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1"]

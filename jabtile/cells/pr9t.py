@@ -1,5 +1,8 @@
 """The PR9T bitcell: two shared-diffusion device rows, taps, and ports on metal."""
 
+import sys
+from pathlib import Path
+
 import klayout.db as db
 
 from .. import devices, prims, rules, sizes
@@ -24,6 +27,7 @@ PAD_H = 290
 STRAP_H = 430         # a 210 nm contact strap with a via, 0.09 um2
 TRACK = 410           # second-metal pitch
 NWELL_ENCLOSURE = 310
+CONTACT_PITCH = CONT + SPACE_CONT
 
 
 def _centre(box):
@@ -34,46 +38,123 @@ def _centre_y(box):
     return (box.bottom + box.top) // 2
 
 
-class _Row:
-    """A diffusion chain placed with its activ centred on y.
+class _Chain:
+    """A chain of single-finger devices with the gap at each joint, before it is drawn.
 
-    Neighbours of equal width share one contact column. Where the width changes, the wider device
-    moves out by a contact pitch, so that the narrower gate's end cap keeps clear of the wider activ
-    (Gat.d), and the two contact columns are joined by activ and first metal.
+    A gap runs from one device's drain strip to the next device's source strip. Neighbours of equal width
+    share one contact column (gap 0). Where the width changes, the wider device moves out by at least a
+    contact pitch, so that the narrower gate's end cap keeps clear of the wider activ (Gat.d), and the two
+    contact columns are joined by activ and first metal. A shared column may be split in the same way, but
+    never by less than a contact pitch, because two contacts closer than that break Cnt.b.
     """
 
-    def __init__(self, cell, size_of, names, x0, y, library):
+    def __init__(self, layout, size_of, names, library):
+        self.names = list(names)
+        self.drawn = {name: prims.device(size_of[name].device, size_of[name].w_um, size_of[name].l_um,
+                                         size_of[name].fingers, layout=layout, library=library)
+                      for name in names}
+        self.widths = {name: size_of[name].w_nm for name in names}
+        self.steps = [size_of[a].w_nm != size_of[b].w_nm for a, b in zip(self.names, self.names[1:])]
+        self.gaps = [CONTACT_PITCH if step else 0 for step in self.steps]
+
+    def port(self, name, port):
+        return self.drawn[name].ports[port][0][1]
+
+    def origins(self):
+        """The x of each device cell's origin, the first device's at 0."""
+        xs = [0]
+        for gap, before, after in zip(self.gaps, self.names, self.names[1:]):
+            xs.append(xs[-1] + self.port(before, "D").left + gap - self.port(after, "S").left)
+        return dict(zip(self.names, xs))
+
+    def gate(self, name):
+        return self.port(name, "G").transformed(db.Trans(self.origins()[name], 0))
+
+    def joints(self, first, last):
+        """Indices of the joints between two devices; joint k follows device k."""
+        return range(self.names.index(first), self.names.index(last))
+
+    def lengthen(self, first, last, extra):
+        """Lengthen the chain between two devices: at a step where there is one, else by splitting a column."""
+        if extra == 0:
+            return
+        joints = self.joints(first, last)
+        stepped = [k for k in joints if self.steps[k]]
+        if not stepped and extra < CONTACT_PITCH:
+            raise rules.RuleError(f"pr9t layout: a shared contact column cannot split by {extra} nm")
+        self.gaps[stepped[0] if stepped else joints[0]] += extra
+
+
+def _line_up(nchain, pchain):
+    """Stretch both chains as little as possible, so that PD1 to PD2 spans PU1 to PU2.
+
+    The spans run from the left edge of the first gate to the right edge of the second. PD1 and PU1 then
+    share a left edge and PD2 and PU2 a right edge, so the shorter gate of each pair lies within the longer.
+    """
+    chains = ((nchain, "PD1", "PD2"), (pchain, "PU1", "PU2"))
+    spans = [chain.gate(last).right - chain.gate(first).left for chain, first, last in chains]
+    stepped = [any(chain.steps[k] for k in chain.joints(first, last)) for chain, first, last in chains]
+
+    def reachable(extra, has_step):
+        return extra == 0 or (extra > 0 and (has_step or extra >= CONTACT_PITCH))
+
+    # the shortest common span starts one of the four ranges
+    candidates = sorted({span + extra for span in spans for extra in (0, CONTACT_PITCH)})
+    target = next(c for c in candidates
+                  if all(reachable(c - span, has_step) for span, has_step in zip(spans, stepped)))
+    for (chain, first, last), span in zip(chains, spans):
+        chain.lengthen(first, last, target - span)
+
+
+class _Row:
+    """A chain drawn with its activ centred on y and its first device's origin at x0."""
+
+    def __init__(self, cell, chain, x0, y):
         self.placed = {}
         self.columns = []
         self.gates = {}
-        previous = None
-        for name in names:
-            drawn = prims.device(size_of[name].device, size_of[name].w_um, size_of[name].l_um,
-                                 size_of[name].fingers, layout=cell.layout(), library=library)
-            source = drawn.ports["S"][0][1]
-            drain = drawn.ports["D"][0][1]
-            activ = drawn.ports["activ"][0][1]
-            if previous is None:
-                x = x0
-            else:
-                shared = self.columns[-1]
-                x = shared.left - source.left
-                if size_of[name].w_nm != size_of[previous].w_nm:
-                    x += CONT + SPACE_CONT
-            trans = db.Trans(x, y - (activ.bottom + activ.top) // 2)
+        self.sources = {}
+        self.drains = {}
+        origins = chain.origins()
+        for index, name in enumerate(chain.names):
+            drawn = chain.drawn[name]
+            activ = chain.port(name, "activ")
+            trans = db.Trans(x0 + origins[name], y - _centre_y(activ))
             cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
             self.placed[name] = (drawn, trans)
-            here = source.transformed(trans)
-            if previous is None:
-                self.columns.append(here)
-            elif here != self.columns[-1]:
-                self._join(cell, self.columns[-1], here, min(size_of[name].w_nm, size_of[previous].w_nm), y)
-            self.columns.append(drain.transformed(trans))
-            self.gates[name] = drawn.ports["G"][0][1].transformed(trans)
-            previous = name
-        self.bottom = min(d.ports["activ"][0][1].transformed(t).bottom for d, t in self.placed.values())
-        self.top = max(d.ports["activ"][0][1].transformed(t).top for d, t in self.placed.values())
-        self.right = max(d.ports["activ"][0][1].transformed(t).right for d, t in self.placed.values())
+            self.sources[name] = chain.port(name, "S").transformed(trans)
+            self.drains[name] = chain.port(name, "D").transformed(trans)
+            self.gates[name] = chain.port(name, "G").transformed(trans)
+            if index == 0:
+                self.columns.append(self.sources[name])
+            elif chain.gaps[index - 1]:
+                before = chain.names[index - 1]
+                self._join(cell, self.columns[-1], self.sources[name],
+                           min(chain.widths[name], chain.widths[before]), y)
+                self._implant(cell, before, name)
+            self.columns.append(self.drains[name])
+        activs = [chain.port(name, "activ").transformed(self.placed[name][1]) for name in chain.names]
+        self.bottom = min(box.bottom for box in activs)
+        self.top = max(box.top for box in activs)
+        self.right = max(box.right for box in activs)
+
+    def _implant(self, cell, left, right):
+        """Carry the PMOS implant across a joint.
+
+        A stretched joint can open a gap between the two devices' pSD, and activ left without it in the
+        n-well ties the join to the well. The implant is as tall as the shorter device's, so it leaves no notch.
+        """
+        found = []
+        for name in (left, right):
+            drawn, trans = self.placed[name]
+            found += [box.transformed(trans) for box in prims.boxes(drawn.cell, "psd")]
+        if not found:
+            return
+        if len(found) != 2:
+            raise rules.RuleError(f"pr9t layout: {left} and {right} carry {len(found)} pSD shapes, not one each")
+        bottom = max(box.bottom for box in found)
+        top = min(box.top for box in found)
+        rect(cell, "psd", found[0].left, bottom, found[1].right, top)
 
     def _join(self, cell, left, right, width, y):
         rect(cell, "activ", left.right, y - width // 2, right.left, y + width // 2)
@@ -107,19 +188,34 @@ def _strap(cell, box, cy):
     square(cell, "via1", cx, cy, VIA)
 
 
-def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
-    """Draw pr9t from the sizes file; returns a prims.Drawn with ports and the drawn netlist."""
-    size_of = size_of or sizes.load("pr9t")
-    missing = set(GATES) - set(size_of)
-    if missing:
-        raise rules.RuleError(f"sizes.toml [pr9t] lacks {', '.join(sorted(missing))}")
+def draw(name="pr9t", size_of=None, layout=None, library=devices.DEVICES_GDS):
+    """Draw the bitcell `name` from its table of the sizes file, or from `size_of`.
+
+    Returns a prims.Drawn with the ports and the drawn netlist.
+    """
+    if not sizes.is_bitcell(name):
+        raise rules.RuleError(f"{name} is no PR9T cell; its name must be pr9t or begin with pr9t_")
+    if size_of is None:
+        size_of = sizes.load(name)
+    else:
+        sizes.check_bitcell(size_of, f"{name} sizes")
+    fingered = [device for device in sizes.BITCELL if size_of[device].fingers != 1]
+    if fingered:
+        raise rules.RuleError(f"{name} sizes: {', '.join(fingered)} has more than one finger; "
+                              f"the pr9t generator draws single-finger devices only")
     layout = layout or prims.new_layout()
-    cell = layout.create_cell("pr9t")
+    cell = layout.create_cell(name)
+
+    # both chains, stretched so that the inverter gates line up
+    nchain = _Chain(layout, size_of, NMOS_CHAIN, library)
+    pchain = _Chain(layout, size_of, PMOS_CHAIN, library)
+    mchain = _Chain(layout, size_of, ["MDR"], library)
+    _line_up(nchain, pchain)
 
     # NMOS row at y = 0
-    nrow = _Row(cell, size_of, NMOS_CHAIN, 0, 0, library)
+    nrow = _Row(cell, nchain, 0, 0)
     col = nrow.columns
-    q, qb, vss = col[1], col[4], col[3]
+    vss = col[3]
 
     # cross-coupling tracks between the rows
     track_b = nrow.top + 250 + CONT // 2
@@ -127,30 +223,30 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     prow_bottom = track_a + CONT // 2 + 50 + SPACE_M1
 
     # PMOS chain over the NMOS devices PD1, PGN, PD2, then MDR beside it
-    probe = prims.device(size_of["PU1"].device, size_of["PU1"].w_um, size_of["PU1"].l_um,
-                         size_of["PU1"].fingers, layout=layout, library=library)
-    half_p = max(size_of[n].w_nm for n in PMOS_CHAIN + ["MDR"]) // 2
+    half_p = max(chain.port(device, "activ").height() for chain in (pchain, mchain) for device in chain.names) // 2
     y_p = prow_bottom + half_p
-    x_p = nrow.gates["PD1"].left - probe.ports["G"][0][1].left
-    prow = _Row(cell, size_of, PMOS_CHAIN, x_p, y_p, library)
-    mdr = prims.device(size_of["MDR"].device, size_of["MDR"].w_um, size_of["MDR"].l_um,
-                       size_of["MDR"].fingers, layout=layout, library=library)
-    x_mdr = max(prow.right + SPACE_ACTIV, prow.columns[-1].right + SPACE_M1 - mdr.ports["S"][0][1].left)
-    mrow = _Row(cell, size_of, ["MDR"], x_mdr, y_p, library)
+    x_p = nrow.gates["PD1"].left - pchain.gate("PU1").left
+    prow = _Row(cell, pchain, x_p, y_p)
+    x_mdr = max(prow.right + SPACE_ACTIV, prow.columns[-1].right + SPACE_M1 - mchain.port("MDR", "S").left)
+    mrow = _Row(cell, mchain, x_mdr, y_p)
     pcol = prow.columns
     p_top = max(prow.top, mrow.top)
     p_bottom = min(prow.bottom, mrow.bottom)
 
-    # shared gates of the two inverters
+    # shared gates of the two inverters, joined at the width of the shorter gate
     for n_name, p_name in (("PD1", "PU1"), ("PD2", "PU2")):
         ng, pg = nrow.gates[n_name], prow.gates[p_name]
-        if (ng.left, ng.right) != (pg.left, pg.right):
+        inner = ng if ng.width() <= pg.width() else pg
+        if not all(g.left <= inner.left and inner.right <= g.right for g in (ng, pg)):
             raise rules.RuleError(f"pr9t layout: {n_name} and {p_name} gates do not line up")
-        rect(cell, "gatpoly", ng.left, ng.top, ng.right, pg.bottom)
+        rect(cell, "gatpoly", inner.left, ng.top, inner.right, pg.bottom)
 
     # Q and QB straps between the rows
-    for n_box, p_box in ((q, pcol[0]), (qb, pcol[3])):
-        rect(cell, "metal1", p_box.left, n_box.top, p_box.right, p_box.bottom)
+    straps = []
+    for n_box, p_box in ((nrow.sources["PD1"], prow.sources["PU1"]), (nrow.drains["PD2"], prow.drains["PU2"])):
+        straps.append(rect(cell, "metal1", min(n_box.left, p_box.left), n_box.top,
+                           max(n_box.right, p_box.right), p_box.bottom))
+    q, qb = straps
 
     # track B: Q to the gate of PD2/PU2, pad held clear of the QB strap
     half_pad = CONT // 2 + 50
@@ -261,35 +357,48 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
         "VDD": ("metal1", vdd_rail),
         "VSS": ("metal1", vss_rail),
     }
-    for name, (metal, box) in port_shapes.items():
-        prims.label(cell, metal, name, box)
+    for port, (metal, box) in port_shapes.items():
+        prims.label(cell, metal, port, box)
     rect(cell, "boundary", left, bottom, right, top)
 
-    netlist = _netlist(size_of, nrow, prow, mrow)
-    ports = {name: [shape] for name, shape in port_shapes.items()}
+    netlist = _netlist(name, size_of, nrow, prow, mrow)
+    ports = {port: [shape] for port, shape in port_shapes.items()}
     return prims.Drawn(layout, cell, ports, netlist)
 
 
-def _netlist(size_of, nrow, prow, mrow):
+def _netlist(name, size_of, nrow, prow, mrow):
     """The devices as drawn, from the chain nets; compared with the rendered schematic in a test."""
-    lines = [f".subckt pr9t {' '.join(PORTS)}"]
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
     for row, nets in ((nrow, NMOS_NETS), (prow, PMOS_NETS)):
-        for index, name in enumerate(row.placed):
-            drawn = row.placed[name][0]
-            body = "VSS" if size_of[name].pcell == "nmos" else "VDD"
-            lines.append(drawn.netlist[0].format(name=name, d=nets[index], g=GATES[name], s=nets[index + 1],
+        for index, device in enumerate(row.placed):
+            drawn = row.placed[device][0]
+            body = "VSS" if size_of[device].pcell == "nmos" else "VDD"
+            lines.append(drawn.netlist[0].format(name=device, d=nets[index], g=GATES[device], s=nets[index + 1],
                                                  b=body))
     drawn = mrow.placed["MDR"][0]
     lines.append(drawn.netlist[0].format(name="MDR", d="RBL", g="QB", s="VVSS", b="VDD"))
-    lines.append(".ends pr9t")
+    lines.append(f".ends {name}")
     return lines
 
 
-def main(out="build/pr9t.gds"):
-    drawn = draw()
-    drawn.layout.write(out)
+def main(argv=None):
+    """`python3 -m jabtile.cells.pr9t [NAME]` writes build/NAME.gds, pr9t when no name is given."""
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) > 1:
+        print(f"pr9t: give one cell name at most, not {' '.join(args)}", file=sys.stderr)
+        return 2
+    name = args[0] if args else "pr9t"
+    try:
+        drawn = draw(name)
+    except rules.RuleError as error:
+        print(f"pr9t: {error}", file=sys.stderr)
+        return 2
+    out = Path("build") / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawn.layout.write(str(out))
     print(f"wrote {out}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
