@@ -4,8 +4,9 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LAYOUTS := build/devices.gds build/pr9t.gds
-NETLISTS := build/netlists/pr9t.spice
+CELLS := pr9t pr9t_wide
+LAYOUTS := build/devices.gds $(CELLS:%=build/%.gds)
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SOURCES := $(wildcard jabtile/*.py jabtile/cells/*.py) jabtile/sizes.toml
 
 # one line per stage with its wall-clock seconds
@@ -29,14 +30,15 @@ netlists: $(NETLISTS)
 build/devices.gds: $(SOURCES) jabtile/klayout_pcells.py
 	$(PYTHON) -m jabtile.devices
 
-build/pr9t.gds: build/devices.gds $(SOURCES)
-	$(PYTHON) -m jabtile.cells.pr9t
+build/pr9t.gds build/pr9t_wide.gds: build/%.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.cells.pr9t $*
 
-build/netlists/%.spice: jabtile/templates/%.spice.j2 $(SOURCES)
+# one run renders every schematic; pr9t_wide shares the pr9t template
+$(NETLISTS) &: $(wildcard jabtile/templates/*.spice.j2) $(SOURCES)
 	$(PYTHON) -m jabtile.netlists
 
 # Magic's extraction through signoff, for the benches that run outside it
-extracted: build/extracted/pr9t.spice
+extracted: $(CELLS:%=build/extracted/%.spice)
 build/extracted/%.spice: build/%.gds build/netlists/%.spice signoff/array8x8.toml
 	signoff extract signoff/array8x8.toml $*
 

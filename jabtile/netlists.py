@@ -8,14 +8,17 @@ from . import sizes
 
 TEMPLATES = Path(__file__).with_name("templates")
 OUT = Path("build") / "netlists"
-CELLS = ("pr9t",)
+CELLS = ("pr9t", "pr9t_wide")
+
+# cells drawn from another cell's template with sizes of their own
+TEMPLATE_OF = {"pr9t_wide": "pr9t"}
 
 
 def render(cell, size_of=None):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    template = environment.get_template(f"{cell}.spice.j2")
-    return template.render(sizes=size_of or sizes.load(cell))
+    template = environment.get_template(f"{TEMPLATE_OF.get(cell, cell)}.spice.j2")
+    return template.render(cell=cell, sizes=size_of or sizes.load(cell))
 
 
 def write(cell, out_dir=OUT):

@@ -1,10 +1,10 @@
-* pr9t: PMOS-reading 9T bitcell, rendered by jabtile.netlists from jabtile/sizes.toml
+* {{ cell }}: PMOS-reading 9T bitcell, rendered by jabtile.netlists from jabtile/sizes.toml
 {%- macro mos(name, d, g, s) %}
 {%- set size = sizes[name] %}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ "VSS" if size.pcell == "nmos" else "VDD" }} {{ size.device }} w={{ "%g" % size.w_um }}u l={{ "%g" % size.l_um }}u ng={{ size.fingers }} m=1
 {%- endmacro %}
 
-.subckt pr9t WBL RBL WL WLPU WLPD VVSS VDD VSS
+.subckt {{ cell }} WBL RBL WL WLPU WLPD VVSS VDD VSS
 * gated inverter, driving Q
 {{- mos("PU1", "Q", "QB", "VP") }}
 {{- mos("PGP", "VP", "WLPU", "VDD") }}
@@ -18,4 +18,4 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ "VSS" if size.pcell == "nmos" else "VDD" 
 {{- mos("MAD", "WBL", "VSS", "QB") }}
 * read device
 {{- mos("MDR", "RBL", "QB", "VVSS") }}
-.ends pr9t
+.ends {{ cell }}
