@@ -19,6 +19,7 @@ GATES = {"AC1": "WL", "PD1": "QB", "PGN": "WLPD", "PD2": "Q", "MAD": "VSS",
          "PU1": "QB", "PGP": "WLPU", "PU2": "Q", "MDR": "QB"}
 
 SPACE_M1 = 180
+SPACE_M1_WIDE = 220      # beside a first-metal line over 0.3 um wide and 1 um long (M1.e)
 SPACE_ACTIV = 210
 SPACE_CONT = 180
 POLY_ENCLOSURE = 70
@@ -53,7 +54,7 @@ class _Chain:
         self.drawn = {name: prims.device(size_of[name].device, size_of[name].w_um, size_of[name].l_um,
                                          size_of[name].fingers, layout=layout, library=library)
                       for name in names}
-        self.widths = {name: size_of[name].w_nm for name in names}
+        self.heights = {name: self.port(name, "activ").height() for name in names}
         self.steps = [size_of[a].w_nm != size_of[b].w_nm for a, b in zip(self.names, self.names[1:])]
         self.gaps = [CONTACT_PITCH if step else 0 for step in self.steps]
 
@@ -69,6 +70,14 @@ class _Chain:
 
     def gate(self, name):
         return self.port(name, "G").transformed(db.Trans(self.origins()[name], 0))
+
+    def space_m1(self):
+        """First-metal space to the chain's columns, wider where a joined column makes a wide line."""
+        for gap, before, after in zip(self.gaps, self.names, self.names[1:]):
+            left, right = self.port(before, "D"), self.port(after, "S")
+            if gap and gap + right.width() > 1000 and max(left.height(), right.height()) > 300:
+                return SPACE_M1_WIDE
+        return SPACE_M1
 
     def joints(self, first, last):
         """Indices of the joints between two devices; joint k follows device k."""
@@ -130,7 +139,7 @@ class _Row:
             elif chain.gaps[index - 1]:
                 before = chain.names[index - 1]
                 self._join(cell, self.columns[-1], self.sources[name],
-                           min(chain.widths[name], chain.widths[before]), y)
+                           min(chain.heights[name], chain.heights[before]), y)
                 self._implant(cell, before, name)
             self.columns.append(self.drains[name])
         activs = [chain.port(name, "activ").transformed(self.placed[name][1]) for name in chain.names]
@@ -156,8 +165,9 @@ class _Row:
         top = min(box.top for box in found)
         rect(cell, "psd", found[0].left, bottom, found[1].right, top)
 
-    def _join(self, cell, left, right, width, y):
-        rect(cell, "activ", left.right, y - width // 2, right.left, y + width // 2)
+    def _join(self, cell, left, right, height, y):
+        # as tall as the shorter activ, which under 0.3 um is the contact head, so that it leaves no notch
+        rect(cell, "activ", left.right, y - height // 2, right.left, y + height // 2)
         joined = db.Box(left.left, min(left.bottom, right.bottom), right.right, max(left.top, right.top))
         rect(cell, "metal1", joined.left, joined.bottom, joined.right, joined.top)
         self.columns[-1] = joined
@@ -184,7 +194,8 @@ def _via_pad(cell, cx, cy):
 def _strap(cell, box, cy):
     """Widen a contact strip to take a via, keeping it 0.09 um2."""
     cx = _centre(box)
-    rect(cell, "metal1", cx - 105, box.bottom, cx + 105, max(box.top, box.bottom + STRAP_H))
+    bottom = min(box.bottom, cy - VIA // 2 - 50)
+    rect(cell, "metal1", cx - 105, bottom, cx + 105, max(box.top, bottom + STRAP_H, cy + VIA // 2 + 50))
     square(cell, "via1", cx, cy, VIA)
 
 
@@ -218,9 +229,10 @@ def draw(name="pr9t", size_of=None, layout=None, library=devices.DEVICES_GDS):
     vss = col[3]
 
     # cross-coupling tracks between the rows
-    track_b = nrow.top + 250 + CONT // 2
+    half_pad = CONT // 2 + 50
+    track_b = nrow.top + max(200, nchain.space_m1()) + half_pad
     track_a = track_b + 440
-    prow_bottom = track_a + CONT // 2 + 50 + SPACE_M1
+    prow_bottom = track_a + half_pad + pchain.space_m1()
 
     # PMOS chain over the NMOS devices PD1, PGN, PD2, then MDR beside it
     half_p = max(chain.port(device, "activ").height() for chain in (pchain, mchain) for device in chain.names) // 2
@@ -249,7 +261,6 @@ def draw(name="pr9t", size_of=None, layout=None, library=devices.DEVICES_GDS):
     q, qb = straps
 
     # track B: Q to the gate of PD2/PU2, pad held clear of the QB strap
-    half_pad = CONT // 2 + 50
     g = nrow.gates["PD2"]
     cx = qb.left - SPACE_M1 - CONT // 2
     _poly_pad(cell, g, cx, track_b)
