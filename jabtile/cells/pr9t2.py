@@ -11,7 +11,7 @@ PORTS = ["WBL", "RBL", "WL0", "WLPU0", "WLPD0", "VVSS0", "WL1", "WLPU1", "WLPD1"
 
 def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     """Row 0 as pr9t draws it and row 1 mirrored above it about the VDD rail."""
-    single = pr9t.draw(size_of or sizes.load("pr9t"), layout=layout, library=library)
+    single = pr9t.draw("pr9t", size_of=size_of or sizes.load("pr9t"), layout=layout, library=library)
     return prims.mirror(single, "VDD", "pr9t2", numbered=ROW_PORTS, order=PORTS)
 
 
