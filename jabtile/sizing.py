@@ -724,7 +724,7 @@ def size(out=sys.stdout):
 
     cold_read = currents[chosen]
     cold_hold, hot_hold = hold_current(standby_results, read_where), hold_current(standby_results, hot)
-    delay, _ = slow_column
+    delay, slow_slope = slow_column
     _, slope = fast_column
     report = [
         ("RBL capacitance, eight extracted cells and the sense input", f"{load * 1e15:.3f} fF"),
@@ -741,6 +741,7 @@ def size(out=sys.stdout):
         ("read-to-hold ratio, ff 125 C", f"{hot_read[0] / hot_hold:.4g}"),
         (f"time to {SWING_V * 1e3:.0f} mV by C dV / I, ss -40 C", f"{load * SWING_V / cold_read * 1e9:.4f} ns"),
         (f"time to {SWING_V * 1e3:.0f} mV, ss -40 C, seven cells at 1", f"{delay * 1e9:.4f} ns"),
+        (f"RBL slope {SLOPE_FROM_V:g} to {SWING_V:g} V, ss -40 C, seven cells at 1", f"{slow_slope * 1e-9:.3f} V/ns"),
         (f"RBL slope {SLOPE_FROM_V:g} to {SWING_V:g} V, ff -40 C, seven cells at 0", f"{slope * 1e-9:.3f} V/ns"),
     ]
     print("\nMDR from the read budget", file=out)
