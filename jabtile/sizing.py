@@ -703,7 +703,10 @@ def size(out=sys.stdout):
         print(f"\nstandby leakage, {state_name(key)}", file=out)
         print(format_table(TABLE_HEAD, leakage_table(one, zero)), file=out)
     worst = worst_ratio(ratios)
-    print(f"\nhold 1 over hold 0 supply current: {min(ratios.values()):.5f} to {max(ratios.values()):.5f}, "
+    agreement = max(abs(r.supply - r.sources) / r.sources for r in standby_results)
+    print(f"\nsupply current from the device terminals against the sources: at most {agreement:.2g} apart",
+          file=out)
+    print(f"hold 1 over hold 0 supply current: {min(ratios.values()):.5f} to {max(ratios.values()):.5f}, "
           f"furthest from 1 at {state_name(worst)} ({ratios[worst]:.5f})", file=out)
 
     # MDR from the read budget
