@@ -6,7 +6,7 @@ The sizes of every device live in ``jabtile/sizes.toml``. The layout code and th
 pr9t
 ----
 
-We keep minimum contacted devices and boost WL to 1.15 times VDD.
+We keep minimum contacted devices, except MDR, whose length comes from the read budget (see Sizing code below), and boost WL to 1.15 times VDD.
 
 .. list-table:: Device sizes in ``sizes.toml``
    :header-rows: 1
@@ -38,11 +38,11 @@ We keep minimum contacted devices and boost WL to 1.15 times VDD.
    * - MDR
      - sg13_lv_pmos
      - 0.30
-     - 0.13
+     - 1.06
 
 W 0.3 um is the narrowest width that the PCell draws with a straight diffusion and a contact at each end. The word-line level is the parameter ``wl_boost`` of ``benches/write.sp``. It stands for the row driver's bootstrap until that driver is drawn.
 
-The figures below are from ``signoff run signoff/array8x8.toml`` in ``.ci/run`` on a clean clone of commit 814c24f, on the extracted cell with ``parasitics = "rc"``, at the sizes above and ``wl_boost`` 1.15.
+The figures below are from ``signoff run signoff/array8x8.toml`` in ``.ci/run`` on a clean clone of commit 814c24f, on the extracted cell with ``parasitics = "rc"``, at the sizes above with MDR still at L 0.13 um and ``wl_boost`` 1.15. The figures at the present MDR are under Sizing code below.
 
 .. list-table::
    :header-rows: 1
@@ -125,3 +125,289 @@ Pulse width
 ~~~~~~~~~~~
 
 The write bench follows the planned write cycle, with WL high for two ticks of 1.25 ns. A first pass of the study used a 1 ns WL pulse. There, write 1 at ss, -40 °C failed at a boost of 1.10 for all five attempts, and attempt A gave only 146 mV at 1.15. We read this as the slow end of a 1 passed by an NMOS, whose current falls away as Q nears WL less the threshold, and the threshold is highest when cold. A shorter write pulse in the controller would need the study again.
+
+Sizing code
+-----------
+
+``jabtile/sizing.py`` sizes ``pr9t``. We run it as ``python3 -m jabtile.sizing pr9t``, and the command line will call it as ``jabtile size pr9t``. It takes the inverters, the power gates and AC1 as they stand in ``sizes.toml``, refuses the file if PU1 and PU2, PD1 and PD2 or AC1 and MAD differ, and chooses MDR. It snaps every size to the size rules and rewrites only the ``[pr9t]`` table, so other tables of the file stay as they were. Every ngspice run has a folder of its own under ``build/sizing/`` and one thread, and three run at a time. The whole run takes about 15 s.
+
+Standby leakage
+~~~~~~~~~~~~~~~
+
+The code runs ``.op`` on the schematic cell with the standby bias of ``benches/leak.sp`` at all five corners at -40, 25 and 125 °C, holding 1 and 0, with WBL low and high. It reads the PSP model's own currents for each device and sums them into three parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - PSP quantities
+   * - channel
+     - ``ids``, counted only for a device that is off in that state
+   * - junction
+     - ``ijs``, ``ijd``, ``igidl``, ``igisl``
+   * - gate
+     - ``igs``, ``igd``, ``igb``
+
+A conducting device's channel only carries the leakage of the devices in series with it, so the tables show "on" there. The supply current is formed separately, as the sum of the terminal currents of every device terminal on VDD, WLPD and, when it is high, WBL. The code fails unless that sum agrees with the sources' current to 1e-4. Over the 60 runs they are at most 1.3e-5 apart. Two details of the model matter here. PSP reports ``ide`` and ``ise`` for its internal drain, which is the instance's source when ``sdint`` is -1, and with the signs of an NMOS. It also puts a fixed 1e-15 S between drain and source (``GMIN`` in the kit's PSP103 source) that neither current includes and that ngspice's ``gmin`` option does not change. The code allows for all three.
+
+The tables below are from ``python3 -m jabtile.sizing pr9t`` at the sizes above, in pA, with WBL low. Hold 1 is on the left and hold 0 on the right. The inverters' off pair is PD1 with PU2 when holding 1 and PU1 with PD2 when holding 0.
+
+.. list-table:: tt, 1.20 V, 25 °C
+   :header-rows: 1
+
+   * - Devices
+     - Hold 1 channel
+     - junction
+     - gate
+     - total
+     - Hold 0 channel
+     - junction
+     - gate
+     - total
+     - Ratio of totals
+   * - inverters, off pair
+     - 17.87
+     - 0.043
+     - 0.577
+     - 18.50
+     - 17.87
+     - 0.043
+     - 0.577
+     - 18.50
+     - 1
+   * - inverters, on pair
+     - on
+     - 0.000
+     - 8.747
+     - 8.747
+     - on
+     - 0.000
+     - 8.747
+     - 8.747
+     - 1
+   * - AC1 with MAD
+     - 4.796
+     - 0.001
+     - 0.338
+     - 5.136
+     - 4.796
+     - 0.001
+     - 0.338
+     - 5.136
+     - 1
+   * - MDR
+     - 0
+     - 0.010
+     - 0.000
+     - 0.010
+     - 0
+     - 0.084
+     - 0.478
+     - 0.562
+     - 0.0187
+   * - PGP with PGN
+     - on
+     - 0.000
+     - 8.747
+     - 8.747
+     - on
+     - 0.000
+     - 8.747
+     - 8.747
+     - 1
+   * - all devices
+     - 22.67
+     - 0.055
+     - 18.41
+     - 41.14
+     - 22.67
+     - 0.128
+     - 18.89
+     - 41.69
+     - 0.9868
+   * - supply current
+     -
+     -
+     -
+     - 41.14
+     -
+     -
+     -
+     - 41.69
+     - 0.9868
+
+.. list-table:: sf, 1.08 V, -40 °C, the state furthest from a ratio of 1
+   :header-rows: 1
+
+   * - Devices
+     - Hold 1 channel
+     - junction
+     - gate
+     - total
+     - Hold 0 channel
+     - junction
+     - gate
+     - total
+     - Ratio of totals
+   * - inverters, off pair
+     - 1.699
+     - 0.002
+     - 0.260
+     - 1.961
+     - 1.699
+     - 0.002
+     - 0.260
+     - 1.961
+     - 1
+   * - inverters, on pair
+     - on
+     - 0.000
+     - 3.549
+     - 3.549
+     - on
+     - 0.000
+     - 3.549
+     - 3.549
+     - 1
+   * - AC1 with MAD
+     - 0.009
+     - 0.000
+     - 0.056
+     - 0.065
+     - 0.009
+     - 0.000
+     - 0.056
+     - 0.065
+     - 1
+   * - MDR
+     - 0
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0
+     - 0.003
+     - 0.409
+     - 0.412
+     - 2.3e-6
+   * - PGP with PGN
+     - on
+     - 0.000
+     - 3.549
+     - 3.549
+     - on
+     - 0.000
+     - 3.549
+     - 3.549
+     - 1
+   * - all devices
+     - 1.709
+     - 0.002
+     - 7.414
+     - 9.124
+     - 1.709
+     - 0.005
+     - 7.823
+     - 9.536
+     - 0.9568
+   * - supply current
+     -
+     -
+     -
+     - 9.127
+     -
+     -
+     -
+     - 9.540
+     - 0.9568
+
+The row of all devices sums the parts, while the supply current is the exact figure, and at these two points they agree to 0.1 %. Over all 30 states the schematic's ratio runs from 0.95678 to 0.99975. The inverters, the power gates and AC1 with MAD balance exactly, and the whole imbalance is MDR. When the cell holds 0, QB puts MDR's gate at VDD over a source and drain at VSS, and the gate tunnels through its overlaps, 0.41 pA of the 9.54 pA at sf, -40 °C. That current follows MDR's width and not its length, and lengthening MDR from 0.13 to 1.06 um moved the lowest ratio only from 0.95679 to 0.95678. A device that put the same gate overlap on Q would cancel it. The ratio meets its limit of 0.8 without one, so we leave it.
+
+Read device
+~~~~~~~~~~~
+
+MDR's read current is its current with the selected row's VVSS at VDD, RBL at VSS and the cell holding 1 (QB low). The target comes from the read budget at ss, 1.08 V, -40 °C. RBL must lead the reference by 150 mV within 0.5 ns, which is 40 mV for the sense amplifier's offset at three sigma, the specification's 50 mV, and 60 mV kept for the reference and the replica. The reference conducts half the read-1 current, so RBL itself must swing about 300 mV in 0.5 ns.
+
+The load on RBL is measured by a transient at ss, -40 °C on eight instances of the extracted ``pr9t``, all unselected, four holding 1 and four holding 0, with the sense amplifier's input on RBL. That input is a PMOS of W 1 um, L 0.13 um with its gate on RBL and an isolation NMOS of W 0.3 um, L 0.13 um with its drain on RBL and its gate at VDD. The PMOS's source and drain sit at VDD, where its gate sees the inverted channel, the larger of its two loads. A DC current of 1 uA charges RBL, and C = I Δt / ΔV between 0.05 and 0.25 V.
+
+A wider MDR is not better. With the minimum MDR, RBL rises at about 10 V/ns at ff, 1.32 V, -40 °C, and the sense amplifier samples it one gate delay after the replica's trip, so the weakest MDR that meets the target at ss is best. The code tries W 0.3 um with L from 0.13 to 2.0 um on the 5 nm grid at ss, -40 °C and keeps the candidate with the least current that still reaches the target with a 40 % margin. We keep W at 0.3 um because the generator does not draw a narrower MDR clean yet. With MDR at W 0.2 um, L 0.13 um, ``signoff run signoff/array8x8.toml --only drc,lvs`` on a copy of the tree fails DRC on ``V1.c1``.
+
+The margin is 40 % because the column transient takes longer than C ΔV / I. The current falls as RBL rises, and a long MDR draws part of its channel charge from RBL as it turns on. At the chosen size the transient takes 20 % longer than C ΔV / I, and the remainder covers MDR's mismatch, the pre-discharge device and the wire outside the cells, none of which the measured load contains.
+
+The two time checks run on the same column with the candidate's length written into the extracted MDR. Only L changes, so MDR's diffusions and with them RBL's junction load stay as drawn. For the time to 300 mV the selected row's VVSS rises in 20 ps, the time runs from its 50 % point, and the seven other cells hold 1, which loads RBL most. For the slope at ff the seven others hold 0, which lets RBL rise fastest. The code fails rather than write a size whose time to 300 mV at ss exceeds 0.5 ns.
+
+The load depends on the drawn cell, so the choice was iterated through the layout. The first run, on the extraction with MDR at L 0.13 um, measured 9.263 fF and chose L 1.02 um. After ``make`` the extraction gave 8.937 fF and the code chose L 1.06 um. A third run on the extraction of L 1.06 um chose L 1.06 um again. The figures below are from that run, ``python3 -m jabtile.sizing pr9t``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - RBL capacitance, eight extracted cells and the sense input
+     - 8.937 fF
+   * - target current, 300 mV in 0.5 ns
+     - 5.362 uA
+   * - required with the 40 % margin
+     - 7.507 uA
+   * - chosen MDR
+     - W 0.30 um, L 1.06 um
+   * - next weaker candidate, L 1.065 um, refused
+     - 7.489 uA
+   * - read current, ss, -40 °C
+     - 7.522 uA
+   * - read current, ff, 125 °C
+     - 11.607 uA
+   * - standby current, the largest of the four states, ss, -40 °C
+     - 2.067 pA
+   * - standby current, the largest of the four states, ff, 125 °C
+     - 9777 pA
+   * - read-to-hold current ratio, ss, -40 °C
+     - 3.64e6
+   * - read-to-hold current ratio, ff, 125 °C
+     - 1187
+   * - time to 300 mV by C ΔV / I, ss, -40 °C
+     - 0.357 ns
+   * - time to 300 mV by transient, ss, -40 °C
+     - 0.429 ns
+   * - RBL slope from 0.1 to 0.3 V, ss, -40 °C
+     - 0.829 V/ns
+   * - RBL slope from 0.1 to 0.3 V, ff, 1.32 V, -40 °C
+     - 1.849 V/ns
+
+The slopes fit the sense timing. The replica trips at about 0.1 V of RBL and the sample follows one buffer delay later, 170 ps at ss and 70 ps at ff, so the sampled read-1 level is about 0.1 + 0.829 × 0.17 = 0.24 V at ss and 0.1 + 1.849 × 0.07 = 0.23 V at ff, both inside the planned 0.2 to 0.3 V.
+
+``tests/test_sizing.py`` checks the code against two independent figures. The summed supply current at tt, 25 °C agrees with ``hold1_pa`` and ``hold0_pa`` of ``signoff sim signoff/array8x8.toml leak --corner tt --schematic`` within 2 % (41.14 pA against 41.1392 pA holding 1 with WBL low). MDR's read current at tt, 25 °C agrees with C dV/dt of the same MDR charging 1 pF from 10 to 30 mV within 10 % (9.837 uA from ``.op`` against 9.830 uA from the transient). The bracketed figures are from the run logs of ``python3 -m pytest -q tests/test_sizing.py``.
+
+Sign-off at the new size
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lengthened MDR is drawn clean in DRC and LVS (``signoff run signoff/array8x8.toml --only drawn -v``). The figures below are from ``signoff run signoff/array8x8.toml -j 3`` on the extracted cell at commit 2f503a8. The earlier column is the run of 814c24f quoted above, which a local run at 0e74c21 reproduced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - MDR L 0.13 um
+     - MDR L 1.06 um
+     - Worst point now
+   * - ``cell_ratio``
+     - 0.96684 to 0.99986
+     - 0.96763 to 0.99986
+     - sf, -40 °C
+   * - ``hold_snm``
+     - 435.85 mV
+     - 435.86 mV
+     - fs
+   * - ``write_trip``
+     - 485.16 mV
+     - 469.86 mV
+     - ss, -40 °C, writing 1
+   * - ``write_gate_voltage``
+     - 1.518 V
+     - 1.518 V
+     - ff
+   * - ``pr9t.area_um2``
+     - 18.717
+     - 23.46
+     -
+
+The cell grows by a quarter. The write margin falls by 15 mV where writing 1 is weakest. We read that as MDR's larger gate on QB, which the second inverter must discharge within the word-line pulse. The margin is still three times its limit of 150 mV. The patch of the fault ``wide_balancer_cell`` carries the ``[pr9t]`` table as context, so it was regenerated against the new file, and the fault still fails ``cell_ratio``.
