@@ -28,3 +28,5 @@ CI may run on a machine with 2 cores, so each stage is planned for 2 cores and 6
      - 43
 
 A local ``signoff run`` of the same tree took 36 s of wall time and 230 s of processor time, so the signoff stage needs about 4 core-minutes and should take two to three minutes on 2 cores. The whole of ``.ci/run`` took 75 s here. The later steps bring the array, the read benches and the pattern runs, which hold most of the 86 planned core-minutes.
+
+``tests/test_sizing.py`` adds 28 tests to the pytest stage. Locally ``python3 -m pytest -q tests/test_sizing.py`` takes 2.5 s of wall time and 3.7 s of processor time, with four standby runs, one leak bench run through ``signoff sim``, and one operating point and one transient of the read device. The sizing code itself is not part of CI. A run of ``python3 -m jabtile.sizing pr9t`` takes about 15 s of wall time and 30 s of processor time on three workers.
