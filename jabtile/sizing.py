@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, netlists, rules, sizes
+from . import netlists, rules, sizes
 
 CELL = "pr9t"
 RUNS = Path("build") / "sizing"
@@ -159,8 +159,31 @@ def header(title, process, temp, vdd):
     ])
 
 
+LIMITS = Path("signoff") / "array8x8.limits.toml"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """The corners of the limits file."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in table.get("corner", [])]
+    if not found:
+        raise SizingError(f"{path} names no corner")
+    return found
+
+
 def corner(name):
-    for found in bench.corners():
+    for found in corners():
         if found.name == name:
             return found
     raise SizingError(f"the limits file has no corner {name}")
@@ -288,8 +311,8 @@ def standby(where, value, wbl_high, size_of):
 
 def points(temps=TEMPS, names=None):
     """Every corner of the limits file at every temperature, as corners with that temperature."""
-    found = [c for c in bench.corners() if names is None or c.name in names]
-    return [bench.Corner(c.name, c.process, c.vdd, float(t)) for c in found for t in temps]
+    found = [c for c in corners() if names is None or c.name in names]
+    return [Corner(c.name, c.process, c.vdd, float(t)) for c in found for t in temps]
 
 
 def standby_jobs(size_of, where_list):
@@ -503,7 +526,7 @@ def column_times(log, where, vdd, stored_ones, names):
 
 def capacitance(mdr, size_of):
     """RBL's capacitance in F: eight unselected extracted cells and the sense input, charged by CHARGE_A."""
-    where = bench.Corner(READ_CORNER, corner(READ_CORNER).process, corner(READ_CORNER).vdd, READ_TEMP)
+    where = Corner(READ_CORNER, corner(READ_CORNER).process, corner(READ_CORNER).vdd, READ_TEMP)
     folder = RUNS / "column" / "charge"
     log = simulate(folder, column_deck(where, extracted_cell(mdr, size_of), "charge"))
     times = column_times(log, str(folder), where.vdd, {1, 2, 3, 4}, ("t_from", "t_to"))
@@ -685,7 +708,7 @@ def size(out=sys.stdout):
     given = as_given(sizes.load(CELL))
     where_all = points()
     read_point = corner(READ_CORNER)
-    read_where = bench.Corner(read_point.name, read_point.process, read_point.vdd, READ_TEMP)
+    read_where = Corner(read_point.name, read_point.process, read_point.vdd, READ_TEMP)
     mdrs = candidates(given)
 
     # standby, capacitance and candidates
@@ -717,8 +740,8 @@ def size(out=sys.stdout):
 
     slope_point = corner(SLOPE_CORNER)
     hot_point = corner(HOT_CORNER)
-    hot = bench.Corner(hot_point.name, hot_point.process, hot_point.vdd, HOT_TEMP)
-    fast = bench.Corner(slope_point.name, slope_point.process, slope_point.vdd, SLOPE_TEMP)
+    hot = Corner(hot_point.name, hot_point.process, hot_point.vdd, HOT_TEMP)
+    fast = Corner(slope_point.name, slope_point.process, slope_point.vdd, SLOPE_TEMP)
     hot_read, slow_column, fast_column = run_all([
         (read_current, (hot, given, [chosen], "chosen")),
         (column_read, (read_where, chosen, given, 1, "ss_-40")),
@@ -764,7 +787,7 @@ def main(argv=None):
         if argv[0] != CELL:
             raise SizingError(f"cell {argv[0]!r} is not sized by jabtile.sizing ({CELL} is)")
         size()
-    except (SizingError, rules.RuleError, bench.BenchError) as error:
+    except (SizingError, rules.RuleError) as error:
         print(f"jabtile size: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,9 +1,10 @@
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from jabtile import bench, rules, sizes, sizing
+from jabtile import rules, sizes, sizing
 
 LEAK_LOG = Path("build") / "signoff" / "array8x8.sim.leak" / "spec" / "leak" / "tt_temp_25" / "run.log"
 
@@ -111,7 +112,9 @@ def test_the_supply_current_agrees_with_the_leak_bench(standby_tt):
     LEAK_LOG.unlink(missing_ok=True)
     subprocess.run(["signoff", "sim", "signoff/array8x8.toml", "leak", "--corner", "tt", "--schematic"],
                    capture_output=True, check=True, timeout=300)
-    figures = bench.parse_figures(LEAK_LOG.read_text())
+    figures = {}
+    for name, value in re.findall(r"^(hold[01]_pa) = (\S+)$", LEAK_LOG.read_text(), re.M):
+        figures.setdefault(name, []).append(float(value))
     ours = {(r.value, r.wbl_high): r.supply * 1e12 for r in results}
     leak = {(1, False): figures["hold1_pa"][0], (0, False): figures["hold0_pa"][0],
             (1, True): figures["hold1_pa"][1], (0, True): figures["hold0_pa"][1]}
