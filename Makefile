@@ -4,8 +4,8 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LAYOUTS := build/devices.gds build/pr9t.gds build/pr9t2.gds
-NETLISTS := build/netlists/pr9t.spice build/netlists/pr9t2.spice
+LAYOUTS := build/devices.gds build/pr9t.gds build/pr9t2.gds build/rowdrv.gds
+NETLISTS := build/netlists/pr9t.spice build/netlists/pr9t2.spice build/netlists/rowdrv.spice
 SOURCES := $(wildcard jabtile/*.py jabtile/cells/*.py) jabtile/sizes.toml
 
 # one line per stage with its wall-clock seconds
@@ -35,11 +35,14 @@ build/pr9t.gds: build/devices.gds $(SOURCES)
 build/pr9t2.gds: build/devices.gds $(SOURCES)
 	$(PYTHON) -m jabtile.cells.pr9t2
 
+build/rowdrv.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.cells.rowdrv
+
 build/netlists/%.spice: jabtile/templates/%.spice.j2 $(SOURCES)
 	$(PYTHON) -m jabtile.netlists
 
 # Magic's extraction through signoff, for the benches that run outside it
-extracted: build/extracted/pr9t.spice build/extracted/pr9t2.spice
+extracted: build/extracted/pr9t.spice build/extracted/pr9t2.spice build/extracted/rowdrv.spice
 build/extracted/%.spice: build/%.gds build/netlists/%.spice signoff/array8x8.toml
 	signoff extract signoff/array8x8.toml $*
 
