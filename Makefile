@@ -4,9 +4,9 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := pr9t pr9t_wide pr9t2
+CELLS := pr9t pr9t_wide pr9t2 rowdrv
 LAYOUTS := build/devices.gds $(CELLS:%=build/%.gds)
-NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/rowdrv.spice
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SOURCES := $(wildcard jabtile/*.py jabtile/cells/*.py) jabtile/sizes.toml
 
 # one line per stage with its wall-clock seconds
@@ -35,6 +35,9 @@ build/pr9t.gds build/pr9t_wide.gds: build/%.gds: build/devices.gds $(SOURCES)
 
 build/pr9t2.gds: build/devices.gds $(SOURCES)
 	$(PYTHON) -m jabtile.cells.pr9t2
+
+build/rowdrv.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.cells.rowdrv
 
 # one run renders every schematic; pr9t_wide shares the pr9t template
 $(NETLISTS) &: $(wildcard jabtile/templates/*.spice.j2) $(SOURCES)
