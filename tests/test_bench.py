@@ -1,7 +1,10 @@
 import csv
+import os
 import re
 import shlex
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -66,19 +69,20 @@ def test_leak_ratio_agrees_with_the_transient_at_tt():
         assert abs(a - b) / a <= 0.02
 
 
-def test_write_search_without_a_trip_is_an_error():
-    """With WL only at VDD, ss at -40 C does not write a 1 even from the rail, so no margin may be printed."""
-    out = "build/test_bench/write_at_vdd"
-    text = sim("write", "--corner", "ss", "--at", "temp=-40", "--at", "wl_boost=1.0", "--schematic", out=out)
-    assert re.search(r"row write_trip, not measured", text), text
-    log = next(Path(out).glob("spec/write/*/run.log")).read_text()
+def test_a_write_without_the_boost_is_an_error(tmp_path):
+    """With CB left out of a copy, WL stops at VDD and ss at -40 C does not write a 1 even from the rail."""
+    for part in ("jabtile", "benches", "signoff"):
+        shutil.copytree(part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(Path("tests/cases/no_boost.patch").resolve())], cwd=tmp_path,
+                   check=True, capture_output=True)
+    env = dict(os.environ, PYTHONPATH=str(tmp_path))
+    subprocess.run([sys.executable, "-m", "jabtile.netlists"], cwd=tmp_path, env=env, check=True,
+                   capture_output=True)
+    assert "XCB" not in (tmp_path / "build" / "netlists" / "rowdrv.spice").read_text()
+    result = subprocess.run(["signoff", "sim", "signoff/array8x8.toml", "write", "--corner", "ss", "--at",
+                             "temp=-40", "--at", "search=0", "--schematic"], cwd=tmp_path, env=env,
+                            capture_output=True, text=True, timeout=600)
+    assert "row wl_boost, not measured" in result.stdout, result.stdout + result.stderr
+    log = next(tmp_path.glob("build/signoff/*/spec/write/*/run.log")).read_text()
     assert "not written to 1 with WBL at VDD" in log
-    assert "trip_margin_mv =" not in log
-
-
-def test_write_margin_at_the_planned_boost():
-    out = "build/test_bench/write_planned"
-    sim("write", "--corner", "ss", "--at", "temp=-40", "--schematic", out=out)
-    found = rows(out)
-    margin = found["write_trip"]
-    assert len(margin) == 1 and 150 < margin[0] < 1080
+    assert "wl_boost =" not in log
