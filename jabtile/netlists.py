@@ -8,7 +8,7 @@ from . import sizes
 
 TEMPLATES = Path(__file__).with_name("templates")
 OUT = Path("build") / "netlists"
-CELLS = ("pr9t", "pr9t_wide", "pr9t2", "rowdrv")
+CELLS = ("pr9t", "pr9t_wide", "pr9t2", "rowdrv", "sense_amp")
 
 # cells drawn from another cell's template with sizes of their own
 TEMPLATE_OF = {"pr9t_wide": "pr9t"}

@@ -80,9 +80,9 @@ def test_a_write_without_the_boost_is_an_error(tmp_path):
                    capture_output=True)
     assert "XCB" not in (tmp_path / "build" / "netlists" / "rowdrv.spice").read_text()
     result = subprocess.run(["signoff", "sim", "signoff/array8x8.toml", "write", "--corner", "ss", "--at",
-                             "temp=-40", "--at", "search=0", "--schematic"], cwd=tmp_path, env=env,
+                             "temp=-40", "--schematic"], cwd=tmp_path, env=env,
                             capture_output=True, text=True, timeout=600)
-    assert "row wl_boost, not measured" in result.stdout, result.stdout + result.stderr
+    assert "row write_trip, not measured" in result.stdout, result.stdout + result.stderr
     log = next(tmp_path.glob("build/signoff/*/spec/write/*/run.log")).read_text()
     assert "not written to 1 with WBL at VDD" in log
     assert "wl_boost =" not in log

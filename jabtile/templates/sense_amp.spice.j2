@@ -1,0 +1,36 @@
+* sense_amp: pulsed PMOS-input latch with isolated inputs, rendered by jabtile.netlists from jabtile/sizes.toml
+{%- macro mos(name, d, g, s, size) %}
+{%- set size = sizes[size] %}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ "VSS" if size.pcell == "nmos" else "VDD" }} {{ size.device }} w={{ "%g" % size.w_um }}u l={{ "%g" % size.l_um }}u ng={{ size.fingers }} m=1
+{%- endmacro %}
+
+.subckt sense_amp RBL REF ISO SAE DOUT VDD VSS
+* isolation: the pair's gates follow the bitlines while ISO is high and hold them once it falls
+{{- mos("ISO_R", "RBL", "ISO", "INR", "ISO") }}
+{{- mos("ISO_F", "REF", "ISO", "INF", "ISO") }}
+* tail, switched on while SAE is high
+{{- mos("SAE_P", "SAE_N", "SAE", "VDD", "SAE_P") }}
+{{- mos("SAE_N", "SAE_N", "SAE", "VSS", "SAE_N") }}
+{{- mos("TAIL", "TAIL", "SAE_N", "VDD", "TAIL") }}
+* input pair as two fingers a side in common centroid, with a dummy at each end
+{{- mos("PAIR_RA", "XR", "INR", "TAIL", "PAIR_R") }}
+{{- mos("PAIR_RB", "XR", "INR", "TAIL", "PAIR_R") }}
+{{- mos("PAIR_FA", "XF", "INF", "TAIL", "PAIR_F") }}
+{{- mos("PAIR_FB", "XF", "INF", "TAIL", "PAIR_F") }}
+{{- mos("DUMMY_L", "TAIL", "VDD", "TAIL", "DUMMY") }}
+{{- mos("DUMMY_R", "TAIL", "VDD", "TAIL", "DUMMY") }}
+* cross-coupled load and the reset that holds both latch nodes low between reads
+{{- mos("LOAD_R", "XR", "XF", "VSS", "LOAD") }}
+{{- mos("LOAD_F", "XF", "XR", "VSS", "LOAD") }}
+{{- mos("RESET_R", "XR", "SAE_N", "VSS", "RESET") }}
+{{- mos("RESET_F", "XF", "SAE_N", "VSS", "RESET") }}
+* output latch: XF high sets DOUT, XR high clears it, both low hold it
+{{- mos("OUT_PA", "OUT_M", "XR", "VDD", "LATCH_P") }}
+{{- mos("OUT_PB", "DOUT", "DOUT_N", "OUT_M", "LATCH_P") }}
+{{- mos("OUT_NA", "DOUT", "XR", "VSS", "LATCH_N") }}
+{{- mos("OUT_NB", "DOUT", "DOUT_N", "VSS", "LATCH_N") }}
+{{- mos("OUTN_PA", "OUTN_M", "XF", "VDD", "LATCH_P") }}
+{{- mos("OUTN_PB", "DOUT_N", "DOUT", "OUTN_M", "LATCH_P") }}
+{{- mos("OUTN_NA", "DOUT_N", "XF", "VSS", "LATCH_N") }}
+{{- mos("OUTN_NB", "DOUT_N", "DOUT", "VSS", "LATCH_N") }}
+.ends sense_amp
