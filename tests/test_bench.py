@@ -83,6 +83,6 @@ def test_a_write_without_the_boost_is_an_error(tmp_path):
                              "temp=-40", "--schematic"], cwd=tmp_path, env=env,
                             capture_output=True, text=True, timeout=600)
     assert "row write_trip, not measured" in result.stdout, result.stdout + result.stderr
-    log = next(tmp_path.glob("build/signoff/*/spec/write/*/run.log")).read_text()
+    log = next(tmp_path.glob("build/signoff/*/spec/write/ss_temp_*/run.log")).read_text()
     assert "not written to 1 with WBL at VDD" in log
-    assert "wl_boost =" not in log
+    assert "trip_margin_mv =" not in log
