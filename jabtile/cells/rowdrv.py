@@ -343,6 +343,9 @@ class _Driver:
         cb = _Chain(["CB"], ["CB"], ["KICK", "KICK"])
         self._place(cb, pu_pad.right + SPACE_M1 - STRIP_INSET + (BAR - CONT) // 2, self.nmos_edge, True)
         for box in cb.columns:
+            # a narrow CB ends below the KICK line, so its strip is carried up to the pad
+            if not box.bottom < kick_y < box.top:
+                rect(cell, "metal1", box.left, min(box.bottom, kick_y), box.right, max(box.top, kick_y))
             _via_pad(cell, _centre(box), kick_y)
             self.router.add("KICK", _centre(box), kick_y)
 
