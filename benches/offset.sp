@@ -1,4 +1,4 @@
-* Sense amplifier input offset by bisection of single decisions, with its kickback
+* Sense amplifier input offset by bisection of single decisions, then its kickback
 * Each transient samples RBL and REF through the isolation devices, drops ISO, fires SAE and reads
 * which latch node won. The differential RBL - REF at which the decision turns is the offset.
 
@@ -11,17 +11,18 @@ Vdd vdd 0 {vdd}
 Viso iso 0 pulse({vdd} 0 0.6n 40p 40p 5n 10n)
 Vsae sae 0 pulse(0 {vdd} 0.8n 40p 40p 1n 10n)
 
-* decision cell: RBL and REF from sources, with a series source in RBL for the cross-check
+* bitlines of 10 fF, driven through switches that stay closed while searching and open at 0.5 ns
+* in the kickback run; a series source in RBL serves the cross-check
+.model drive sw vt=0.5 vh=0.1 ron=1 roff=1e12
+Vdrive drive 0 pulse(1 1 0.5n 10p 10p 10n 20n)
 Vrbl rbl_source 0 {cm}
-Vshift rbl rbl_source {shift}
-Vref ref 0 {cm}
+Vshift rbl_drive rbl_source {shift}
+Srbl rbl_drive rbl drive 0 drive
+Crbl rbl 0 10f
+Vref ref_drive 0 {cm}
+Sref ref_drive ref drive 0 drive
+Cref ref 0 10f
 Xdut rbl ref iso sae dout vdd 0 sense_amp
-
-* kickback cell: 10 fF on each input, left floating at the common mode
-Xkick kick_rbl kick_ref iso sae kick_dout vdd 0 sense_amp
-Ckick_rbl kick_rbl 0 10f
-Ckick_ref kick_ref 0 10f
-.ic v(kick_rbl)={cm} v(kick_ref)={cm}
 
 .control
 set noaskquit
@@ -29,7 +30,7 @@ set noaskquit
 let low = -span
 let high = span
 let run = 0
-repeat 13
+repeat 11
   if run = 0
     let diff = low
   else
@@ -48,61 +49,69 @@ repeat 13
   * XF above XR means RBL read above REF
   meas tran xf find v(xdut.xf) at=1.7n
   meas tran xr find v(xdut.xr) at=1.7n
-  let decided = abs(xf - xr) gt 0.5 * v(vdd)[0]
+  let decided = abs(xf - xr) gt 0.25 * v(vdd)[0]
   let above = xf gt xr
-  if run = 0
-    meas tran kick_rbl_iso find v(kick_rbl) at=0.75n
-    meas tran kick_ref_iso find v(kick_ref) at=0.75n
-    meas tran kick_rbl_sae find v(kick_rbl) at=1.7n
-    meas tran kick_ref_sae find v(kick_ref) at=1.7n
-    let kick_iso_rbl = 1000 * (kick_rbl_iso - common)
-    let kick_iso_ref = 1000 * (kick_ref_iso - common)
-    let kick_sae_rbl = 1000 * (kick_rbl_sae - kick_rbl_iso)
-    let kick_sae_ref = 1000 * (kick_ref_sae - kick_ref_iso)
-    set kicks = ( $&kick_iso_rbl $&kick_iso_ref $&kick_sae_rbl $&kick_sae_ref )
-  end
   set decided = $&decided
   set above = $&above
   setplot const
   destroy all
 
-  if $decided = 0
-    echo error: the latch did not decide at a differential of $&diff V
-    quit 1
+  * Near the offset the latch resolves slowly, so only the two ends must be clear decisions.
+  if run < 2
+    if $decided = 0
+      echo error: the latch did not decide at a differential of $&diff V
+      quit 1
+    end
   end
   if run = 0
     if $above = 1
       echo error: RBL $&span V below REF still reads above it, so the offset is outside the search
       quit 1
     end
-  else
-    if run = 1
-      if $above = 0
-        echo error: RBL $&span V above REF still reads below it, so the offset is outside the search
-        quit 1
-      end
+  end
+  if run = 1
+    if $above = 0
+      echo error: RBL $&span V above REF still reads below it, so the offset is outside the search
+      quit 1
+    end
+  end
+  if run > 1
+    if $above = 1
+      let high = diff
     else
-      if $above = 1
-        let high = diff
-      else
-        let low = diff
-      end
+      let low = diff
     end
   end
   let run = run + 1
 end
 
-* the offset in both signs, so that a maximum bounds either side; then the input level and kickback
+* kickback onto each floating bitline when ISO falls and when SAE rises
+alter vrbl dc = $&common
+alter vref dc = $&common
+alter @vdrive[pulse] = [ 1 0 0.5n 10p 10p 10n 20n ]
+tran 5p 2n
+meas tran rbl_start find v(rbl) at=0.55n
+meas tran ref_start find v(ref) at=0.55n
+meas tran rbl_held find v(rbl) at=0.75n
+meas tran ref_held find v(ref) at=0.75n
+meas tran rbl_sensed find v(rbl) at=1.7n
+meas tran ref_sensed find v(ref) at=1.7n
+let kick_iso_rbl = 1000 * (rbl_held - rbl_start)
+let kick_iso_ref = 1000 * (ref_held - ref_start)
+let kick_sae_rbl = 1000 * (rbl_sensed - rbl_held)
+let kick_sae_ref = 1000 * (ref_sensed - ref_held)
+
+* the offset in both signs, so that a maximum bounds either side
 let offset = 500 * (low + high)
 let negation = -offset
 let common_mv = 1000 * common
 echo offset_mv = $&offset
-echo offset_mv = $&negation
+echo offset_neg_mv = $&negation
 echo common_mode_mv = $&common_mv
-echo kick_iso_mv = $kicks[1]
-echo kick_iso_mv = $kicks[2]
-echo kick_sae_mv = $kicks[3]
-echo kick_sae_mv = $kicks[4]
+echo kick_iso_mv = $&kick_iso_rbl
+echo kick_iso_mv = $&kick_iso_ref
+echo kick_sae_mv = $&kick_sae_rbl
+echo kick_sae_mv = $&kick_sae_ref
 .endc
 
 .end

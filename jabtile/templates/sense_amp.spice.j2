@@ -24,13 +24,18 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ "VSS" if size.pcell == "nmos" else "VDD" 
 {{- mos("LOAD_F", "XF", "XR", "VSS", "LOAD") }}
 {{- mos("RESET_R", "XR", "SAE_N", "VSS", "RESET") }}
 {{- mos("RESET_F", "XF", "SAE_N", "VSS", "RESET") }}
+* equal inverter loads on both latch nodes, whatever DOUT holds
+{{- mos("BUF_RP", "XR_N", "XR", "VDD", "LATCH_P") }}
+{{- mos("BUF_RN", "XR_N", "XR", "VSS", "LATCH_N") }}
+{{- mos("BUF_FP", "XF_N", "XF", "VDD", "LATCH_P") }}
+{{- mos("BUF_FN", "XF_N", "XF", "VSS", "LATCH_N") }}
 * output latch: XF high sets DOUT, XR high clears it, both low hold it
-{{- mos("OUT_PA", "OUT_M", "XR", "VDD", "LATCH_P") }}
-{{- mos("OUT_PB", "DOUT", "DOUT_N", "OUT_M", "LATCH_P") }}
-{{- mos("OUT_NA", "DOUT", "XR", "VSS", "LATCH_N") }}
-{{- mos("OUT_NB", "DOUT", "DOUT_N", "VSS", "LATCH_N") }}
-{{- mos("OUTN_PA", "OUTN_M", "XF", "VDD", "LATCH_P") }}
-{{- mos("OUTN_PB", "DOUT_N", "DOUT", "OUTN_M", "LATCH_P") }}
-{{- mos("OUTN_NA", "DOUT_N", "XF", "VSS", "LATCH_N") }}
-{{- mos("OUTN_NB", "DOUT_N", "DOUT", "VSS", "LATCH_N") }}
+{{- mos("OUT_PA", "DOUT", "XF_N", "VDD", "LATCH_P") }}
+{{- mos("OUT_PB", "DOUT", "DOUT_N", "VDD", "LATCH_P") }}
+{{- mos("OUT_NA", "DOUT", "XF_N", "OUT_M", "LATCH_N") }}
+{{- mos("OUT_NB", "OUT_M", "DOUT_N", "VSS", "LATCH_N") }}
+{{- mos("OUTN_PA", "DOUT_N", "XR_N", "VDD", "LATCH_P") }}
+{{- mos("OUTN_PB", "DOUT_N", "DOUT", "VDD", "LATCH_P") }}
+{{- mos("OUTN_NA", "DOUT_N", "XR_N", "OUTN_M", "LATCH_N") }}
+{{- mos("OUTN_NB", "OUTN_M", "DOUT", "VSS", "LATCH_N") }}
 .ends sense_amp
