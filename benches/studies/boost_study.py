@@ -77,14 +77,15 @@ def set_boost_capacitor(text, width, length):
 
 
 def supply(deck):
-    """VDD of one run, from the parameter that signoff writes into its deck."""
+    """VDD of one run, from the parameter that signoff writes into its deck, before and after the bench."""
     found = re.findall(r"^\.param vdd=(\S+)\s*$", deck, re.MULTILINE)
-    if len(found) != 1:
-        raise StudyError(f"the run's deck sets vdd {len(found)} times, not once")
     try:
-        return float(found[0])
+        values = {float(value) for value in found}
     except ValueError:
-        raise StudyError(f"vdd is not a number: {found[0]}") from None
+        raise StudyError(f"vdd is not a number: {found}") from None
+    if len(values) != 1:
+        raise StudyError(f"the run's deck sets vdd to {sorted(values) or 'nothing'}, not to one value")
+    return values.pop()
 
 
 def measured(log, name):

@@ -83,8 +83,8 @@ def test_a_stopped_run_without_its_measures_fails(text):
 
 
 def test_supply_from_the_run_deck():
-    assert boost_study.supply("* run at ss\n.param vdd=1.08\n.param search=0\n") == 1.08
-    for deck in ("", ".param vdd=1.08\n.param vdd=1.32\n", ".param vdd=high\n"):
+    assert boost_study.supply("* run at ss\n.param vdd=1.08\n.param search=0\n.endc\n.param vdd=1.08\n") == 1.08
+    for deck in ("", ".param vdd=1.08\n.param vdd=1.32\n", ".param vdd=1.32\n.param vdd=1.08\n", ".param vdd=high\n"):
         with pytest.raises(StudyError):
             boost_study.supply(deck)
 
