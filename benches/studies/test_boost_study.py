@@ -1,16 +1,17 @@
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path[:0] = [str(ROOT / "benches" / "studies"), str(ROOT / "benches")]
 
 import boost_study  # noqa: E402
 import rst_section  # noqa: E402
+import write_deck  # noqa: E402
 from boost_study import StudyError  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[2]
 
 SIZES = '''[rowdrv]
 MN = {device = "sg13_lv_nmos", w = 1.00, l = 0.13}
@@ -268,3 +269,33 @@ def test_paragraphs_never_break_an_inline_literal():
     text = boost_study.paragraph("word " * 18, "``python3 benches/studies/boost_study.py -j 3`` and more")
     assert "``python3 benches/studies/boost_study.py -j 3``" in text
     assert all(len(line) <= 100 for line in text.splitlines())
+
+
+# write bench columns
+
+
+def test_ten_columns_give_the_committed_write_bench():
+    assert write_deck.deck() == (ROOT / "benches" / "write.sp").read_text()
+
+
+def test_sixteen_columns_keep_the_dummies_at_the_ends_and_the_searched_cells_at_the_far_end():
+    text = write_deck.deck(16)
+    for row in (0, 1):
+        singles = [line.split()[0] for line in text.splitlines() if line.startswith(f"XC{row}_") and
+                   line.endswith(" pr9t")]
+        pairs = [line.split()[0] for line in text.splitlines() if line.startswith(f"XC{row}_") and
+                 line.endswith(" pr9t2")]
+        assert singles == [f"XC{row}_13", f"XC{row}_14"]
+        assert pairs == [f"XC{row}_{column}" for column in range(13)] + [f"XC{row}_15"]
+    assert "Each row holds fourteen cells" in text
+    assert "let wrote_one1 = (v(xc1_14.q)[last] gt half)" in text
+
+
+@pytest.mark.parametrize("columns", ["3", "x", "-1"])
+def test_a_bad_column_count_writes_nothing(columns):
+    deck = ROOT / "benches" / "write.sp"
+    before = deck.stat().st_mtime_ns
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "write_deck.py"), "--columns", columns],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "--columns" in result.stderr
+    assert deck.stat().st_mtime_ns == before
