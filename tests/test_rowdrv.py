@@ -63,7 +63,8 @@ def test_drawn_netlist_equals_the_rendered_schematic(drawn):
 def test_the_boost_capacitor_is_an_nmos_with_both_channel_ends_on_kick(drawn):
     line, = [line for line in drawn.netlist if line.startswith("XCB ")]
     assert line.split()[1:6] == ["KICK", "WL", "KICK", "VSS", "sg13_lv_nmos"]
-    assert "w=1u l=0.3u ng=1" in line
+    size = sizes.load("rowdrv")["CB"]
+    assert f"w={size.w_um:g}u l={size.l_um:g}u ng=1" in line
 
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
