@@ -106,8 +106,8 @@ These cases came from reading the plan. Each one held for the plan, and each par
    * - 13
      - The bootstrapped word line gains about VDD times Cb/(Cb+CL). A bootstrap sized against one cell gives 20 % on the write bench and about 3 % in the array, where CL is eight cells and the wire. At ss, 1.08 V the array's WL then reaches only 1.11 V, which does not write a 1 at -40 °C, while every row that loads WL with one cell still passes.
      - The write bench drives WL through the extracted row driver loaded by the array's extracted word line and all eight cells, and measures both the trip margin and ``write.max_gate_v`` with that load.
-     - ``write_trip`` and the project row on ``write.max_gate_v``, from step 4 on
-     - not built yet (step 4)
+     - ``write_trip`` and the project rows ``write_gate_voltage`` and ``wl_boost``, through the extracted ``rowdrv`` and a row built from the extracted ``pr9t2``
+     - met in the signoff run of commit 093d71a: 303.75 mV, 1.608 V and a boost of 1.160 at worst (see ``doc/sizing.rst``)
    * - 14
      - The swing rows run on ``column8`` with an SAE edge supplied by the bench, while the replica column that times SAE in the product comes in ``array8x8``. At ff RBL rises at about 10 V/ns, so 30 ps of replica or detector error moves it by 300 mV.
      - Once the replica exists, the read bench drives SAE through the extracted replica column, detector and buffer, loaded by eight sense amplifiers, with mismatch drawn in all of them.
@@ -153,7 +153,7 @@ A later review read the plan for the pair, the row driver, the sense amplifier a
      - medium
      - The boost capacitor is the kit's MIM capacitor, or a MOS capacitor sized from simulated charge. The lowest boost (ss, -40 °C, row at 0) and the highest gate voltage (ff, -40 °C, row at 1) are both measured through the extracted driver.
      - project rows ``wl_boost`` and ``write_gate_voltage`` with both row patterns (step 4)
-     - not built yet; ``jabtile:row:wl_boost`` and ``jabtile:cell:rowdrv`` in ``signoff/pending``
+     - met in the signoff run of commit 093d71a; CB was chosen from the boost study, not from the linear formula
    * - 19
      - A signed offset judged at its mean plus three sigma against a maximum lets a large negative offset pass. A halved device that moves the offset by -80 mV with 10 mV sigma scores -50 mV against a 40 mV row, and two read faults that halve the same device can catch only one.
      - medium
@@ -166,3 +166,41 @@ A later review read the plan for the pair, the row driver, the sense amplifier a
      - Project rows repeat ``read.margin0_mv``, ``read.margin1_mv`` and the offset at ss, -40 °C, at the input levels that the column gives at SAE.
      - ``sense_offset_cold`` (step 5) and the swing rows at ss, -40 °C (step 6)
      - not built yet; ``jabtile:row:sense_offset_cold`` in ``signoff/pending``
+
+Cases found while building steps 3 to 5
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 28 20 14
+
+   * - #
+     - Case
+     - Fix or reason
+     - Check
+     - State
+   * - 21
+     - A size set with PD2 doubled stopped the layout code with "PD2 and PU2 gates do not line up" instead of a symmetry error, and attempt B could not be drawn at all.
+     - The sizes loader refuses a table that breaks PU1 = PU2, PD1 = PD2 or AC1 = MAD in one line naming the rule and both devices, before anything is drawn. The generator places both chains together and draws every legal set.
+     - ``tests/test_sizes.py`` (``test_broken_symmetry_is_refused_in_one_line``, ``test_draw_refuses_a_broken_set_before_drawing``), ``tests/test_pr9t.py``, ``pr9t_wide`` in signoff
+     - met
+   * - 22
+     - The sense amplifier's output latch loaded its two latch nodes according to what DOUT held, which gave 2 to 4 mV of offset that followed the previous result, and moved the measured offset by 25 mV for a 20 mV shift.
+     - Equal inverters buffer both latch nodes before the output latch.
+     - ``tests/test_offset.py`` (20 mV in RBL moves the offset by 20 mV within 2 mV)
+     - met
+   * - 23
+     - The wl_boost row's limit of 1.10 does not make a write work. Through the driver, boosts of 1.117 and 1.131 at ss, -40 °C do not write a 1, and halving CB leaves the boost at 1.102, above the limit, while the write fails.
+     - The limit stays. ``write_trip`` fails a row that is not written, which is the defence, but the bench reports that as an error, so the fault ``half_boost`` is not counted as caught.
+     - ``write_trip``; the fault ``half_boost``
+     - fault not caught, in ``signoff/pending``
+   * - 24
+     - Above VDD, the word-line pull-up MP conducts from WL back to VDD with its gate at VDD, and the boost droops by about 0.1 V over the pulse at 125 °C.
+     - Left, since the trip margin at 125 °C is above 500 mV. A gate that follows WL would remove it.
+     - ``write.droop_mv`` in the write bench
+     - noted
+   * - 25
+     - A word line of sixteen cells with today's CB boosts only to 1.079 at ss, -40 °C, and a 1 is not written.
+     - The next release sizes CB again for its tile.
+     - ``benches/studies/boost_study.py``, the 16-column run
+     - open, ``jabtile:release:tile16x16``

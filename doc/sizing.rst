@@ -75,25 +75,30 @@ pr9t2
 
 The mirrored pair ``pr9t2`` is what the array steps. Row 1 is row 0 mirrored about the centre line of the VDD rail, so the two rows share that rail, its n-well tie and one n-well over both PMOS rows. Each outer edge carries a VSS rail with its substrate tie, and a column of pairs stepped at 8.42 um puts these rails on top of each other, so every rail and tie is shared in the array. WBL and RBL run through both rows on one third-metal track each, and the row lines keep their row's number (``WL0``, ``WL1`` and so on). The schematic is rendered flat from the ``[pr9t]`` table, so LVS compares all 18 devices and their sizes.
 
-.. list-table:: Area per bit
+.. list-table:: Area per bit, with MDR at L 1.06 um
    :header-rows: 1
 
    * - Cell
      - Outline (um)
      - Area per bit (um2)
    * - ``pr9t``
-     - 3.67 x 5.10
-     - 18.717
+     - 4.60 x 5.10
+     - 23.46
    * - ``pr9t2`` on its own
-     - 3.67 x 9.20
-     - 16.882
+     - 4.60 x 9.20
+     - 21.16
    * - ``pr9t2`` stepped in a column, pitch 8.42 um
-     - 3.67 x 8.42
-     - 15.451
+     - 4.60 x 8.42
+     - 19.37
 
-The outlines are signoff's ``pr9t.area_um2`` (18.717) and ``pr9t2.area_um2`` (33.764). The stepped figure takes the pitch between the two VSS rails of the drawn pair. A stack of three pairs at that pitch passes the kit's DRC deck when run through ``signoff run --only drc`` on a configuration that lists the stack alone. It is not part of CI.
+The outlines are signoff's ``pr9t.area_um2`` (23.46) and ``pr9t2.area_um2`` (42.32) in the run of commit 093d71a. Before MDR was lengthened the cell was 3.67 um wide, 18.717 um2 alone and 15.45 um2 a bit when stepped. The stepped figure takes the pitch between the two VSS rails of the drawn pair. A stack of three pairs at that pitch passed the kit's DRC deck through ``signoff run --only drc`` on a configuration that listed the stack alone, with MDR at L 0.13 um. That check is not part of CI and was not repeated at L 1.06 um.
 
-The project row ``pair_spread`` holds the standby current of the four stored words of the extracted pair within 10 %, with WBL low and high, at every corner and at -40, 25 and 125 °C. ``signoff sim signoff/array8x8.toml pair_leak`` on commit 2a1c824 gave 0.012 % to 3.306 % over the 30 values, the worst at sf, -40 °C. Words 01 and 10 draw the same current, so the mirror itself adds nothing. The spread comes from the cells' own small imbalance, which the two rows add up in words 00 and 11.
+The project row ``pair_spread`` holds the standby current of the four stored words of the extracted pair within 10 %, with WBL low and high, at every corner and at -40, 25 and 125 °C. The signoff run of commit 093d71a gave 0.012 % to 3.294 % over the 30 values, the worst at sf, -40 °C. Words 01 and 10 draw the same current to within 0.1 %, so the mirror adds nothing. The spread comes from the cells' own small imbalance, which the two rows add up in words 00 and 11.
+
+pr9t_wide
+---------
+
+The generator places the two diffusion chains together, so that PD1 lines up with PU1 and PD2 with PU2 for any legal size set, and stretches a joint where one chain is shorter. ``pr9t_wide`` is attempt B of the write study drawn that way (PD 0.6 um, AC1 and MAD 0.4 um, the rest as ``pr9t``). It passes DRC, LVS and extraction in signoff at 25.33 um2. No bench measures it, since it stands only to hold the generator to a stepped chain. A size set that breaks the symmetry of the cell is refused by the sizes loader before anything is drawn.
 
 Write study
 -----------
@@ -144,7 +149,7 @@ All five write with more than 450 mV of margin across the whole boost window, an
 
 We choose 1.15 in the middle of the window. It leaves 132 mV between the worst gate voltage and 1.65 V, and 492 mV of write margin on the schematic, so a bootstrap that lands a few percent high or low still meets both rows.
 
-The generator cannot draw B. Where a diffusion chain changes width, the wider device moves out by a contact pitch, and B's NMOS chain changes width four times while its PMOS chain does not, so the shared inverter gates no longer line up.
+When the study ran, the generator could not draw B, whose NMOS chain changes width four times while its PMOS chain does not. It now can, as ``pr9t_wide`` above.
 
 Pulse width
 ~~~~~~~~~~~
@@ -436,3 +441,117 @@ The lengthened MDR is drawn clean in DRC and LVS (``signoff run signoff/array8x8
      -
 
 The cell grows by a quarter. The write margin falls by 15 mV where writing 1 is weakest. We read that as MDR's larger gate on QB, which the second inverter must discharge within the word-line pulse. The margin is still three times its limit of 150 mV. The patch of the fault ``wide_balancer_cell`` carries the ``[pr9t]`` table as context, so it was regenerated against the new file, and the fault still fails ``cell_ratio``.
+
+Row driver
+----------
+
+``rowdrv`` holds one row's drivers, pitched to the cell row so that a cell abutted on its right continues WL, WLPD, VVSS and WLPU on second metal. The decoded select SEL gates the three strobes of the port table.
+
+.. list-table:: Ports of ``rowdrv``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - SEL
+     - input
+     - decoded row select
+   * - WR
+     - input
+     - write strobe, raises the boosted WL
+   * - PG
+     - input
+     - power-gate strobe, raises WLPU and lowers WLPD
+   * - RD
+     - input
+     - read strobe, raises VVSS
+   * - WL, WLPU, WLPD, VVSS
+     - output
+     - the row lines of the cells
+   * - VDD, VSS
+     - supply
+     - 
+
+The word line is bootstrapped. When SEL and WR are both high, MP pulls WL to VDD. Three long-channel inverters later, MP is released, and one gate after that the kick inverter lifts the bottom plate of CB from VSS to VDD, which carries WL above VDD. When WR falls, KICK falls first and the NOR then turns MN on, so WL is never pulled low while it is kicked. CB is an NMOS capacitor, gate on WL, source and drain on KICK, chosen over the kit's MIM capacitor because it fits the row pitch on the lower metals. A MOS capacitor is not linear. It ends the kick with only the boost across it and is partly depleted, so we sized it from the simulated boost through the extracted driver and row, not from Cb/(Cb+CL).
+
+The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/write_study.rst``) swept CB at W 1.0 um from L 0.25 to 0.50 um at ss and ff, -40 °C, with both row patterns. Only L 0.40 and 0.45 um meet the boost, the write trip and the gate voltage together. L 0.35 um gives 1.146 at ss but only 101 mV of trip margin, shorter ones do not write a 1 at ss, -40 °C at all, and L 0.50 um puts 1.651 V on a gate at ff. We chose L 0.40 um, the middle of the two that pass.
+
+.. list-table:: The write through the extracted driver and row, CB W 1.0 um L 0.40 um, signoff run of commit 093d71a
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Range
+     - Worst point
+   * - ``write_trip``
+     - at least 150 mV
+     - 303.75 to 514.69 mV
+     - ss, -40 °C, row at 0
+   * - ``write_gate_voltage`` (project row)
+     - at most 1.65 V
+     - 1.269 to 1.608 V
+     - ff, 125 °C
+   * - ``wl_boost`` (project row)
+     - at least 1.10
+     - 1.160 to 1.212
+     - ss, -40 °C, row at 0
+
+The row is built from the extracted pair. Row 0 of each ``pr9t2`` is a cell of the written row and its row 1 a cell of the next row, held in standby with WL low, so the written row sees the pair's own wiring and the next row sees its WBL swing. The two searched cells in columns 7 and 8 are single extracted ``pr9t`` cells, at the far end of the word line from the driver, because the locked row ``write_trip`` is held on ``pr9t``. Dummies at both ends are wired to WL like the other cells and hold the row's data, which is the heavier load at ss and the more boosting data at ff.
+
+The boost droops during the pulse, by 28 to 46 mV at -40 °C and by 101 to 114 mV at 125 °C on the extracted netlists. The study traced it to MP's channel. Once WL is above VDD, MP's drain becomes its source, and with its gate at VDD it conducts in weak inversion. Its drain junction forward-biases by the boost too, but carries only 12 to 30 nA at 125 °C on the schematic, which accounts for less than 0.4 mV of the droop. The trip margin at 125 °C is still above 500 mV, so we left MP's gate at VDD. A gate that follows WL would remove the droop.
+
+A word line of sixteen cells, as the next release's tile needs, gives a boost of only 1.079 at ss, -40 °C with this CB, and the cell is not written. The next release starts from that figure and needs a larger CB, checked against 1.65 V at ff (the same CB gives 1.626 V there).
+
+Sense amplifier
+---------------
+
+``sense_amp`` decides between RBL and its reference REF near VSS, so its input pair is PMOS.
+
+.. list-table:: Ports of ``sense_amp``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - RBL, REF
+     - input
+     - read bitline and reference bitline
+   * - ISO
+     - input
+     - high while the pair's gates follow the bitlines, falls to hold them
+   * - SAE
+     - input
+     - sense enable pulse, turns the tail on and the reset off
+   * - DOUT
+     - output
+     - the result, held until the next read
+   * - VDD, VSS
+     - supply
+     - 
+
+Between reads SAE is low, the tail is off and two reset devices hold both latch nodes XR and XF at VSS. While ISO is high, NMOS isolation devices join RBL and REF to the gates INR and INF of the input pair. When ISO falls the gates keep the sampled levels, so SAE may come any time later with no race against the bitlines. SAE turns the PMOS tail on and the reset off. The side whose gate is lower conducts more, its latch node rises first and the cross-coupled NMOS load pulls the other node down. XF winning means RBL was above REF. Equal inverters buffer XR and XF into a NAND latch that sets or clears DOUT and holds it while both nodes are reset.
+
+The first version drove the latch's NOR gates straight from XR and XF, and each node's load then depended on what DOUT held. Without mismatch that gave 2 to 4 mV of offset that depended on the last result. The buffers give both nodes the same load in either state, and the offset without mismatch is now within the bisection's 0.8 mV step at every corner.
+
+.. list-table:: Sizes in the ``[sense_amp]`` table
+   :header-rows: 1
+
+   * - Device
+     - W x L (um)
+     - Note
+   * - input pair PAIR_R, PAIR_F
+     - 2 fingers of 1.0 x 0.13 a side
+     - common centroid, one dummy finger at each end, inside an n-well guard ring
+   * - load LOAD
+     - 1.0 x 0.50
+     - long, for its mismatch
+   * - tail TAIL
+     - 2 fingers of 1.0 x 0.13
+     - 
+   * - isolation ISO, reset RESET
+     - 0.3 x 0.13
+     - 
+
+We started with the planned pair of W 1 um a side. Its offset over ten mismatch samples at ss was 41.8 mV at three sigma on the schematic, past the 40 mV row. Doubling the pair and lengthening the load brought that to 25.1 mV (``signoff sim signoff/array8x8.toml offset --corner ss --schematic --samples 10``). The larger pair loads RBL with about 2 fF more than the sizing code assumed for MDR, which the column step has to take into its RBL load.
+
+When SAE turns the tail on, TAIL rises by a few hundred millivolts and lifts the held gates through the pair's gate capacitance, both by about the same amount. At ss, -40 °C with the inputs sampled at 0.3 V the gates reach about 0.5 V, close to where the pair stops conducting, and the latch decides more slowly there. The bench accepts a slow decision inside the search but requires a clear one at both ends of the range. The sampled levels of the column should stay at or below 0.3 V for this reason.

@@ -87,6 +87,14 @@ def _bench(args):
     _exec(sim_command(args))
 
 
+def _size(args):
+    from . import sizing
+
+    status = sizing.main([args.cell])
+    if status:
+        sys.exit(status)
+
+
 def _signoff(args):
     config = Path("signoff") / f"{Path(args.folder).name}.toml"
     if not config.is_file():
@@ -127,6 +135,10 @@ def parser():
     run.add_argument("--mc", type=int, help="mismatch samples for the rows that have any")
     run.add_argument("--seed", type=int, help="another fixed draw of samples")
     run.set_defaults(run=_bench)
+
+    size = commands.add_parser("size", help="size a cell from its leakage and read current")
+    size.add_argument("cell", help="pr9t")
+    size.set_defaults(run=_size)
 
     render = commands.add_parser("netlists", help="render the schematics into build/netlists")
     render.set_defaults(run=_netlists)

@@ -19,13 +19,16 @@ jabtile draws and signs off small memories on IHP SG13G2 with the 1.2 V devices 
 | ngspice | the benches |
 | the ihp-sg13g2 kit | under `$PDK_ROOT` (default `/opt/pdk`) |
 
-Benches need `PDK=ihp-sg13g2` in the environment, which the Makefile sets. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make test` prints first.
+Benches need `PDK=ihp-sg13g2` in the environment, which the Makefile sets. `jabtile bench` hands a bench over to `signoff sim` and adds nothing to its output. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make test` prints first.
 
 ## Commands
 
     jabtile prim device --dev sg13_lv_pmos --w 1.0 --l 0.13 --fingers 2 -o build/pmos.gds
     jabtile cell pr9t -o build/pr9t.gds
+    jabtile cell pr9t --mirror -o build/pr9t2.gds
+    jabtile size pr9t
     jabtile bench leak --corner all --temp -40,25,125 --netlist extracted
+    jabtile bench offset --corner all --mc 40 --seed 7
     jabtile signoff build/array8x8
 
 A bad argument gets one line that names it and a non-zero exit, and nothing is written.
@@ -34,8 +37,8 @@ A bad argument gets one line that names it and a non-zero exit, and nothing is w
 
 | Path | Contents |
 |---|---|
-| `jabtile/` | the library: `rules.py`, `devices.py`, `prims.py`, `cells/`, `netlists.py`, `bench.py`, `templates/`, `cli.py` |
-| `benches/` | ngspice decks |
+| `jabtile/` | the library: `rules.py`, `sizes.py`, `devices.py`, `prims.py`, `cells/`, `netlists.py`, `sizing.py`, `analysis.py`, `checks/`, `templates/`, `cli.py` |
+| `benches/` | ngspice decks, the generators of the generated ones, and `studies/` outside CI |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
 | `doc/` | design review, sizing record and budget |
 | `tests/` | pytest tests |
