@@ -23,6 +23,8 @@ LAYERS = {
     "metal3": (30, 0),
     "metal3.pin": (30, 2),
     "metal3.text": (30, 25),
+    "via3": (49, 0),
+    "metal4": (50, 0),
     "nwell": (31, 0),
     "boundary": (189, 4),
 }
@@ -227,3 +229,349 @@ def _mirror_netlist(lines, name, ports, numbered):
             out.append(" ".join([f"{instance}_{index}", *map(net, terminals), *rest]))
     out.append(f".ends {name}")
     return out
+
+
+# matched pair and guard ring
+
+RING_KINDS = {"nwell": "pmos", "substrate": "nmos"}
+CONTACT_PITCH = CONT + 180     # a split contact column, as in pr9t
+ACTIV_SPACE = 210
+POLY_SPACE = 180
+POLY_TO_ACTIV = 70
+ENDCAP = 180                   # the PCell's gate end cap
+PAD = 300                      # contacted poly and its first metal, 0.09 um2
+LINE = 210                     # first-metal line
+STRIP_PAD = (210, 430)         # first metal around a via on a contact strip, 0.09 um2
+M2_LINE = 200
+M2_SPACE = 210
+VIA_END = VIA // 2 + 50        # a line's end past a via's centre (V1.c1, M2.c1)
+M2_MIN_LENGTH = 720            # 0.144 um2 at M2_LINE (M2.d)
+COLUMN = 440                   # second-metal columns of different nets
+SPACE_M1 = 180
+SPACE_M1_RING = 240            # beside the ring, which may merge with a wide rail
+RING_ACTIV = 300
+RING_METAL = 260
+RING_CONT_PITCH = 360
+WELL_AROUND_RING = 310
+PSD_AROUND_RING = 30
+PSD_TO_NGATE = 300             # pSD.j
+NWELL_TO_PTAP = 240            # NW.f
+GRID = 5
+
+
+def centre(box):
+    return (box.left + box.right) // 2
+
+
+def centre_y(box):
+    return (box.bottom + box.top) // 2
+
+
+def poly_pad(cell, cx, cy):
+    """Contacted poly with a first-metal square over it."""
+    square(cell, "gatpoly", cx, cy, PAD)
+    square(cell, "cont", cx, cy, CONT)
+    return square(cell, "metal1", cx, cy, PAD)
+
+
+def strip_via(cell, strip):
+    """A via on a contact strip at its centre, inside a first-metal pad of minimum area."""
+    cx, cy = centre(strip), centre_y(strip)
+    width, height = STRIP_PAD
+    rect(cell, "metal1", cx - width // 2, cy - height // 2, cx + width // 2, cy + height // 2)
+    square(cell, "via1", cx, cy, VIA)
+    return cx, cy
+
+
+def _via_pad(cell, cx, cy):
+    square(cell, "metal1", cx, cy, PAD)
+    square(cell, "via1", cx, cy, VIA)
+
+
+def _m2_down(cell, cx, top, bottom):
+    """A second-metal column from a via at `top` down to `bottom`, at least M2.d long."""
+    bottom = min(bottom, top + VIA_END - M2_MIN_LENGTH)
+    return rect(cell, "metal2", cx - M2_LINE // 2, bottom, cx + M2_LINE // 2, top + VIA_END)
+
+
+def _finger_sizes(kind, w, w_b, l, dummy_w):
+    """Finger sizes of A, B and the dummies; w and w_b are each side's total over two fingers."""
+    side_a = rules.check(kind, w, l, 2)
+    side_b = rules.check(kind, w if w_b is None else w_b, l, 2)
+    finger_a = rules.check(kind, side_a.finger_nm / 1000, l)
+    finger_b = rules.check(kind, side_b.finger_nm / 1000, l)
+    dummy = rules.check(kind, finger_a.w_um if dummy_w is None else dummy_w, l)
+    return finger_a, finger_b, dummy
+
+
+def guard_ring(cell, kind):
+    """A closed tap ring around what `cell` holds: n-well tap ("nwell") or substrate tap ("substrate").
+
+    The ring is drawn Activ with a row of contacts and first metal all round, as the PCell taps would
+    need nBuLay. Returns the ring's port, its four first-metal sides (bottom, top, left, right).
+    """
+    if kind not in RING_KINDS:
+        raise rules.RuleError(f"ring {kind!r} is not a guard ring kind ({', '.join(RING_KINDS)})")
+    layout = cell.layout()
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layer(layout, name)))
+
+    # clearance of the ring's Activ from each layer of the contents
+    clear = [(region("activ"), ACTIV_SPACE), (region("gatpoly"), POLY_TO_ACTIV),
+             (region("metal1"), SPACE_M1_RING + (RING_ACTIV - RING_METAL) // 2), (region("cont"), 180)]
+    if kind == "nwell":
+        # pSD.d1 from the p-diffusion's implant
+        clear.append((region("psd"), 30))
+    else:
+        clear.append((region("gatpoly") & region("activ"), PSD_TO_NGATE + PSD_AROUND_RING))
+        clear.append((region("nwell"), NWELL_TO_PTAP))
+    inner = db.Box()
+    for shapes, space in clear:
+        if not shapes.is_empty():
+            inner += shapes.bbox().enlarged(space, space)
+    if inner.empty():
+        raise rules.RuleError(f"{cell.name} holds nothing to put a guard ring around")
+
+    outer = inner.enlarged(RING_ACTIV, RING_ACTIV)
+    sides = {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    }
+    inset = (RING_ACTIV - RING_METAL) // 2
+    metal = {}
+    for name, box in sides.items():
+        rect(cell, "activ", box.left, box.bottom, box.right, box.top)
+        if name in ("bottom", "top"):
+            metal[name] = rect(cell, "metal1", outer.left + inset, box.bottom + inset, outer.right - inset,
+                               box.top - inset)
+        else:
+            metal[name] = rect(cell, "metal1", box.left + inset, outer.bottom + inset, box.right - inset,
+                               outer.top - inset)
+
+    # contacts: the top and bottom rows run through the corners, the side rows between them
+    half = RING_ACTIV // 2
+    for y in (outer.bottom + half, outer.top - half):
+        for x in _spread(outer.left + half, outer.right - half):
+            square(cell, "cont", x, y, CONT)
+    for x in (outer.left + half, outer.right - half):
+        for y in _spread(outer.bottom + half + RING_CONT_PITCH, outer.top - half - RING_CONT_PITCH):
+            square(cell, "cont", x, y, CONT)
+
+    if kind == "nwell":
+        rect(cell, "nwell", *_edges(outer.enlarged(WELL_AROUND_RING, WELL_AROUND_RING)))
+    else:
+        for box in sides.values():
+            rect(cell, "psd", *_edges(box.enlarged(PSD_AROUND_RING, PSD_AROUND_RING)))
+    return [("metal1", metal[name]) for name in ("bottom", "top", "left", "right")]
+
+
+def tap_strip(cell, kind, x1, x2, y):
+    """A straight tap of drawn Activ from x1 to x2 centred on y, with contacts and first metal.
+
+    The PCell ntap1 draws nBuLay, which beside the nBuLay that the deck derives from a wide n-well
+    breaks NBL.b; a drawn n-well tap has none.
+    """
+    if kind not in RING_KINDS:
+        raise rules.RuleError(f"tap {kind!r} is not a tap kind ({', '.join(RING_KINDS)})")
+    half = RING_ACTIV // 2
+    box = rect(cell, "activ", x1, y - half, x2, y + half)
+    inset = (RING_ACTIV - RING_METAL) // 2
+    metal = rect(cell, "metal1", x1 + inset, y - half + inset, x2 - inset, y + half - inset)
+    for x in _spread(x1 + half, x2 - half):
+        square(cell, "cont", x, y, CONT)
+    if kind == "substrate":
+        rect(cell, "psd", *_edges(box.enlarged(PSD_AROUND_RING, PSD_AROUND_RING)))
+    return metal
+
+
+def _edges(box):
+    return box.left, box.bottom, box.right, box.top
+
+
+def _spread(first, last):
+    """Contact centres from first to last at no less than the ring's contact pitch."""
+    if last < first:
+        return []
+    count = (last - first) // RING_CONT_PITCH + 1
+    if count == 1:
+        return [(first + last) // 2]
+    step = (last - first) / (count - 1)
+    return [first + round(index * step / GRID) * GRID for index in range(count)]
+
+
+def pair(kind, w, l, dummies=1, ring=None, w_b=None, dummy_w=None, rail=None, name="pair",
+         prefixes=("MA", "MB"), layout=None, library=devices.DEVICES_GDS):
+    """A matched pair A and B in common centroid, A B B A on one diffusion with the source between.
+
+    `w` is A's total width over its two fingers and `w_b` B's (A's when not given). `dummies` fingers stand
+    on a diffusion of their own at each end, gates on `rail` (VDD for a PMOS pair, VSS for an NMOS one) and
+    channel ends on the common source. `ring` is None, "nwell" or "substrate". Ports GA, GB, DA, DB and S
+    leave downwards on second metal; the rail port is the ring, or without one the dummies' gate pads.
+    """
+    if kind not in rules.PCELLS:
+        rules.check(kind, w, l)
+    pcell = rules.PCELLS[kind]
+    try:
+        dummies = int(dummies)
+    except (TypeError, ValueError):
+        raise rules.RuleError(f"dummies {dummies!r} is not a whole number") from None
+    if dummies < 0:
+        raise rules.RuleError(f"dummies {dummies} is negative")
+    if ring is not None and ring not in RING_KINDS:
+        raise rules.RuleError(f"ring {ring!r} is not a guard ring kind ({', '.join(RING_KINDS)})")
+    if ring is not None and RING_KINDS[ring] != pcell:
+        raise rules.RuleError(f"a {ring} ring does not suit a {pcell} pair")
+    finger_a, finger_b, dummy = _finger_sizes(kind, w, w_b, l, dummy_w)
+    rail = rail or ("VDD" if pcell == "pmos" else "VSS")
+
+    layout = layout or new_layout()
+    cell = layout.create_cell(name)
+
+    # the common-centroid row, centred on y = 0
+    order = [finger_a, finger_b, finger_b, finger_a]
+    columns, gates, placed = [], [], []
+    previous = None
+    for index, size in enumerate(order):
+        drawn = device(kind, size.w_um, size.l_um, 1, layout=layout, library=library)
+        strips = sorted((box for _, box in drawn.ports["S"] + drawn.ports["D"]), key=lambda box: box.left)
+        activ = drawn.ports["activ"][0][1]
+        if previous is None:
+            x = -strips[0].left
+        else:
+            # a wider device moves out by a contact pitch, so that the narrower end cap clears its activ
+            step = CONTACT_PITCH if size.w_nm != previous[0].w_nm else 0
+            x = previous[1].left + step - strips[0].left
+        trans = db.Trans(x, -centre_y(activ))
+        cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+        left, right = (box.transformed(trans) for box in strips)
+        here = activ.transformed(trans)
+        if previous is None:
+            columns.append(left)
+        elif left != previous[1]:
+            _join(cell, previous[1], left, min(here.height(), previous[2].height()), pcell)
+            columns[-1] = db.Box(previous[1].left, min(previous[1].bottom, left.bottom), left.right,
+                                 max(previous[1].top, left.top))
+            rect(cell, "metal1", *_edges(columns[-1]))
+        columns.append(right)
+        gates.append(drawn.ports["G"][0][1].transformed(trans))
+        placed.append((size, drawn, here))
+        previous = (size, right, here)
+    row_left = min(box.left for _, _, box in placed)
+    row_right = max(box.right for _, _, box in placed)
+
+    # dummies on diffusions of their own, one activ space from the row
+    islands = []
+    if dummies:
+        size = rules.check(kind, dummy.w_um * dummies, l, dummies)
+        drawn = device(kind, size.w_um, size.l_um, size.fingers, layout=layout, library=library)
+        activ = drawn.ports["activ"][0][1]
+        for side, edge in (("L", row_left - ACTIV_SPACE - activ.right), ("R", row_right + ACTIV_SPACE - activ.left)):
+            trans = db.Trans(edge, -centre_y(activ))
+            cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+            strips = sorted((box.transformed(trans) for _, box in drawn.ports["S"] + drawn.ports["D"]),
+                            key=lambda box: box.left)
+            islands.append((side, size, drawn, strips, [box.transformed(trans) for _, box in drawn.ports["G"]]))
+
+    top = max([box.top for _, _, box in placed] + [g.top - ENDCAP for *_, gs in islands for g in gs])
+    all_strips = columns + [box for *_, strips, _ in islands for box in strips]
+    leftmost = min(centre(box) for box in all_strips)
+    rightmost = max(centre(box) for box in all_strips)
+
+    # drains: vias at the strip centres; A's two drains meet on second metal above the row
+    y_bar = top + ENDCAP + POLY_SPACE + PAD // 2
+    da_left, da_right, db_strip = columns[0], columns[4], columns[2]
+    via_y = {}
+    for strip in (da_left, da_right, db_strip):
+        via_y[centre(strip)] = strip_via(cell, strip)[1]
+    x_da, x_db = centre(da_left), centre(db_strip)
+    rect(cell, "metal2", x_da - M2_LINE // 2, y_bar - M2_LINE // 2, centre(da_right) + M2_LINE // 2,
+         y_bar + M2_LINE // 2)
+    rect(cell, "metal2", centre(da_right) - M2_LINE // 2, via_y[centre(da_right)] - VIA_END,
+         centre(da_right) + M2_LINE // 2, y_bar)
+
+    # A's gates on a poly bar above the row, out to the left on first metal
+    g0, g3 = centre(gates[0]), centre(gates[3])
+    rect(cell, "gatpoly", g0 - PAD // 2, y_bar - PAD // 2, g3 + PAD // 2, y_bar + PAD // 2)
+    for gate in (gates[0], gates[3]):
+        rect(cell, "gatpoly", gate.left, gate.top, gate.right, y_bar)
+    poly_pad(cell, g0, y_bar)
+    x_ga = leftmost - COLUMN
+    rect(cell, "metal1", x_ga, y_bar - LINE // 2, g0, y_bar + LINE // 2)
+    _via_pad(cell, x_ga, y_bar)
+
+    # the source: both inner columns and every dummy strip down to one first-metal bar
+    pads_bottom = min(cy - STRIP_PAD[1] // 2 for cy in via_y.values())
+    strips_bottom = min(box.bottom for box in (da_left, da_right, db_strip))
+    s_top = min(pads_bottom, strips_bottom) - SPACE_M1
+    s_bar = rect(cell, "metal1", leftmost - 80, s_top - LINE, rightmost + 80, s_top)
+    for strip in [columns[1], columns[3]] + [box for *_, strips, _ in islands for box in strips]:
+        rect(cell, "metal1", strip.left, s_top - LINE, strip.right, strip.bottom)
+    x_s = centre(columns[1])
+    square(cell, "via1", x_s, centre_y(s_bar), VIA)
+
+    # B's gates on a poly bar under the source bar, out to the right on first metal
+    y_gb = s_bar.bottom - SPACE_M1 - PAD // 2
+    rect(cell, "gatpoly", gates[1].left, y_gb - PAD // 2, gates[2].right, y_gb + PAD // 2)
+    for gate in (gates[1], gates[2]):
+        rect(cell, "gatpoly", gate.left, y_gb, gate.right, gate.bottom)
+    poly_pad(cell, x_db, y_gb)
+    x_gb = rightmost + COLUMN
+    rect(cell, "metal1", x_db, y_gb - LINE // 2, x_gb, y_gb + LINE // 2)
+    _via_pad(cell, x_gb, y_gb)
+
+    # dummy gates up to contacted pads above A's bar
+    y_tie = y_bar + PAD // 2 + SPACE_M1 + PAD // 2
+    tie_pads = []
+    for _, _, _, _, dummy_gates in islands:
+        first, last = centre(dummy_gates[0]), centre(dummy_gates[-1])
+        for gate in dummy_gates:
+            rect(cell, "gatpoly", gate.left, gate.top, gate.right, y_tie)
+        rect(cell, "gatpoly", first - PAD // 2, y_tie - PAD // 2, last + PAD // 2, y_tie + PAD // 2)
+        tie_pads.append(poly_pad(cell, (first + last) // 2, y_tie))
+
+    contents_bottom = y_gb - PAD // 2
+    ring_ports = guard_ring(cell, ring) if ring else None
+    if ring_ports:
+        ring_top = ring_ports[1][1]
+        rail_shapes = ring_ports
+        for pad in tie_pads:
+            rect(cell, "metal1", pad.left, pad.top, pad.right, ring_top.bottom)
+        port_bottom = ring_ports[0][1].bottom - (RING_ACTIV - RING_METAL) // 2
+    else:
+        rail_shapes = [("metal1", pad) for pad in tie_pads]
+        port_bottom = contents_bottom
+
+    ports = {
+        "GA": [("metal2", _m2_down(cell, x_ga, y_bar, port_bottom))],
+        "GB": [("metal2", _m2_down(cell, x_gb, y_gb, port_bottom))],
+        "DA": [("metal2", _m2_down(cell, x_da, y_bar, port_bottom))],
+        "DB": [("metal2", _m2_down(cell, x_db, via_y[x_db], port_bottom))],
+        "S": [("metal2", _m2_down(cell, x_s, centre_y(s_bar), port_bottom))],
+        rail: rail_shapes,
+    }
+
+    # the drawn netlist: each finger between its two columns
+    nets = ["DA", "S", "DB", "S", "DA"]
+    body = "VDD" if pcell == "pmos" else "VSS"
+    names = [f"{prefixes[0]}A", f"{prefixes[1]}A", f"{prefixes[1]}B", f"{prefixes[0]}B"]
+    lines = [f".subckt {name} GA GB DA DB S {rail}" if rail == body else
+             f".subckt {name} GA GB DA DB S {rail} {body}"]
+    for index, (size, drawn, _) in enumerate(placed):
+        gate = "GA" if index in (0, 3) else "GB"
+        lines.append(drawn.netlist[0].format(name=names[index], d=nets[index], g=gate, s=nets[index + 1], b=body))
+    for side, size, drawn, _, _ in islands:
+        lines.append(drawn.netlist[0].format(name=f"DUMMY_{side}", d="S", g=rail, s="S", b=body))
+    lines.append(f".ends {name}")
+    return Drawn(layout, cell, ports, lines)
+
+
+def _join(cell, left, right, height, pcell):
+    """Activ, and for a PMOS the implant, across a split contact column."""
+    cy = (centre_y(left) + centre_y(right)) // 2
+    rect(cell, "activ", left.right, cy - height // 2, right.left, cy + height // 2)
+    if pcell == "pmos":
+        # as tall as the shorter device's implant, so that it leaves no notch
+        rect(cell, "psd", left.left, cy - height // 2 - 300, right.right, cy + height // 2 + 300)
