@@ -46,6 +46,33 @@ def _prim(args):
     print(f"wrote {_write_gds(drawn, args.o)}")
 
 
+def _pair(args):
+    ring = None if args.ring == "none" else args.ring
+    finger = rules.check(args.dev, args.w, args.l, 2)
+    try:
+        dummies = int(args.dummies)
+    except ValueError:
+        raise rules.RuleError(f"--dummies {args.dummies!r} is not a whole number") from None
+    if dummies < 0:
+        raise rules.RuleError(f"--dummies {dummies} is negative")
+    if ring is not None and ring not in prims.RING_KINDS:
+        raise rules.RuleError(f"--ring {ring!r} is not a guard ring kind (nwell, substrate or none)")
+    if args.o.suffix != ".gds":
+        raise rules.RuleError(f"-o {args.o} does not end in .gds")
+    single = rules.check(args.dev, finger.finger_nm / 1000, args.l)
+    items = [single]
+    if dummies:
+        items.append(rules.check(args.dev, single.w_um * dummies, args.l, dummies))
+    with tempfile.TemporaryDirectory(prefix="jabtile-prim-") as work:
+        library = Path(work) / "devices.gds"
+        devices.build(list({item.name: item for item in items}.values()), library)
+        drawn = prims.pair(args.dev, args.w, args.l, dummies, ring, library=library)
+    for port, shapes in drawn.ports.items():
+        for metal, box in shapes:
+            prims.label(drawn.cell, metal, port, box)
+    print(f"wrote {_write_gds(drawn, args.o)}")
+
+
 def _cell(args):
     if args.name != "pr9t":
         raise rules.RuleError(f"cell {args.name!r} is not drawn by jabtile yet (pr9t is)")
@@ -112,6 +139,14 @@ def parser():
     device.add_argument("--fingers", default="1")
     device.add_argument("-o", type=Path, required=True)
     device.set_defaults(run=_prim)
+    matched = kinds.add_parser("pair", help="a common-centroid pair with dummies and a guard ring")
+    matched.add_argument("--dev", required=True, help="sg13_lv_nmos or sg13_lv_pmos")
+    matched.add_argument("--w", required=True, help="each device's total width in um, over two fingers")
+    matched.add_argument("--l", required=True, help="length in um")
+    matched.add_argument("--dummies", default="1", help="dummy fingers at each end")
+    matched.add_argument("--ring", default="none", help="nwell, substrate or none")
+    matched.add_argument("-o", type=Path, required=True)
+    matched.set_defaults(run=_pair)
 
     cell = commands.add_parser("cell", help="draw a library cell")
     cell.add_argument("name")

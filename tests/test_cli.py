@@ -61,6 +61,36 @@ def test_device_is_drawn(tmp_path):
     assert gates.count() == 2
 
 
+PAIR = ["--dev", "sg13_lv_pmos", "--w", "1.0", "--l", "0.13", "--dummies", "1", "--ring", "nwell"]
+
+
+@pytest.mark.parametrize("change, words", [
+    (("--dev", "nokit"), "nokit"),
+    (("--w", "0.31"), "155 nm"),
+    (("--dummies", "-1"), "--dummies -1 is negative"),
+    (("--ring", "moat"), "--ring 'moat'"),
+])
+def test_bad_pairs_write_nothing(tmp_path, change, words):
+    args = list(PAIR)
+    args[args.index(change[0]) + 1] = change[1]
+    refused(jabtile(["prim", "pair", *args, "-o", "out/pair.gds"], tmp_path), tmp_path, words)
+
+
+def test_pair_is_drawn_with_its_ports_labelled(tmp_path):
+    result = jabtile(["prim", "pair", *PAIR, "-o", "sa_pair.gds"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(tmp_path / "sa_pair.gds"))
+    top = layout.top_cell()
+    assert top.name == "pair"
+    texts = {shape.text.string for shape in top.shapes(layout.layer(10, 25)).each()}
+    assert texts == {"GA", "GB", "DA", "DB", "S"}
+    assert {shape.text.string for shape in top.shapes(layout.layer(8, 25)).each()} == {"VDD"}
+    gates = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) & db.Region(top.begin_shapes_rec(layout.layer(1, 0)))
+    assert gates.merged().count() == 6
+
+
 def test_unknown_command(tmp_path):
     refused(jabtile(["tile"], tmp_path), tmp_path, "tile")
 
