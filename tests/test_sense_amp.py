@@ -1,0 +1,106 @@
+import klayout.db as db
+import pytest
+
+from jabtile import devices, netlists, prims, rules, sizes
+from jabtile.cells import sense_amp
+from test_pr9t import device_lines
+from test_rowdrv import labels
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return sense_amp.draw()
+
+
+@pytest.fixture(scope="module")
+def half_side(tmp_path_factory):
+    """PAIR_R at half its width, as the planted faults draw it, with its own device library."""
+    size_of = sizes.load("sense_amp")
+    size_of["PAIR_R"] = rules.check("sg13_lv_pmos", size_of["PAIR_R"].w_um / 2, size_of["PAIR_R"].l_um)
+    library = tmp_path_factory.mktemp("half") / "devices.gds"
+    devices.build(devices.design_items() + [size_of["PAIR_R"]], library)
+    return size_of, sense_amp.draw(size_of, library=library)
+
+
+def test_drawn_netlist_equals_the_rendered_schematic(drawn):
+    schematic = netlists.render("sense_amp").splitlines()
+    assert device_lines(drawn.netlist) == device_lines(schematic)
+    assert [line for line in schematic if line.startswith(".subckt")] == [drawn.netlist[0]]
+    assert len(device_lines(drawn.netlist)) == 23
+
+
+def test_a_half_side_draws_and_follows_the_sizes(half_side):
+    size_of, drawn = half_side
+    schematic = netlists.render("sense_amp", size_of).splitlines()
+    assert device_lines(drawn.netlist) == device_lines(schematic)
+    assert sum("w=0.25u" in line for line in drawn.netlist) == 2
+
+
+def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
+    found = labels(drawn)
+    assert sorted(found) == sorted(sense_amp.PORTS)
+    assert {found[name] for name in sense_amp.INPUTS + sense_amp.OUTPUTS} == {"metal3"}
+    assert found["VDD"] == found["VSS"] == "metal1"
+
+
+def test_inputs_reach_the_left_edge_and_the_output_the_right(drawn):
+    outline = prims.boxes(drawn.cell, "boundary")[0]
+    for name in sense_amp.INPUTS:
+        (_, box), = drawn.ports[name]
+        assert box.left == 0
+    (_, box), = drawn.ports["DOUT"]
+    assert box.right == outline.right
+
+
+def test_rails_run_the_whole_width_at_the_bottom_and_top(drawn):
+    outline = prims.boxes(drawn.cell, "boundary")[0]
+    (_, vss), (_, vdd) = drawn.ports["VSS"][0], drawn.ports["VDD"][0]
+    assert (vss.left, vss.right, vdd.left, vdd.right) == (0, outline.right, 0, outline.right)
+    assert vss.bottom - outline.bottom == outline.top - vdd.top == sense_amp.MARGIN
+
+
+def test_the_pair_is_a_cell_of_its_own_inside_an_nwell_ring(drawn):
+    children = {inst.cell.name for inst in drawn.cell.each_inst()}
+    assert "sense_amp_pair" in children
+    pair = drawn.layout.cell("sense_amp_pair")
+    gates = (db.Region(pair.begin_shapes_rec(prims.layer(drawn.layout, "gatpoly")))
+             & db.Region(pair.begin_shapes_rec(prims.layer(drawn.layout, "activ"))))
+    # four pair fingers and a dummy at each end
+    assert gates.merged().count() == 6
+
+
+def test_tracks_pack_left_to_right_with_their_space():
+    space = sense_amp.TRACK_SPACE
+    spans = {"B": (1000, 2000), "A": (0, 1000 - space), "C": (500, 900)}
+    assert sense_amp._tracks(spans) == {"A": 0, "B": 0, "C": 1}
+    spans = {"A": (0, 1000 - space + 5), "B": (1000, 2000)}
+    assert sense_amp._tracks(spans) == {"A": 0, "B": 1}
+    spans = {"B": (0, 1000 - space + 5), "A": (1000, 2000)}
+    assert sense_amp._tracks(spans) == {"B": 0, "A": 1}
+
+
+def test_a_size_table_without_the_dummy_is_refused():
+    size_of = sizes.load("sense_amp")
+    del size_of["DUMMY"]
+    with pytest.raises(rules.RuleError, match="lacks DUMMY"):
+        sense_amp.draw(size_of)
+
+
+def test_a_pair_of_unequal_lengths_is_refused():
+    size_of = sizes.load("sense_amp")
+    size_of["DUMMY"] = rules.check("sg13_lv_pmos", 0.5, 0.26)
+    with pytest.raises(rules.RuleError, match="must share device and L"):
+        sense_amp.draw(size_of)
+
+
+def test_main_writes_the_layout():
+    """Run from the project's root, as make does."""
+    assert sense_amp.main([]) == 0
+    layout = db.Layout()
+    layout.read("build/sense_amp.gds")
+    assert layout.top_cell().name == "sense_amp"
+
+
+def test_main_takes_no_arguments(capsys):
+    assert sense_amp.main(["extra"]) == 2
+    assert capsys.readouterr().err.strip() == "sense_amp: takes no arguments, not extra"
