@@ -104,3 +104,10 @@ def test_main_writes_the_layout():
 def test_main_takes_no_arguments(capsys):
     assert sense_amp.main(["extra"]) == 2
     assert capsys.readouterr().err.strip() == "sense_amp: takes no arguments, not extra"
+
+
+def test_the_guard_check_finds_the_half_side_pair(half_side, tmp_path):
+    from jabtile.checks import guard
+    path = tmp_path / "sense_amp.gds"
+    half_side[1].layout.write(str(path))
+    assert "4 devices" in guard.check(path)
