@@ -26,7 +26,7 @@ def test_drawn_netlist_equals_the_rendered_schematic(drawn):
     schematic = netlists.render("sense_amp").splitlines()
     assert device_lines(drawn.netlist) == device_lines(schematic)
     assert [line for line in schematic if line.startswith(".subckt")] == [drawn.netlist[0]]
-    assert len(device_lines(drawn.netlist)) == 23
+    assert len(device_lines(drawn.netlist)) == 27
 
 
 def test_a_half_side_draws_and_follows_the_sizes(half_side):

@@ -22,18 +22,22 @@ NMOS_ROW = [
     ("RESET_F", "RESET", "XF", "SAE_N", "VSS"),
     ("LOAD_F", "LOAD", "XF", "XR", "VSS"),
     ("SAE_N", "SAE_N", "SAE_N", "SAE", "VSS"),
-    ("OUT_NA", "LATCH_N", "DOUT", "XR", "VSS"),
-    ("OUT_NB", "LATCH_N", "DOUT", "DOUT_N", "VSS"),
-    ("OUTN_NA", "LATCH_N", "DOUT_N", "XF", "VSS"),
-    ("OUTN_NB", "LATCH_N", "DOUT_N", "DOUT", "VSS"),
+    ("BUF_RN", "LATCH_N", "XR_N", "XR", "VSS"),
+    ("BUF_FN", "LATCH_N", "XF_N", "XF", "VSS"),
+    ("OUT_NA", "LATCH_N", "DOUT", "XF_N", "OUT_M"),
+    ("OUT_NB", "LATCH_N", "OUT_M", "DOUT_N", "VSS"),
+    ("OUTN_NA", "LATCH_N", "DOUT_N", "XR_N", "OUTN_M"),
+    ("OUTN_NB", "LATCH_N", "OUTN_M", "DOUT", "VSS"),
 ]
 PMOS_ROW = [
     ("SAE_P", "SAE_P", "SAE_N", "SAE", "VDD"),
     ("TAIL", "TAIL", "TAIL", "SAE_N", "VDD"),
-    ("OUT_PA", "LATCH_P", "OUT_M", "XR", "VDD"),
-    ("OUT_PB", "LATCH_P", "DOUT", "DOUT_N", "OUT_M"),
-    ("OUTN_PA", "LATCH_P", "OUTN_M", "XF", "VDD"),
-    ("OUTN_PB", "LATCH_P", "DOUT_N", "DOUT", "OUTN_M"),
+    ("BUF_RP", "LATCH_P", "XR_N", "XR", "VDD"),
+    ("BUF_FP", "LATCH_P", "XF_N", "XF", "VDD"),
+    ("OUT_PA", "LATCH_P", "DOUT", "XF_N", "VDD"),
+    ("OUT_PB", "LATCH_P", "DOUT", "DOUT_N", "VDD"),
+    ("OUTN_PA", "LATCH_P", "DOUT_N", "XR_N", "VDD"),
+    ("OUTN_PB", "LATCH_P", "DOUT_N", "DOUT", "VDD"),
 ]
 # the pair's ports on the template's nets; A is the RBL side
 PAIR_NETS = {"GA": "INR", "GB": "INF", "DA": "XR", "DB": "XF", "S": "TAIL", "VDD": "VDD"}
