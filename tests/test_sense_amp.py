@@ -33,7 +33,8 @@ def test_a_half_side_draws_and_follows_the_sizes(half_side):
     size_of, drawn = half_side
     schematic = netlists.render("sense_amp", size_of).splitlines()
     assert device_lines(drawn.netlist) == device_lines(schematic)
-    assert sum("w=0.25u" in line for line in drawn.netlist) == 2
+    half = f"w={size_of['PAIR_R'].w_um:g}u"
+    assert sum(line.startswith("XPAIR_R") and half in line for line in drawn.netlist) == 2
 
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
