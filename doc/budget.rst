@@ -30,3 +30,32 @@ CI may run on a machine with 2 cores, so each stage is planned for 2 cores and 6
 A local ``signoff run`` of the same tree took 36 s of wall time and 230 s of processor time, so the signoff stage needs about 4 core-minutes and should take two to three minutes on 2 cores. The whole of ``.ci/run`` took 75 s here. The later steps bring the array, the read benches and the pattern runs, which hold most of the 86 planned core-minutes.
 
 ``tests/test_sizing.py`` adds 28 tests to the pytest stage. Locally ``python3 -m pytest -q tests/test_sizing.py`` takes 2.5 s of wall time and 3.7 s of processor time, with four standby runs, one leak bench run through ``signoff sim``, and one operating point and one transient of the read device. The sizing code itself is not part of CI. A run of ``python3 -m jabtile.sizing pr9t`` takes about 15 s of wall time and 30 s of processor time on three workers.
+
+Steps 3 to 5
+------------
+
+Steps 3 to 5 add three cells, the pair's spread row, the write through the extracted row driver and the offset rows over 40 mismatch samples. We measured each new signoff item in a local run of ``signoff run signoff/array8x8.toml`` on an 8-core machine with helpers running beside it, so the times are upper figures.
+
+.. list-table:: Measured in local ``signoff sim`` and ``signoff run`` runs
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Processor time
+   * - ``write`` with the search, through the driver and a row of ten cells, both row patterns
+     - 9 (ss, sf, fs at three temperatures)
+     - about 70 s a run, 11 core-minutes
+   * - ``write`` at the rails only, for ``write_gate_voltage`` and ``wl_boost``
+     - 15
+     - about 8 s a run, 2 core-minutes
+   * - ``offset``, 11 decisions and one kickback transient a sample
+     - 200 at five corners and 80 at ss, -40 °C
+     - about 3 s a run, 14 core-minutes
+   * - ``pair_leak``
+     - 15
+     - under 1 core-minute
+   * - faults ``half_boost`` (``wl_boost`` again), ``half_sense_offset_left`` and ``_right`` (one offset row each)
+     - 15, 200 and 200
+     - about 22 core-minutes
+
+That is about 50 core-minutes more than the steps 1 and 2 measured, against the 6 planned for the offset row and 5 for the cell rows. The write search through the driver costs most of the overrun that the plan did not foresee, and the offset rows cost twice their plan, because each sample takes 12 transients of 2 ns at a 5 ps step, and a coarser step moved the offset by 0.6 mV. With the later steps still to come, the 120 core-minutes on 2 cores no longer hold. The pattern and swing benches are the largest planned items, and the next step should measure them before committing to 40 samples at every corner.

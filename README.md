@@ -24,6 +24,7 @@ Benches need `PDK=ihp-sg13g2` in the environment, which the Makefile sets. `jabt
 ## Commands
 
     jabtile prim device --dev sg13_lv_pmos --w 1.0 --l 0.13 --fingers 2 -o build/pmos.gds
+    jabtile prim pair --dev sg13_lv_pmos --w 1.0 --l 0.13 --dummies 1 --ring nwell -o build/sa_pair.gds
     jabtile cell pr9t -o build/pr9t.gds
     jabtile cell pr9t --mirror -o build/pr9t2.gds
     jabtile size pr9t
