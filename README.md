@@ -7,7 +7,7 @@ jabtile draws and signs off small memories on IHP SG13G2 with the 1.2 V devices 
     make
     make test
 
-`make` installs the Python package and builds every layout and netlist into `build/`. It draws two bitcells, `pr9t` from the `[pr9t]` table of `jabtile/sizes.toml` and `pr9t_wide` from `[pr9t_wide]`, which holds attempt B of the write study; `python3 -m jabtile.cells.pr9t NAME` draws one of them into `build/NAME.gds`. `make test` runs pytest and then `signoff run signoff/array8x8.toml`.
+`make` installs the Python package and builds every layout and netlist into `build/`. It draws two bitcells, `pr9t` from the `[pr9t]` table of `jabtile/sizes.toml` and `pr9t_wide` from `[pr9t_wide]`, which holds attempt B of the write study; `python3 -m jabtile.cells.pr9t NAME` draws one of them into `build/NAME.gds`. It also draws the row driver `rowdrv` and the sense amplifier `sense_amp`, whose input pair `python3 -m jabtile.checks.guard build/sense_amp.gds` checks for a closed n-well guard ring on VDD. `make test` runs pytest and then `signoff run signoff/array8x8.toml`.
 
 ## Tools the project needs
 
@@ -24,6 +24,7 @@ Benches need `PDK=ihp-sg13g2` in the environment, which the Makefile sets. Only 
 ## Commands
 
     jabtile prim device --dev sg13_lv_pmos --w 1.0 --l 0.13 --fingers 2 -o build/pmos.gds
+    jabtile prim pair --dev sg13_lv_pmos --w 1.0 --l 0.13 --dummies 1 --ring nwell -o build/sa_pair.gds
     jabtile cell pr9t -o build/pr9t.gds
     jabtile bench leak --corner all --temp -40,25,125 --netlist extracted
     jabtile signoff build/array8x8
@@ -34,7 +35,7 @@ A bad argument gets one line that names it and a non-zero exit, and nothing is w
 
 | Path | Contents |
 |---|---|
-| `jabtile/` | the library: `rules.py`, `devices.py`, `prims.py`, `cells/`, `netlists.py`, `bench.py`, `templates/`, `cli.py` |
+| `jabtile/` | the library: `rules.py`, `devices.py`, `prims.py`, `cells/`, `checks/`, `netlists.py`, `bench.py`, `templates/`, `cli.py` |
 | `benches/` | ngspice decks |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
 | `doc/` | design review, sizing record and budget |
