@@ -7,7 +7,7 @@ jabtile draws and signs off small memories on IHP SG13G2 with the 1.2 V devices 
     make
     make test
 
-`make` installs the Python package and builds every layout and netlist into `build/`. It draws two bitcells, `pr9t` from the `[pr9t]` table of `jabtile/sizes.toml` and `pr9t_wide` from `[pr9t_wide]`, which holds attempt B of the write study; `python3 -m jabtile.cells.pr9t NAME` draws one of them into `build/NAME.gds`. It also draws the row driver `rowdrv` and the sense amplifier `sense_amp`, whose input pair `python3 -m jabtile.checks.guard build/sense_amp.gds` checks for a closed n-well guard ring on VDD. `make test` runs pytest and then `signoff run signoff/array8x8.toml`.
+`make` installs the Python package and builds every layout and netlist into `build/`. It draws two bitcells, `pr9t` from the `[pr9t]` table of `jabtile/sizes.toml` and `pr9t_wide` from `[pr9t_wide]`, which holds attempt B of the write study; `python3 -m jabtile.cells.pr9t NAME` draws one of them into `build/NAME.gds`. `make` also draws the row driver `rowdrv` and the sense amplifier `sense_amp`, whose input pair `python3 -m jabtile.checks.guard build/sense_amp.gds` checks for a closed n-well guard ring on VDD. `make test` runs pytest and then `signoff run signoff/array8x8.toml`.
 
 ## Tools the project needs
 
