@@ -204,3 +204,8 @@ Cases found while building steps 3 to 5
      - The next release sizes CB again for its tile.
      - ``benches/studies/boost_study.py``, the 16-column run
      - open, ``jabtile:release:tile16x16``
+   * - 26
+     - The drawn ``sense_amp`` has a systematic offset of -23 to -39 mV without mismatch, against 0.4 mV on the schematic. Its latch nodes and the pair's gates are wired unequally (XR 7.0 fF against XF 9.2 fF, INR 2.7 fF against INF 4.4 fF), and with one side halved the drawn cell's offset moves by 110 to 200 mV, where the schematic's moves by 35 mV.
+     - The floorplan has to mirror the two sides of the latch, so that each net of one side has a twin of equal wiring. Until then ``sense_offset_negated`` and ``sense_offset_cold_negated`` fail, and ``half_sense_offset_right`` is not caught.
+     - ``sense_offset`` and its three sibling rows on the extracted cell
+     - open, in ``signoff/pending``
