@@ -53,7 +53,7 @@ The fault ``no_guard_ring`` draws the cell without the ring. That cell still pas
 Results
 ~~~~~~~
 
-The figures below come from ``build/signoff/array8x8/report.json`` after ``make`` and ``signoff run signoff/array8x8.toml --only drc,lvs,pex -v``. PEX runs with ``parasitics = "rc"``, since Magic's resistance extraction works on this cell. The second column was drawn in a copy of the tree with PAIR_R at W 0.25 um, the size that the planted faults give one side, by the same commands.
+The table below is from the first drawing, whose pair had fingers of 0.5 um and whose latch had no buffers, 23 devices in all. The cell as it stands now, with fingers of 1.0 um, the load at L 0.5 um and the four buffer devices, passes drc, lvs (27 devices) and pex at 194.06 um2 in ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` on commit 0ba273f. The figures below come from ``build/signoff/array8x8/report.json`` after ``make`` and ``signoff run signoff/array8x8.toml --only drc,lvs,pex -v``. PEX runs with ``parasitics = "rc"``, since Magic's resistance extraction works on this cell. The second column was drawn in a copy of the tree with PAIR_R at W 0.25 um, the size that the planted faults give one side, by the same commands.
 
 .. list-table::
    :header-rows: 1
@@ -77,4 +77,4 @@ The figures below come from ``build/signoff/array8x8/report.json`` after ``make`
      - 23 devices and 7 ports match
      - 23 devices and 7 ports match
 
-The cell is 16.26 um wide, three and a half times the 4.6 um of a ``pr9t`` column, so ``column8`` cannot yet place one sense amplifier under each column at the bitcell's pitch.
+The first drawing was 16.26 um wide, three and a half times the 4.6 um of a ``pr9t`` column, so ``column8`` cannot yet place one sense amplifier under each column at the bitcell's pitch.
