@@ -185,7 +185,7 @@ Cases found while building steps 3 to 5
      - ``tests/test_sizes.py`` (``test_broken_symmetry_is_refused_in_one_line``, ``test_draw_refuses_a_broken_set_before_drawing``), ``tests/test_pr9t.py``, ``pr9t_wide`` in signoff
      - met
    * - 22
-     - The sense amplifier's output latch loaded its two latch nodes according to what DOUT held, which gave 2 to 4 mV of offset that followed the previous result, and moved the measured offset by 25 mV for a 20 mV shift.
+     - The sense amplifier's output latch loaded its two latch nodes according to what DOUT held, which gave 2 to 4 mV of offset that followed the previous result, and moved the measured offset by 25 mV for a 20 mV shift. These figures are from ngspice runs of ``benches/offset.sp`` on the rendered schematic at tt, made by hand before the buffers were added, not from a signoff run.
      - Equal inverters buffer both latch nodes before the output latch.
      - ``tests/test_offset.py`` (20 mV in RBL moves the offset by 20 mV within 2 mV)
      - met
@@ -205,7 +205,7 @@ Cases found while building steps 3 to 5
      - ``benches/studies/boost_study.py``, the 16-column run
      - open, ``jabtile:release:tile16x16``
    * - 26
-     - The drawn ``sense_amp`` has a systematic offset of -23 to -39 mV without mismatch, against 0.4 mV on the schematic. Its latch nodes and the pair's gates are wired unequally (XR 7.0 fF against XF 9.2 fF, INR 2.7 fF against INF 4.4 fF), and with one side halved the drawn cell's offset moves by 110 to 200 mV, where the schematic's moves by 35 mV.
+     - The drawn ``sense_amp`` has a systematic offset of -23 to -39 mV without mismatch, against 0.4 mV on the schematic (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit 19c2519, with and without ``--schematic``). Its latch nodes and the pair's gates are wired unequally (XR 7.0 fF against XF 9.2 fF, INR 2.7 fF against INF 4.4 fF), and with one side halved the drawn cell's offset moves by 110 to 200 mV, where the schematic's moves by 35 mV.
      - The floorplan has to mirror the two sides of the latch, so that each net of one side has a twin of equal wiring. Until then ``sense_offset_negated`` and ``sense_offset_cold_negated`` fail, and ``half_sense_offset_right`` is not caught.
      - ``sense_offset`` and its three sibling rows on the extracted cell
      - open, in ``signoff/pending``
