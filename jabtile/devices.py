@@ -72,7 +72,9 @@ def build(items, out=DEVICES_GDS):
     out = Path(out)
     spec = [{"name": item.name, "pcell": item.pcell, "params": _params(item)} for item in items]
     with tempfile.TemporaryDirectory(prefix="jabtile-devices-") as work:
-        env = dict(os.environ, KLAYOUT_PATH=str(kit), KLAYOUT_HOME=str(Path(work) / "home"))
+        # The kit's PCell library writes preprocessed modules under the temporary folder by fixed
+        # names, so parallel runs (fault builds) race on them unless each has a folder of its own.
+        env = dict(os.environ, KLAYOUT_PATH=str(kit), KLAYOUT_HOME=str(Path(work) / "home"), TMPDIR=str(work))
         spec_path = Path(work) / "spec.json"
         spec_path.write_text(json.dumps(spec))
         partial = Path(work) / "devices.gds"
