@@ -70,7 +70,8 @@ def deck(columns=COLUMNS):
         ".csparam searching = {search}",
         "",
         "* write cycle in ticks of 1.25 ns from 0.5 ns: gates off at tick 0, WR from tick 1 to tick 3,",
-        "* gates on at tick 4",
+        "* gates on at tick 4. The boost is the lowest WL level in the last nanosecond of WR, after the",
+        "* kick's overshoot has settled, since the cell must still be written at that level.",
         "Vdd vdd 0 {vdd}",
         "Vsel sel 0 {vdd}",
         "Vrd rd 0 0",
@@ -165,9 +166,10 @@ def deck(columns=COLUMNS):
         for index, term in enumerate(terms):
             lines.append(f"    let stress[{index}] = vecmax({term})")
         lines += [f"    let worst{row} = vecmax(stress)", "  end",
-                  f"  let boost{row} = vecmax(v(wl{row})) / supply",
                   f"  meas tran peak{row} max v(wl{row}) from=1.75n to=4.25n",
                   f"  meas tran end{row} find v(wl{row}) at=4.25n",
+                  f"  meas tran held{row} min v(wl{row}) from=3.25n to=4.25n",
+                  f"  let boost{row} = held{row} / supply",
                   f"  let droop{row} = 1000 * (peak{row} - end{row})"]
     lines.append("  * Vectors made in the transient's plot vanish with it, so the results go to const.")
     for row in (0, 1):

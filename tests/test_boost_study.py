@@ -62,8 +62,10 @@ def test_a_single_transient_has_no_trip_figures():
 
 STOPPED = """peak0               =  1.165768e+00 at=  2.780000e-09
 end0                =  1.129093e+00
+held0               =  1.128950e+00 at=  4.250000e-09
 peak1               =  1.173282e+00 at=  2.780000e-09
 end1                =  1.133664e+00
+held1               =  1.133601e+00 at=  4.250000e-09
 error: row at 0: the cell is not written to 1 with WBL at VDD
 """
 
@@ -71,12 +73,13 @@ error: row at 0: the cell is not written to 1 with WBL at VDD
 def test_a_stopped_run_keeps_its_error_boost_and_droop():
     found = boost_study.figures(STOPPED, True, 1.08)
     assert found["error"] == "row at 0: the cell is not written to 1 with WBL at VDD"
-    assert found["wl_boost"] == pytest.approx([1.165768 / 1.08, 1.173282 / 1.08])
+    assert found["wl_boost"] == pytest.approx([1.128950 / 1.08, 1.133601 / 1.08])
     assert found["droop_mv"] == pytest.approx([36.675, 39.618])
     assert "max_gate_v" not in found
 
 
 @pytest.mark.parametrize("text", [STOPPED.replace("end1 ", "end2 "), STOPPED.replace("1.165768e+00", "x"),
+                                  STOPPED.replace("held1 ", "held2 "),
                                   STOPPED + "peak0 = 1.2\n"])
 def test_a_stopped_run_without_its_measures_fails(text):
     with pytest.raises(StudyError):

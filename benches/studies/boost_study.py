@@ -106,12 +106,13 @@ def figures(log, searched, vdd):
     """The write bench's figures from one run's log, each as [row at 0, row at 1].
 
     A run that stopped on the bench's own error gives {"error": its message}, with the boost and the
-    droop from the bench's peak and end measures, which ngspice prints before the bench checks the write.
+    droop from the bench's held, peak and end measures, which ngspice prints before the bench checks
+    the write.
     """
     errors = re.findall(r"^error: (.+)$", log, re.MULTILINE)
     if errors:
-        peak, end = measured(log, "peak"), measured(log, "end")
-        return {"error": errors[0].strip(), "wl_boost": [value / vdd for value in peak],
+        held, peak, end = measured(log, "held"), measured(log, "peak"), measured(log, "end")
+        return {"error": errors[0].strip(), "wl_boost": [value / vdd for value in held],
                 "droop_mv": [1000 * (high - low) for high, low in zip(peak, end)]}
     names = FIGURES if searched else tuple(name for name in FIGURES if name not in SEARCHED)
     found = {}
@@ -461,7 +462,8 @@ def report():
                   "with the trip search on.",
                   "Rerun it with ``python3 benches/studies/boost_study.py -j 3`` from the project's root, or",
                   "rewrite this section from the results kept in ``build/boost_study/results/`` with ``--report``."),
-        paragraph("Boost is the highest WL over VDD, trip the smaller of the write-0 and write-1 trip margins,",
+        paragraph("Boost is the lowest WL level over VDD in the last nanosecond of the write pulse, as in the",
+                  "wl_boost row, trip the smaller of the write-0 and write-1 trip margins,",
                   "gate the largest voltage between the gate and a channel terminal of any device in the driver",
                   "and the row, and droop the fall of WL from its peak to the end of the write pulse. Columns 0",
                   "and 1 are the row at 0 and the row at 1."),
@@ -473,8 +475,8 @@ def report():
     if errors:
         blocks.append(paragraph(
             "\"no write\" marks a figure that the run did not reach, because the bench stopped at its first",
-            f"error ({quoted(errors)}). The boost and droop of such a run come from the bench's peak and end",
-            "measures of WL in the write pulse, which ngspice prints before the bench checks the write."))
+            f"error ({quoted(errors)}). The boost and droop of such a run come from the bench's held, peak and",
+            "end measures of WL in the write pulse, which ngspice prints before the bench checks the write."))
     blocks += [
         "Longer word line\n~~~~~~~~~~~~~~~~",
         paragraph(f"The next release drives {COLUMNS} columns from one driver. This copy of commit {base} has CB",
@@ -488,7 +490,7 @@ def report():
         runs = " and ".join(f"{key.split()[0]} -40 °C with search={key.split()[1]}" for key in stopped)
         blocks.append(paragraph(f"The {COLUMNS}-column bench stopped at {runs} on its first error",
                                 f"({quoted(sorted(set(stopped.values())))}), so the boost and droop of those",
-                                "runs come from the peak and end measures as above."))
+                                "runs come from the held, peak and end measures as above."))
     blocks += [
         "MP's drain junction\n~~~~~~~~~~~~~~~~~~~",
         paragraph("While WL is above VDD, MP's drain is above its n-well and the junction conducts forward.",
