@@ -234,6 +234,8 @@ def _mirror_netlist(lines, name, ports, numbered):
 # matched pair and guard ring
 
 RING_KINDS = {"nwell": "pmos", "substrate": "nmos"}
+STYLES = ("centroid", "split")
+SPLIT_AXIS = 750               # a split pair's inner gate columns from its axis, room for a crossing there
 CONTACT_PITCH = CONT + 180     # a split contact column, as in pr9t
 ACTIV_SPACE = 210
 POLY_SPACE = 180
@@ -402,44 +404,18 @@ def _spread(first, last):
     return [first + round(index * step / GRID) * GRID for index in range(count)]
 
 
-def pair(kind, w, l, dummies=1, ring=None, w_b=None, dummy_w=None, rail=None, name="pair",
-         prefixes=("MA", "MB"), layout=None, library=devices.DEVICES_GDS):
-    """A matched pair A and B in common centroid, A B B A on one diffusion with the source between.
-
-    `w` is A's total width over its two fingers and `w_b` B's (A's when not given). `dummies` fingers stand
-    on a diffusion of their own at each end, gates on `rail` (VDD for a PMOS pair, VSS for an NMOS one) and
-    channel ends on the common source. `ring` is None, "nwell" or "substrate". Ports GA, GB, DA, DB and S
-    leave downwards on second metal; the rail port is the ring, or without one the dummies' gate pads.
-    """
-    if kind not in rules.PCELLS:
-        rules.check(kind, w, l)
+def _one_diffusion(cell, kind, order, x0, library):
+    """Single fingers left to right on one diffusion centred on y = 0, each sharing a contact column with
+    the next; the first column's left edge at x0. Returns the columns, the gates and (size, drawn, activ)."""
     pcell = rules.PCELLS[kind]
-    try:
-        dummies = int(dummies)
-    except (TypeError, ValueError):
-        raise rules.RuleError(f"dummies {dummies!r} is not a whole number") from None
-    if dummies < 0:
-        raise rules.RuleError(f"dummies {dummies} is negative")
-    if ring is not None and ring not in RING_KINDS:
-        raise rules.RuleError(f"ring {ring!r} is not a guard ring kind ({', '.join(RING_KINDS)})")
-    if ring is not None and RING_KINDS[ring] != pcell:
-        raise rules.RuleError(f"a {ring} ring does not suit a {pcell} pair")
-    finger_a, finger_b, dummy = _finger_sizes(kind, w, w_b, l, dummy_w)
-    rail = rail or ("VDD" if pcell == "pmos" else "VSS")
-
-    layout = layout or new_layout()
-    cell = layout.create_cell(name)
-
-    # the common-centroid row, centred on y = 0
-    order = [finger_a, finger_b, finger_b, finger_a]
     columns, gates, placed = [], [], []
     previous = None
-    for index, size in enumerate(order):
-        drawn = device(kind, size.w_um, size.l_um, 1, layout=layout, library=library)
+    for size in order:
+        drawn = device(kind, size.w_um, size.l_um, 1, layout=cell.layout(), library=library)
         strips = sorted((box for _, box in drawn.ports["S"] + drawn.ports["D"]), key=lambda box: box.left)
         activ = drawn.ports["activ"][0][1]
         if previous is None:
-            x = -strips[0].left
+            x = x0 - strips[0].left
         else:
             # a wider device moves out by a contact pitch, so that the narrower end cap clears its activ
             step = CONTACT_PITCH if size.w_nm != previous[0].w_nm else 0
@@ -459,6 +435,47 @@ def pair(kind, w, l, dummies=1, ring=None, w_b=None, dummy_w=None, rail=None, na
         gates.append(drawn.ports["G"][0][1].transformed(trans))
         placed.append((size, drawn, here))
         previous = (size, right, here)
+    return columns, gates, placed
+
+
+def pair(kind, w, l, dummies=1, ring=None, w_b=None, dummy_w=None, rail=None, name="pair",
+         prefixes=("MA", "MB"), layout=None, library=devices.DEVICES_GDS, style="centroid"):
+    """A matched pair A and B, in common centroid (A B B A on one diffusion) or split for a mirrored layout.
+
+    `w` is A's total width over its two fingers and `w_b` B's (A's when not given). `dummies` fingers stand
+    on a diffusion of their own at each end, gates on `rail` (VDD for a PMOS pair, VSS for an NMOS one).
+    `ring` is None, "nwell" or "substrate". Ports GA, GB, DA, DB and S leave downwards on second metal; the
+    rail port is the ring, or without one the dummies' ties.
+
+    `style` "split" draws A B and A B on two diffusions either side of x = 0, so that a layout mirrored
+    about that axis with A and B swapped is the same layout. Each port then holds two columns, the left
+    diffusion's first, and the caller joins them.
+    """
+    if style not in STYLES:
+        raise rules.RuleError(f"style {style!r} is not a pair style ({', '.join(STYLES)})")
+    if kind not in rules.PCELLS:
+        rules.check(kind, w, l)
+    pcell = rules.PCELLS[kind]
+    try:
+        dummies = int(dummies)
+    except (TypeError, ValueError):
+        raise rules.RuleError(f"dummies {dummies!r} is not a whole number") from None
+    if dummies < 0:
+        raise rules.RuleError(f"dummies {dummies} is negative")
+    if ring is not None and ring not in RING_KINDS:
+        raise rules.RuleError(f"ring {ring!r} is not a guard ring kind ({', '.join(RING_KINDS)})")
+    if ring is not None and RING_KINDS[ring] != pcell:
+        raise rules.RuleError(f"a {ring} ring does not suit a {pcell} pair")
+    finger_a, finger_b, dummy = _finger_sizes(kind, w, w_b, l, dummy_w)
+    rail = rail or ("VDD" if pcell == "pmos" else "VSS")
+
+    layout = layout or new_layout()
+    if style == "split":
+        return _split_pair(kind, finger_a, finger_b, dummy, dummies, ring, rail, name, prefixes, layout, library)
+    cell = layout.create_cell(name)
+
+    # the common-centroid row, centred on y = 0
+    columns, gates, placed = _one_diffusion(cell, kind, [finger_a, finger_b, finger_b, finger_a], 0, library)
     row_left = min(box.left for _, _, box in placed)
     row_right = max(box.right for _, _, box in placed)
 
@@ -575,3 +592,106 @@ def _join(cell, left, right, height, pcell):
     if pcell == "pmos":
         # as tall as the shorter device's implant, so that it leaves no notch
         rect(cell, "psd", left.left, cy - height // 2 - 300, right.right, cy + height // 2 + 300)
+
+
+def _split_pair(kind, finger_a, finger_b, dummy, dummies, ring, rail, name, prefixes, layout, library):
+    """The split style of pair(): dummy, A B, A B, dummy, with the axis at x = 0."""
+    pcell = rules.PCELLS[kind]
+    body = "VDD" if pcell == "pmos" else "VSS"
+    cell = layout.create_cell(name)
+
+    # two diffusions A B; the right one's A pad stands where the left one's B pad is mirrored
+    islands = []
+    x0 = 0
+    for _ in range(2):
+        columns, gates, placed = _one_diffusion(cell, kind, [finger_a, finger_b], x0, library)
+        pads = (centre(columns[0]) - COLUMN, centre(columns[2]) + COLUMN)
+        islands.append((columns, gates, placed, pads))
+        if len(islands) == 1:
+            axis = pads[1] + SPLIT_AXIS
+            x0 = 2 * axis - pads[1] + COLUMN - columns[0].width() // 2
+    activs = [box for *_, placed, _ in islands for _, _, box in placed]
+
+    # dummies clear the outer gate pads on first metal and the diffusions on activ
+    ties = []
+    if dummies:
+        size = rules.check(kind, dummy.w_um * dummies, dummy.l_um, dummies)
+        drawn = device(kind, size.w_um, size.l_um, size.fingers, layout=layout, library=library)
+        activ = drawn.ports["activ"][0][1]
+        strips = sorted((box for _, box in drawn.ports["S"] + drawn.ports["D"]), key=lambda box: box.left)
+        outer_left, outer_right = islands[0][3][0], islands[1][3][1]
+        left_x = min(outer_left - PAD // 2 - SPACE_M1 - strips[-1].right,
+                     min(box.left for box in activs) - ACTIV_SPACE - activ.right)
+        right_x = max(outer_right + PAD // 2 + SPACE_M1 - strips[0].left,
+                      max(box.right for box in activs) + ACTIV_SPACE - activ.left)
+        for side, x in (("L", left_x), ("R", right_x)):
+            trans = db.Trans(x, -centre_y(activ))
+            cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+            here = activ.transformed(trans)
+            placed_strips = [box.transformed(trans) for box in strips]
+            dummy_gates = [box.transformed(trans) for _, box in drawn.ports["G"]]
+            activs.append(here)
+            ties.append((side, drawn, here, placed_strips, dummy_gates))
+
+    # one implant over all the diffusions, since the PCell's own leaves gaps narrower than pSD.b
+    if pcell == "pmos":
+        rect(cell, "psd", *_edges(db.Region(cell.begin_shapes_rec(layer(layout, "psd"))).bbox()))
+
+    # gates down to pads under the diffusions, A's out to the left and B's to the right
+    y_pad = min(box.bottom for box in activs) - POLY_TO_ACTIV - PAD // 2
+    strip_y = {}
+    for columns, gates, _, (x_ga, x_gb) in islands:
+        for gate, x_pad in ((gates[0], x_ga), (gates[1], x_gb)):
+            rect(cell, "gatpoly", gate.left, y_pad, gate.right, gate.bottom)
+            rect(cell, "gatpoly", min(x_pad - PAD // 2, gate.left), y_pad - PAD // 2,
+                 max(x_pad + PAD // 2, gate.right), y_pad + PAD // 2)
+            poly_pad(cell, x_pad, y_pad)
+            square(cell, "via1", x_pad, y_pad, VIA)
+        for column in columns:
+            strip_y[centre(column)] = strip_via(cell, column)[1]
+
+    # each dummy's gates and channel ends on the rail, through first metal above it
+    blobs = []
+    for _, _, here, placed_strips, dummy_gates in ties:
+        y_tie = here.top + POLY_TO_ACTIV + PAD // 2
+        first, last = centre(dummy_gates[0]), centre(dummy_gates[-1])
+        for gate in dummy_gates:
+            rect(cell, "gatpoly", gate.left, gate.top, gate.right, y_tie)
+        rect(cell, "gatpoly", first - PAD // 2, y_tie - PAD // 2, last + PAD // 2, y_tie + PAD // 2)
+        poly_pad(cell, (first + last) // 2, y_tie)
+        blobs.append(rect(cell, "metal1", placed_strips[0].left, here.top - LINE, placed_strips[-1].right,
+                          y_tie + PAD // 2))
+
+    ring_ports = guard_ring(cell, ring) if ring else None
+    if ring_ports:
+        ring_top = ring_ports[1][1]
+        for blob in blobs:
+            rect(cell, "metal1", blob.left, blob.top, blob.right, ring_top.bottom)
+        rail_shapes = ring_ports
+        port_bottom = ring_ports[0][1].bottom - (RING_ACTIV - RING_METAL) // 2
+    else:
+        rail_shapes = [("metal1", blob) for blob in blobs]
+        port_bottom = y_pad - PAD // 2
+
+    ports = {port: [] for port in ("GA", "GB", "DA", "DB", "S")}
+    for columns, _, _, (x_ga, x_gb) in islands:
+        ports["GA"].append(("metal2", _m2_down(cell, x_ga, y_pad, port_bottom)))
+        ports["GB"].append(("metal2", _m2_down(cell, x_gb, y_pad, port_bottom)))
+        for port, column in zip(("DA", "S", "DB"), columns):
+            ports[port].append(("metal2", _m2_down(cell, centre(column), strip_y[centre(column)], port_bottom)))
+    ports[rail] = rail_shapes
+
+    # the axis to x = 0
+    shift = db.Trans(-axis, 0)
+    cell.transform(shift)
+    ports = {port: [(metal, box.transformed(shift)) for metal, box in shapes] for port, shapes in ports.items()}
+
+    lines = [f".subckt {name} GA GB DA DB S {rail}" if rail == body else
+             f".subckt {name} GA GB DA DB S {rail} {body}"]
+    for suffix, (_, _, placed, _) in zip("AB", islands):
+        for prefix, (d, g), (_, drawn, _) in zip(prefixes, (("DA", "GA"), ("DB", "GB")), placed):
+            lines.append(drawn.netlist[0].format(name=f"{prefix}{suffix}", d=d, g=g, s="S", b=body))
+    for side, drawn, *_ in ties:
+        lines.append(drawn.netlist[0].format(name=f"DUMMY_{side}", d=rail, g=rail, s=rail, b=body))
+    lines.append(f".ends {name}")
+    return Drawn(layout, cell, ports, lines)

@@ -117,3 +117,50 @@ def test_a_ring_round_nothing_or_of_no_kind_is_refused():
     drawn = prims.pair(PMOS, 1.0, 0.13)
     with pytest.raises(rules.RuleError, match="'pwell' is not a guard ring kind"):
         prims.guard_ring(drawn.cell, "pwell")
+
+
+# split style
+
+def test_split_fingers_stand_a_b_a_b_on_two_diffusions_between_dummies():
+    drawn = prims.pair(PMOS, 2.0, 0.13, dummies=1, ring="nwell", style="split")
+    names = [line.split()[0] for line in drawn.netlist[1:-1]]
+    assert names == ["XMAA", "XMBA", "XMAB", "XMBB", "XDUMMY_L", "XDUMMY_R"]
+    assert all(line.split()[1:5] == ["VDD"] * 4 for line in drawn.netlist[5:7])
+    fingers = [x for x, _ in gates(drawn)]
+    assert len(fingers) == 6 and fingers[1] < 0 < fingers[3]
+    inner = region(drawn, "activ").interacting(db.Region([db.Box(x - 1, -1, x + 1, 1) for x in fingers[1:5]]))
+    assert inner.count() == 2
+    for port in ("GA", "GB", "DA", "DB", "S"):
+        (_, left), (_, right) = drawn.ports[port]
+        assert left.right < 0 < right.left
+
+
+def test_the_split_pair_is_its_own_mirror_with_a_and_b_swapped():
+    drawn = prims.pair(PMOS, 2.0, 0.13, dummies=1, ring="nwell", style="split")
+    flip = db.Trans(db.Trans.M90, 0, 0)
+    for name in ("activ", "gatpoly", "cont", "psd", "nwell", "metal1", "via1", "metal2"):
+        shapes = region(drawn, name)
+        assert (shapes ^ shapes.transformed(flip)).is_empty(), name
+    for own, other in (("GA", "GB"), ("DA", "DB"), ("S", "S")):
+        assert drawn.ports[own][0][1].transformed(flip) == drawn.ports[other][1][1]
+
+
+def test_the_split_inner_gates_leave_room_on_the_axis():
+    drawn = prims.pair(PMOS, 2.0, 0.13, dummies=1, style="split")
+    assert drawn.ports["GB"][0][1].center().x == -prims.SPLIT_AXIS
+    assert drawn.ports["GA"][1][1].center().x == prims.SPLIT_AXIS
+
+
+def test_a_split_pair_of_unequal_sides_keeps_each_side_on_both_diffusions(library):
+    drawn = prims.pair(PMOS, 0.5, 0.13, dummies=1, ring="nwell", w_b=1.0, dummy_w=0.5, style="split",
+                       library=library)
+    lines = {line.split()[0]: line for line in drawn.netlist[1:-1]}
+    assert "w=0.25u" in lines["XMAA"] and "w=0.25u" in lines["XMAB"]
+    assert "w=0.5u" in lines["XMBA"] and "w=0.5u" in lines["XMBB"]
+    tap = (region(drawn, "activ") & region(drawn, "nwell")) - region(drawn, "psd") - region(drawn, "gatpoly")
+    assert enclosing_hole((tap & region(drawn, "metal1")).merged(), region(drawn, "gatpoly") & region(drawn, "activ"))
+
+
+def test_an_unknown_style_is_refused():
+    with pytest.raises(rules.RuleError, match="'diagonal' is not a pair style"):
+        prims.pair(PMOS, 1.0, 0.13, style="diagonal")

@@ -26,7 +26,7 @@ def test_drawn_netlist_equals_the_rendered_schematic(drawn):
     schematic = netlists.render("sense_amp").splitlines()
     assert device_lines(drawn.netlist) == device_lines(schematic)
     assert [line for line in schematic if line.startswith(".subckt")] == [drawn.netlist[0]]
-    assert len(device_lines(drawn.netlist)) == 27
+    assert len(device_lines(drawn.netlist)) == 30
 
 
 def test_a_half_side_draws_and_follows_the_sizes(half_side):
@@ -44,13 +44,77 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
     assert found["VDD"] == found["VSS"] == "metal1"
 
 
-def test_inputs_reach_the_left_edge_and_the_output_the_right(drawn):
+def test_bitlines_stand_over_their_isolation_devices_and_the_strobes_cross_the_cell(drawn):
     outline = prims.boxes(drawn.cell, "boundary")[0]
-    for name in sense_amp.INPUTS:
+    (_, rbl), (_, ref) = drawn.ports["RBL"][0], drawn.ports["REF"][0]
+    assert rbl.right < outline.right // 2 < ref.left
+    assert (rbl.left + ref.right, rbl.bottom) == (outline.right, ref.bottom)
+    for name in ("ISO", "SAE"):
         (_, box), = drawn.ports[name]
-        assert box.left == 0
+        assert (box.left, box.right) == (0, outline.right)
     (_, box), = drawn.ports["DOUT"]
-    assert box.right == outline.right
+    assert box.right == outline.right and box.left == outline.right // 2 - sense_amp.JOG - prims.VIA_END
+
+
+def test_every_device_has_its_mirror_with_the_nets_swapped(drawn):
+    lines = {line.split()[0][1:]: line.split() for line in drawn.netlist[1:-1]}
+    for name, mirror in sense_amp.MIRRORED.items():
+        own, other = lines[name], lines[mirror]
+        assert [sense_amp.SWAP.get(net, net) for net in own[1:5]] == other[1:5]
+        assert own[5:] == other[5:]
+
+
+def geometry(drawn, name):
+    return db.Region(drawn.cell.begin_shapes_rec(prims.layer(drawn.layout, name))).merged()
+
+
+def test_the_layout_is_its_own_mirror_outside_the_crossings(drawn):
+    outline = prims.boxes(drawn.cell, "boundary")[0]
+    axis = outline.right // 2
+    reach = prims.SPLIT_AXIS + prims.VIA_END
+    crossings = db.Region(db.Box(axis - reach, outline.bottom, axis + reach, outline.top))
+    for name in ("activ", "gatpoly", "cont", "psd", "nwell", "metal1", "via1", "metal2", "via2", "metal3",
+                 "via3", "metal4"):
+        shapes = geometry(drawn, name)
+        differ = shapes ^ shapes.transformed(db.Trans(db.Trans.M90, outline.right, 0))
+        assert (differ - crossings).is_empty(), name
+
+
+def test_each_crossing_pair_lies_on_neighbouring_tracks(drawn):
+    outline = prims.boxes(drawn.cell, "boundary")[0]
+    track_of = {net: index for index, net in enumerate(sense_amp.AXIS_TRACKS)}
+    for quiet, mirrored in sense_amp.CROSSED:
+        assert abs(track_of[quiet] - track_of[mirrored]) == 1
+    # two crossings never share a track's neighbour, so their second-metal steps keep apart
+    steps = geometry(drawn, "metal2") & db.Region(db.Box(outline.right // 2 - sense_amp.JOG - 100, 0,
+                                                         outline.right // 2 - sense_amp.JOG + 100, outline.top))
+    assert steps.count() == len(sense_amp.CROSSED)
+
+
+def test_crossings_on_tracks_apart_are_refused():
+    layout = prims.new_layout()
+    cell = layout.create_cell("crossing")
+    track_y = {net: index * sense_amp.TRACK_PITCH for index, net in enumerate(sense_amp.AXIS_TRACKS)}
+    track_y["INF"] += sense_amp.TRACK_PITCH
+    with pytest.raises(rules.RuleError, match="INF and INR must lie on neighbouring tracks"):
+        sense_amp._crossings(cell, track_y, 20000)
+
+
+@pytest.mark.parametrize("net, x, left", [("INF", 20000 - sense_amp.JOG - sense_amp.CROSS + 5, True),
+                                          ("XF", 20000 - sense_amp.JOG + 5, True),
+                                          ("INR", 20000 + sense_amp.JOG - 5, False)])
+def test_a_column_inside_its_crossing_is_refused(net, x, left):
+    terminal = sense_amp._Terminal(net, x, True, 0)
+    with pytest.raises(rules.RuleError, match="inside its crossing"):
+        sense_amp._check_columns([terminal] if left else [], [] if left else [terminal], 20000)
+
+
+@pytest.mark.parametrize("net, x, left", [("INF", 20000 - sense_amp.JOG - sense_amp.CROSS, True),
+                                          ("XF", 20000 - sense_amp.JOG, True),
+                                          ("INR", 20000 + sense_amp.JOG, False), ("TAIL", 19990, True)])
+def test_a_column_at_the_edge_of_its_crossing_is_taken(net, x, left):
+    terminal = sense_amp._Terminal(net, x, True, 0)
+    sense_amp._check_columns([terminal] if left else [], [] if left else [terminal], 20000)
 
 
 def test_rails_run_the_whole_width_at_the_bottom_and_top(drawn):
@@ -78,6 +142,12 @@ def test_tracks_pack_left_to_right_with_their_space():
     assert sense_amp._tracks(spans) == {"A": 0, "B": 1}
     spans = {"B": (0, 1000 - space + 5), "A": (1000, 2000)}
     assert sense_amp._tracks(spans) == {"B": 0, "A": 1}
+
+
+def test_fixed_tracks_come_first_and_the_rest_pack_round_them():
+    space = sense_amp.TRACK_SPACE
+    spans = {"F": (1000, 5000), "G": (0, 5000), "A": (0, 1000 - space), "B": (0, 1000 - space + 5)}
+    assert sense_amp._tracks(spans, ["F", "G"]) == {"F": 0, "G": 1, "A": 0, "B": 2}
 
 
 def test_a_size_table_without_the_dummy_is_refused():

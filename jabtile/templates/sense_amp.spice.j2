@@ -8,17 +8,20 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ "VSS" if size.pcell == "nmos" else "VDD" 
 * isolation: the pair's gates follow the bitlines while ISO is high and hold them once it falls
 {{- mos("ISO_R", "RBL", "ISO", "INR", "ISO") }}
 {{- mos("ISO_F", "REF", "ISO", "INF", "ISO") }}
-* tail, switched on while SAE is high
-{{- mos("SAE_P", "SAE_N", "SAE", "VDD", "SAE_P") }}
-{{- mos("SAE_N", "SAE_N", "SAE", "VSS", "SAE_N") }}
-{{- mos("TAIL", "TAIL", "SAE_N", "VDD", "TAIL") }}
-* input pair as two fingers a side in common centroid, with a dummy at each end
+* tail and its enable inverter, one half on each side of the mirrored layout
+{{- mos("SAE_P_R", "SAE_N", "SAE", "VDD", "SAE_P") }}
+{{- mos("SAE_P_F", "SAE_N", "SAE", "VDD", "SAE_P") }}
+{{- mos("SAE_N_R", "SAE_N", "SAE", "VSS", "SAE_N") }}
+{{- mos("SAE_N_F", "SAE_N", "SAE", "VSS", "SAE_N") }}
+{{- mos("TAIL_R", "TAIL", "SAE_N", "VDD", "TAIL") }}
+{{- mos("TAIL_F", "TAIL", "SAE_N", "VDD", "TAIL") }}
+* input pair as A B A B on two diffusions, a dummy tied off at each end
 {{- mos("PAIR_RA", "XR", "INR", "TAIL", "PAIR_R") }}
 {{- mos("PAIR_RB", "XR", "INR", "TAIL", "PAIR_R") }}
 {{- mos("PAIR_FA", "XF", "INF", "TAIL", "PAIR_F") }}
 {{- mos("PAIR_FB", "XF", "INF", "TAIL", "PAIR_F") }}
-{{- mos("DUMMY_L", "TAIL", "VDD", "TAIL", "DUMMY") }}
-{{- mos("DUMMY_R", "TAIL", "VDD", "TAIL", "DUMMY") }}
+{{- mos("DUMMY_L", "VDD", "VDD", "VDD", "DUMMY") }}
+{{- mos("DUMMY_R", "VDD", "VDD", "VDD", "DUMMY") }}
 * cross-coupled load and the reset that holds both latch nodes low between reads
 {{- mos("LOAD_R", "XR", "XF", "VSS", "LOAD") }}
 {{- mos("LOAD_F", "XF", "XR", "VSS", "LOAD") }}
