@@ -531,7 +531,9 @@ Sense amplifier
 
 Between reads SAE is low, the tail is off and two reset devices hold both latch nodes XR and XF at VSS. While ISO is high, NMOS isolation devices join RBL and REF to the gates INR and INF of the input pair. When ISO falls the gates keep the sampled levels, so SAE may come any time later with no race against the bitlines. SAE turns the PMOS tail on and the reset off. The side whose gate is lower conducts more, its latch node rises first and the cross-coupled NMOS load pulls the other node down. XF winning means RBL was above REF. Equal inverters buffer XR and XF into a NAND latch that sets or clears DOUT and holds it while both nodes are reset.
 
-The first version drove the latch's NOR gates straight from XR and XF, and each node's load then depended on what DOUT held. Without mismatch that gave 2 to 4 mV of offset that depended on the last result. The buffers give both nodes the same load in either state, and the offset without mismatch is now within the bisection's 0.8 mV step at every corner.
+The first version drove the latch's NOR gates straight from XR and XF, and each node's load then depended on what DOUT held. Without mismatch that gave 2 to 4 mV of offset that depended on the last result. The buffers give both nodes the same load in either state, and the offset of the schematic without mismatch is now within the bisection's 0.8 mV step at every corner.
+
+The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The first drawing placed the two sides' devices and tracks wherever they packed best. Without mismatch, its extracted netlist decided with an offset of -23 to -39 mV, because XF had 2.1 fF more wiring than XR and the two held gates had 1.7 fF between them, with unequal couplings to SAE, SAE_N and TAIL. The mirrored cell balances these to within 0.04 fF and decides within -1.2 to -2.0 mV at every corner (``signoff sim signoff/array8x8.toml offset --samples 0``, and the same at ss, -40 °C with ``--at cm=0.2,0.3``).
 
 .. list-table:: Sizes in the ``[sense_amp]`` table
    :header-rows: 1
@@ -541,13 +543,16 @@ The first version drove the latch's NOR gates straight from XR and XF, and each 
      - Note
    * - input pair PAIR_R, PAIR_F
      - 2 fingers of 1.0 x 0.13 a side
-     - common centroid, one dummy finger at each end, inside an n-well guard ring
+     - interdigitated on two diffusions, one dummy finger at each end, inside an n-well guard ring
    * - load LOAD
      - 1.0 x 0.50
      - long, for its mismatch
    * - tail TAIL
-     - 2 fingers of 1.0 x 0.13
-     - 
+     - 1.0 x 0.13 a side
+     - one device in each half of the layout
+   * - SAE inverter SAE_P, SAE_N
+     - 0.5 x 0.13 and 0.3 x 0.13 a side
+     - drives SAE_N to the tail and the resets
    * - isolation ISO, reset RESET
      - 0.3 x 0.13
      - 
