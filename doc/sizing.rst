@@ -474,7 +474,9 @@ Row driver
 
 The word line is bootstrapped. When SEL and WR are both high, MP pulls WL to VDD. Three long-channel inverters later, MP is released, and one gate after that the kick inverter lifts the bottom plate of CB from VSS to VDD, which carries WL above VDD. When WR falls, KICK falls first and the NOR then turns MN on, so WL is never pulled low while it is kicked. CB is an NMOS capacitor, gate on WL, source and drain on KICK, chosen over the kit's MIM capacitor because it fits the row pitch on the lower metals. A MOS capacitor is not linear. It ends the kick with only the boost across it and is partly depleted, so we sized it from the simulated boost through the extracted driver and row, not from Cb/(Cb+CL).
 
-The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/write_study.rst``) swept CB at W 1.0 um from L 0.25 to 0.50 um at ss and ff, -40 °C, with both row patterns. Only L 0.40 and 0.45 um meet the boost, the write trip and the gate voltage together. L 0.35 um gives 1.146 at ss but only 101 mV of trip margin, shorter ones do not write a 1 at ss, -40 °C at all, and L 0.50 um puts 1.651 V on a gate at ff. We chose L 0.40 um, the middle of the two that pass.
+The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/write_study.rst``) swept CB at W 1.0 um from L 0.25 to 0.50 um at ss and ff, -40 °C, with both row patterns. Only L 0.40 and 0.45 um meet the boost, the write trip and the gate voltage together. L 0.35 um holds 1.122 at ss but only 101 mV of trip margin, shorter ones do not write a 1 at ss, -40 °C at all, and L 0.50 um puts 1.651 V on a gate at ff. We chose L 0.40 um, the middle of the two that pass.
+
+The kick overshoots, and WL settles about 28 mV lower within 0.3 ns at ss, -40 °C. The cell is written at the settled level, and the write study's 1.10 was a flat level held through the pulse. So the ``wl_boost`` row takes the lowest WL level in the last nanosecond of the write pulse, not the peak, and ``write_gate_voltage`` keeps the peak. With the peak, a CB at half its width still showed 1.102 at ss, -40 °C while the row at 0 was not written. Its settled level is 1.081.
 
 .. list-table:: The write through the extracted driver and row, CB W 1.0 um L 0.40 um, signoff run of commit 093d71a
    :header-rows: 1
@@ -498,9 +500,9 @@ The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/wri
 
 The row is built from the extracted pair. Row 0 of each ``pr9t2`` is a cell of the written row and its row 1 a cell of the next row, held in standby with WL low, so the written row sees the pair's own wiring and the next row sees its WBL swing. The two searched cells in columns 7 and 8 are single extracted ``pr9t`` cells, at the far end of the word line from the driver, because the locked row ``write_trip`` is held on ``pr9t``. Dummies at both ends are wired to WL like the other cells and hold the row's data, which is the heavier load at ss and the more boosting data at ff.
 
-The boost droops during the pulse, by 28 to 46 mV at -40 °C and by 101 to 114 mV at 125 °C on the extracted netlists. The study traced it to MP's channel. Once WL is above VDD, MP's drain becomes its source, and with its gate at VDD it conducts in weak inversion. Its drain junction forward-biases by the boost too, but carries only 12 to 30 nA at 125 °C on the schematic, which accounts for less than 0.4 mV of the droop. The trip margin at 125 °C is still above 500 mV, so we left MP's gate at VDD. A gate that follows WL would remove the droop.
+The boost droops during the pulse, by 28 to 46 mV at -40 °C and by 101 to 114 mV at 125 °C on the extracted netlists, counted from the peak. The study traced it to MP's channel. Once WL is above VDD, MP's drain becomes its source, and with its gate at VDD it conducts in weak inversion. Its drain junction forward-biases by the boost too, but carries only 12 to 30 nA at 125 °C on the schematic, which accounts for less than 0.4 mV of the droop. The trip margin at 125 °C is still above 500 mV, so we left MP's gate at VDD. The hot droop sets the lowest ``wl_boost``, 1.119 at ff, 125 °C, where the peak is 1.195. A gate that follows WL would remove the droop.
 
-A word line of sixteen cells, as the next release's tile needs, gives a boost of only 1.079 at ss, -40 °C with this CB, and the cell is not written. The next release starts from that figure and needs a larger CB, checked against 1.65 V at ff (the same CB gives 1.626 V there).
+A word line of sixteen cells, as the next release's tile needs, settles at only 1.045 at ss, -40 °C with this CB (1.079 at the peak), and the cell is not written. The next release starts from that figure and needs a larger CB, checked against 1.65 V at ff (the same CB gives 1.626 V there).
 
 Sense amplifier
 ---------------
