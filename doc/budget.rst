@@ -61,3 +61,5 @@ Steps 3 to 5 add three cells, the pair's spread row, the write through the extra
 That is about 50 core-minutes more than the steps 1 and 2 measured, against the 6 planned for the offset row and 5 for the cell rows. The write search through the driver costs most of the overrun that the plan did not foresee, and the offset rows cost twice their plan, because each sample takes 12 transients of 2 ns at a 5 ps step, and a coarser step moved the offset by 0.6 mV. With the later steps still to come, the 120 core-minutes on 2 cores no longer hold. The pattern and swing benches are the largest planned items, and the next step should measure them before committing to 40 samples at every corner.
 
 ``.ci/run`` on a clean clone of commit 0ba273f, on an 8-core machine, took 17 min 11 s in all. Its stages were ci-install 5 s, install 6 s, make 21 s, pytest 55 s (255 tests) and signoff 950 s, of which spec took 229 s and faults 720 s. That run used 51 core-minutes of processor time, against 4 in the run of 814c24f. On 2 cores the signoff stage would take about 25 minutes.
+
+The mirrored sense amplifier and the wider pair keep the same number of runs. A local ``signoff run signoff/array8x8.toml`` on commit d3a5977 took 16 min 53 s of wall time and 58 core-minutes of processor time, with spec at 242 s and faults at 770 s. The faults stage now holds three offset rows over 40 samples at five corners, since ``half_sense_offset_right`` is caught, and it is the longest stage. On 2 cores the signoff stage would take about 29 minutes.

@@ -107,7 +107,7 @@ These cases came from reading the plan. Each one held for the plan, and each par
      - The bootstrapped word line gains about VDD times Cb/(Cb+CL). A bootstrap sized against one cell gives 20 % on the write bench and about 3 % in the array, where CL is eight cells and the wire. At ss, 1.08 V the array's WL then reaches only 1.11 V, which does not write a 1 at -40 °C, while every row that loads WL with one cell still passes.
      - The write bench drives WL through the extracted row driver loaded by the array's extracted word line and all eight cells, and measures both the trip margin and ``write.max_gate_v`` with that load.
      - ``write_trip`` and the project rows ``write_gate_voltage`` and ``wl_boost``, through the extracted ``rowdrv`` and a row built from the extracted ``pr9t2``
-     - met in the signoff run of commit 093d71a: 303.75 mV, 1.608 V and a boost of 1.160 at worst (see ``doc/sizing.rst``)
+     - met in the signoff run of commit d3a5977: 303.75 mV, 1.608 V and a settled boost of 1.119 at worst (see ``doc/sizing.rst``)
    * - 14
      - The swing rows run on ``column8`` with an SAE edge supplied by the bench, while the replica column that times SAE in the product comes in ``array8x8``. At ff RBL rises at about 10 V/ns, so 30 ps of replica or detector error moves it by 300 mV.
      - Once the replica exists, the read bench drives SAE through the extracted replica column, detector and buffer, loaded by eight sense amplifiers, with mismatch drawn in all of them.
@@ -141,7 +141,7 @@ A later review read the plan for the pair, the row driver, the sense amplifier a
      - high
      - The detector's first stage turns off NMOS isolation devices between the bitlines and the pair's gates, so the latch decides on the levels held at the trip, and SAE follows with no race. The replica ratio sets the trip near 0.1 V of RBL.
      - the isolation devices inside ``sense_amp`` (step 5); project rows on the sampled input common mode at ss and ff, -40 °C, with the unselected cells at 1 and at 0 (step 6)
-     - not built yet; ``jabtile:cell:sense_amp`` and ``jabtile:row:sampled_common_mode`` in ``signoff/pending``
+     - isolation built in ``sense_amp`` and measured by the offset bench; the common-mode rows wait for the column, ``jabtile:row:sampled_common_mode`` in ``signoff/pending``
    * - 17
      - An offset ramp of 400 decisions took 4.7 s on the schematic latch. Over 200 samples with its fault that is 31 core-minutes the budget did not hold, and the total came to at least 131 against 120.
      - high
@@ -153,19 +153,19 @@ A later review read the plan for the pair, the row driver, the sense amplifier a
      - medium
      - The boost capacitor is the kit's MIM capacitor, or a MOS capacitor sized from simulated charge. The lowest boost (ss, -40 °C, row at 0) and the highest gate voltage (ff, -40 °C, row at 1) are both measured through the extracted driver.
      - project rows ``wl_boost`` and ``write_gate_voltage`` with both row patterns (step 4)
-     - met in the signoff run of commit 093d71a; CB was chosen from the boost study, not from the linear formula
+     - met in the signoff run of commit d3a5977; CB was chosen from the boost study, not from the linear formula
    * - 19
      - A signed offset judged at its mean plus three sigma against a maximum lets a large negative offset pass. A halved device that moves the offset by -80 mV with 10 mV sigma scores -50 mV against a 40 mV row, and two read faults that halve the same device can catch only one.
      - medium
      - The offset bench prints the offset and its negation, each held to 40 mV at three sigma, so the row bounds the mean's magnitude plus three sigma. The offset faults halve each side of the pair in turn, and the two read faults of the specification halve opposite devices.
      - ``sense_offset``, ``half_sense_offset_left`` and ``_right`` (step 5), ``half_sense_read0`` and ``_read1`` (step 6)
-     - not built yet; their rows and faults are in ``signoff/pending``
+     - the offset rows are met and both offset faults caught in the signoff run of commit d3a5977; the read faults wait for the column in ``signoff/pending``
    * - 20
      - The locked swing rows run ss only at 125 °C, where the PMOS threshold is 0.43 V. At ss, -40 °C it is 0.56 V, so a column whose sampled read-1 level is 0.42 V passes every locked row and fails when cold.
      - medium
      - Project rows repeat ``read.margin0_mv``, ``read.margin1_mv`` and the offset at ss, -40 °C, at the input levels that the column gives at SAE.
      - ``sense_offset_cold`` (step 5) and the swing rows at ss, -40 °C (step 6)
-     - not built yet; ``jabtile:row:sense_offset_cold`` in ``signoff/pending``
+     - ``sense_offset_cold`` met in the signoff run of commit d3a5977 (19.00 mV); the swing rows wait for the column
 
 Cases found while building steps 3 to 5
 ---------------------------------------
@@ -190,14 +190,14 @@ Cases found while building steps 3 to 5
      - ``tests/test_offset.py`` (20 mV in RBL moves the offset by 20 mV within 2 mV)
      - met
    * - 23
-     - The wl_boost row's limit of 1.10 does not make a write work. Through the driver, boosts of 1.117 and 1.131 at ss, -40 °C do not write a 1, and halving CB leaves the boost at 1.102, above the limit, while the write fails.
-     - The limit stays. ``write_trip`` fails a row that is not written, which is the defence, but the bench reports that as an error, so the fault ``half_boost`` is not counted as caught.
-     - ``write_trip``; the fault ``half_boost``
-     - fault not caught, in ``signoff/pending``
+     - The wl_boost row's limit of 1.10 did not make a write work. Taken at the peak, boosts of 1.117 and 1.131 at ss, -40 °C did not write a 1, and halving CB left the boost at 1.102, above the limit, while the write failed. The peak is an overshoot of the kick, about 28 mV above the level at which WL then settles, and the write study's 1.10 was a flat level.
+     - The row takes the lowest WL level in the last nanosecond of the write pulse. Halving CB then gives 1.081 and fails it. A CB at L 0.30 um still settles at 1.109 at ss, -40 °C without writing a 1, because the boosted part of the pulse is shorter than the study's, so ``write_trip`` stays the defence for the write itself.
+     - ``wl_boost``; the fault ``half_boost``
+     - fault caught in the signoff run of commit d3a5977
    * - 24
      - Above VDD, the word-line pull-up MP conducts from WL back to VDD with its gate at VDD, and the boost droops by about 0.1 V over the pulse at 125 °C.
-     - Left, since the trip margin at 125 °C is above 500 mV. A gate that follows WL would remove it.
-     - ``write.droop_mv`` in the write bench
+     - Left, since the trip margin at 125 °C is above 500 mV. The droop now sets the lowest ``wl_boost``, 1.119 at ff, 125 °C, 0.019 above the limit. A gate that follows WL would remove it.
+     - ``write.droop_mv`` in the write bench; ``wl_boost``
      - noted
    * - 25
      - A word line of sixteen cells with today's CB boosts only to 1.079 at ss, -40 °C, and a 1 is not written.
@@ -205,7 +205,17 @@ Cases found while building steps 3 to 5
      - ``benches/studies/boost_study.py``, the 16-column run
      - open, ``jabtile:release:tile16x16``
    * - 26
-     - The drawn ``sense_amp`` has a systematic offset of -23 to -39 mV without mismatch, against 0.4 mV on the schematic (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit 19c2519, with and without ``--schematic``). Its latch nodes and the pair's gates are wired unequally (XR 7.0 fF against XF 9.2 fF, INR 2.7 fF against INF 4.4 fF), and with one side halved the drawn cell's offset moves by 110 to 200 mV, where the schematic's moves by 35 mV.
-     - The floorplan has to mirror the two sides of the latch, so that each net of one side has a twin of equal wiring. Until then ``sense_offset_negated`` and ``sense_offset_cold_negated`` fail, and ``half_sense_offset_right`` is not caught.
-     - ``sense_offset`` and its three sibling rows on the extracted cell
-     - open, in ``signoff/pending``
+     - The drawn ``sense_amp`` had a systematic offset of -23 to -39 mV without mismatch, against 0.4 mV on the schematic (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit 19c2519, with and without ``--schematic``). Its latch nodes and the pair's gates were wired unequally (XR 7.0 fF against XF 9.2 fF, INR 2.7 fF against INF 4.4 fF), and with one side halved the drawn cell's offset moved by 110 to 200 mV, where the schematic's moved by 35 mV.
+     - The cell is drawn as a half and its mirror, with a split pair and the cross-coupled nets swapping tracks at the axis (``doc/sense_amp_layout.rst``). Each side's nets now carry equal wiring to within 0.04 fF, and the offset without mismatch is -1.2 to -2.0 mV at every corner.
+     - ``sense_offset`` and its three sibling rows on the extracted cell; the XOR of the layout with its mirror in ``tests/test_sense_amp.py``
+     - met in the signoff run of commit d3a5977
+   * - 27
+     - On the mirrored cell with fingers of 1.0 um, the offset at ff spread with 13.5 mV sigma over 40 samples, and ``sense_offset_negated`` missed at 45.30 mV. Fingers of 1.5 um spread no less (46.63 mV) over the same draws.
+     - Fingers of 2.0 um, 4.0 um a side. The pair's gate area is now four times the planned one, which the column's RBL load has to include.
+     - ``sense_offset`` and ``sense_offset_negated`` at ff
+     - met in the signoff run of commit d3a5977: 29.59 mV at worst
+   * - 28
+     - On the extracted cell, a halved RBL side moves the offset down (-104 mV at tt without mismatch, fingers of 1.0 um) and a halved REF side up, while on the schematic the halved RBL side moves it up by 35 mV. The schematic has no wiring on XR and XF, so the halved device's drain is a large share of its latch node's load.
+     - Each offset fault names the row of its sign on the extracted cell: ``half_sense_offset_left`` fails ``sense_offset_negated`` and ``half_sense_offset_right`` fails ``sense_offset``.
+     - the two faults
+     - caught in the signoff run of commit d3a5977 (57.94 and 63.59 mV at ff)

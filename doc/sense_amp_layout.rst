@@ -64,14 +64,14 @@ Our own check confirms the ring. It finds the pair as the PMOS gates whose poly 
 .. code-block:: text
 
    $ python3 -m jabtile.checks.guard build/sense_amp.gds
-   guard: sense_amp: the input pair (4 devices on 2 gate nets) lies inside a closed n-well tap ring on VDD, 8.46 x 2.84 um
+   guard: sense_amp: the input pair (4 devices on 2 gate nets) lies inside a closed n-well tap ring on VDD, 8.46 x 3.84 um
 
 The fault ``no_guard_ring`` draws the cell without the ring. That cell still passes DRC and LVS, and the check fails it with ``guard: no guard ring around the input pair of sense_amp: no n-well tap loop encloses the pair's 4 devices``.
 
 Results
 ~~~~~~~
 
-The figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex -v`` after ``make``, on the tree of this change. PEX runs with ``parasitics = "rc"``. The capacitances are the wiring's, summed over each net's couplings in ``build/extracted/sense_amp.spice``. The first drawing is the two-row floorplan that this one replaced, as extracted on commit 19c2519.
+The figures come from ``signoff run signoff/array8x8.toml`` after ``make`` on commit d3a5977. PEX runs with ``parasitics = "rc"``. The capacitances are the wiring's, summed over each net's couplings in ``build/extracted/sense_amp.spice``. The first drawing is the two-row floorplan that this one replaced, as extracted on commit 96f502c.
 
 .. list-table::
    :header-rows: 1
@@ -80,19 +80,19 @@ The figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex -v`
      - Mirrored
      - First drawing
    * - Outline (um)
-     - 23.32 x 10.84
-     - 
+     - 23.32 x 11.84
+     - not recorded
    * - ``sense_amp.area_um2``
-     - 252.79
+     - 276.11
      - 194.06
    * - ``sense_amp.wiring_fF``
-     - 77.37, with 214 resistors
-     - 
+     - 80.54, with 214 resistors
+     - not recorded
    * - XR and XF (fF)
-     - 12.71 and 12.68
+     - 13.48 and 13.45
      - 7.05 and 9.16
    * - INR and INF (fF)
-     - 5.58 and 5.59
+     - 5.63 and 5.64
      - 2.66 and 4.39
    * - drc
      - no violation
@@ -101,4 +101,4 @@ The figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex -v`
      - 30 devices and 7 ports match
      - 27 devices and 7 ports match
 
-The mirrored cell is 30 % larger and has twice the wiring on each latch node, since every shared net runs the whole width. It is five times the 4.6 um of a ``pr9t`` column wide, so ``column8`` cannot place one sense amplifier under each column at the bitcell's pitch.
+The mirrored cell, with the pair's fingers now 2.0 um wide, is 42 % larger than the first drawing and has about twice the wiring on each latch node, since every shared net runs the whole width. It is five times the 4.6 um of a ``pr9t`` column wide, so ``column8`` cannot place one sense amplifier under each column at the bitcell's pitch.

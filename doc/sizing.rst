@@ -478,7 +478,7 @@ The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/wri
 
 The kick overshoots, and WL settles about 28 mV lower within 0.3 ns at ss, -40 째C. The cell is written at the settled level, and the write study's 1.10 was a flat level held through the pulse. So the ``wl_boost`` row takes the lowest WL level in the last nanosecond of the write pulse, not the peak, and ``write_gate_voltage`` keeps the peak. With the peak, a CB at half its width still showed 1.102 at ss, -40 째C while the row at 0 was not written. Its settled level is 1.081.
 
-.. list-table:: The write through the extracted driver and row, CB W 1.0 um L 0.40 um, signoff run of commit 093d71a
+.. list-table:: The write through the extracted driver and row, CB W 1.0 um L 0.40 um, signoff run of commit d3a5977
    :header-rows: 1
 
    * - Row
@@ -495,8 +495,8 @@ The kick overshoots, and WL settles about 28 mV lower within 0.3 ns at ss, -40 �
      - ff, 125 째C
    * - ``wl_boost`` (project row)
      - at least 1.10
-     - 1.160 to 1.212
-     - ss, -40 째C, row at 0
+     - 1.119 to 1.176
+     - ff, 125 째C, both rows
 
 The row is built from the extracted pair. Row 0 of each ``pr9t2`` is a cell of the written row and its row 1 a cell of the next row, held in standby with WL low, so the written row sees the pair's own wiring and the next row sees its WBL swing. The two searched cells in columns 7 and 8 are single extracted ``pr9t`` cells, at the far end of the word line from the driver, because the locked row ``write_trip`` is held on ``pr9t``. Dummies at both ends are wired to WL like the other cells and hold the row's data, which is the heavier load at ss and the more boosting data at ff.
 
@@ -544,7 +544,7 @@ The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The fi
      - W x L (um)
      - Note
    * - input pair PAIR_R, PAIR_F
-     - 2 fingers of 1.0 x 0.13 a side
+     - 2 fingers of 2.0 x 0.13 a side
      - interdigitated on two diffusions, one dummy finger at each end, inside an n-well guard ring
    * - load LOAD
      - 1.0 x 0.50
@@ -559,6 +559,34 @@ The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The fi
      - 0.3 x 0.13
      - 
 
-We started with the planned pair of W 1 um a side. Its offset over ten mismatch samples at ss was 41.8 mV at three sigma on the schematic, past the 40 mV row. Doubling the pair and lengthening the load brought that to 25.1 mV (``signoff sim signoff/array8x8.toml offset --corner ss --schematic --samples 10``). The larger pair loads RBL with about 2 fF more than the sizing code assumed for MDR, which the column step has to take into its RBL load.
+We started with the planned pair of W 1 um a side. Its offset over ten mismatch samples at ss was 41.8 mV at three sigma on the schematic, past the 40 mV row. Doubling the pair and lengthening the load brought that to 25.1 mV (``signoff sim signoff/array8x8.toml offset --corner ss --schematic --samples 10``).
+
+On the mirrored layout, ff is the corner with the widest spread, since the pair there runs with the most overdrive. We tried three finger widths on the extracted cell with the 40 samples of the rows. Each ran in a copy of the tree with the three pair lines of ``sizes.toml`` changed, by ``make layouts netlists extracted`` and ``signoff sim signoff/array8x8.toml offset``. The figure is the larger of ``sense_offset`` and ``sense_offset_negated``.
+
+.. list-table:: Finger width of the input pair, 40 samples, extracted
+   :header-rows: 1
+
+   * - Finger W (um)
+     - Sigma at ff (mV)
+     - Row figure at ff (mV)
+     - Sigma at tt (mV)
+     - Area (um2)
+   * - 1.0
+     - 13.5
+     - 45.30, missed
+     - 10.4
+     - 252.79
+   * - 1.5
+     - 14.5
+     - 46.63, missed
+     - 12.0
+     - 
+   * - 2.0
+     - 9.17
+     - 29.59
+     - 6.72
+     - 276.11
+
+The 1.5 um fingers spread no less than the 1.0 um ones over the same 40 draws, where the area alone would predict 11 mV. We did not trace this, and took 2.0 um, which keeps 10 mV of margin. The pair of 4.0 um a side has four times the gate area of the planned pair and loads RBL through ISO. The sizing code chose MDR's length for a lighter RBL, so the column step has to take the pair into its RBL load.
 
 When SAE turns the tail on, TAIL rises by a few hundred millivolts and lifts the held gates through the pair's gate capacitance, both by about the same amount. At ss, -40 째C with the inputs sampled at 0.3 V the gates reach about 0.5 V, close to where the pair stops conducting, and the latch decides more slowly there. The bench accepts a slow decision inside the search but requires a clear one at both ends of the range. The sampled levels of the column should stay at or below 0.3 V for this reason.
