@@ -86,3 +86,23 @@ def test_a_write_without_the_boost_is_an_error(tmp_path):
     log = next(tmp_path.glob("build/signoff/*/spec/write/ss_temp_*/run.log")).read_text()
     assert "not written to 1 with WBL at VDD" in log
     assert "trip_margin_mv =" not in log
+
+
+def test_the_boost_is_the_settled_level_not_the_peak():
+    """wl_boost is the lowest WL in the last nanosecond of the pulse over VDD, below the kick's peak."""
+    out = "build/test_bench/write_boost"
+    sim("write", "--corner", "ss", "--at", "temp=-40", "--at", "search=0", out=out)
+    log = next(Path(out).glob("spec/write/ss_*/run.log")).read_text()
+
+    def measured(name):
+        return [float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", log, re.MULTILINE)]
+
+    peak, end, held = measured("peak0") + measured("peak1"), measured("end0") + measured("end1"), \
+        measured("held0") + measured("held1")
+    boost = measured("wl_boost")
+    assert len(peak) == len(end) == len(held) == len(boost) == 2
+    for row in (0, 1):
+        assert boost[row] == pytest.approx(held[row] / 1.08, rel=1e-4)
+        assert held[row] <= end[row] + 1e-6
+        # the overshoot of the kick, about 28 mV at ss, -40 C
+        assert 0.01 < peak[row] - held[row] < 0.06

@@ -65,9 +65,10 @@ KEEP_OUT = 240               # first metal beside the guard ring
 TAP_PITCH = 6000
 TAP_CLEARANCE = 1000         # the n-well tie under the VDD rail stops short of the guard ring
 VDD_RAIL = 520               # as tall as pr9t's
-# A crossing is mirrored about the axis on one of its two tracks, the other's "quiet" track. There
-# the left net steps onto the quiet track on second metal JOG left of the axis, and the right net
-# leaves the quiet track on fourth metal a further CROSS to the left and comes down JOG right of it.
+# A crossing is mirrored about the axis on one of its two tracks and keeps its unequal part on the
+# other, quiet one. The mirrored track's left net steps onto the quiet track on second metal JOG left
+# of the axis. The quiet track's left net rises to fourth metal JOG + CROSS left of the axis and comes
+# down onto the mirrored track JOG right of it.
 JOG = 250
 CROSS = prims.SPLIT_AXIS - JOG
 CROSS_CLEARANCE = prims.SPLIT_AXIS + COLUMN     # the bottom row's fourth-metal columns from the axis
