@@ -34,7 +34,7 @@ Every device is a single PCell with a contacted gate pad on its left, on the cha
      - Metal1
      - bottom rail, over ptap1 ties
 
-RBL and REF stop over their isolation devices, for the column's bitlines to land on from above. When they ran on to the edges beside ISO, ISO's fall kicked the floating 10 fF bitlines of the offset bench by about 225 mV.
+RBL and REF stop over their isolation devices, for the column's bitlines to land on from above. In a trial drawing that was not committed they ran on to the edges beside ISO, and ISO's fall then pulled the floating 10 fF bitlines of the offset bench down by about 0.2 V.
 
 The tap under the VDD rail is drawn Activ with contacts, not the kit's ntap1. The PCell draws nBuLay, and the DRC deck derives nBuLay of its own under a wide n-well. The two came 1.45 um apart, which breaks NBL.b (1.5 um).
 

@@ -476,7 +476,7 @@ The word line is bootstrapped. When SEL and WR are both high, MP pulls WL to VDD
 
 The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/write_study.rst``) swept CB at W 1.0 um from L 0.25 to 0.50 um at ss and ff, -40 °C, with both row patterns. Only L 0.40 and 0.45 um meet the boost, the write trip and the gate voltage together. L 0.35 um holds 1.122 at ss but only 101 mV of trip margin, shorter ones do not write a 1 at ss, -40 °C at all, and L 0.50 um puts 1.651 V on a gate at ff. We chose L 0.40 um, the middle of the two that pass.
 
-The kick overshoots, and WL settles about 28 mV lower within 0.3 ns at ss, -40 °C. The cell is written at the settled level, and the write study's 1.10 was a flat level held through the pulse. So the ``wl_boost`` row takes the lowest WL level in the last nanosecond of the write pulse, not the peak, and ``write_gate_voltage`` keeps the peak. With the peak, a CB at half its width still showed 1.102 at ss, -40 °C while the row at 0 was not written. Its settled level is 1.081.
+The kick overshoots. At ss, -40 °C with the row at 0, WL peaks at 1.253 V and holds 1.225 V at the end of the pulse (``signoff sim signoff/array8x8.toml write --corner ss --at temp=-40 --at search=0`` on commit b06e6e0). The cell is written at the settled level, and the write study's 1.10 was a flat level held through the pulse. So the ``wl_boost`` row takes the lowest WL level in the last nanosecond of the write pulse, not the peak, and ``write_gate_voltage`` keeps the peak. With the peak, a CB at half its width still showed 1.102 at ss, -40 °C while the row at 0 was not written. Its settled level is 1.081.
 
 .. list-table:: The write through the extracted driver and row, CB W 1.0 um L 0.40 um, signoff run of commit d3a5977
    :header-rows: 1
@@ -535,7 +535,7 @@ Between reads SAE is low, the tail is off and two reset devices hold both latch 
 
 The first version drove the latch's NOR gates straight from XR and XF, and each node's load then depended on what DOUT held. Without mismatch that gave 2 to 4 mV of offset that depended on the last result. The buffers give both nodes the same load in either state, and the offset of the schematic without mismatch is now within the bisection's 0.8 mV step at every corner.
 
-The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The first drawing placed the two sides' devices and tracks wherever they packed best. Without mismatch, its extracted netlist decided with an offset of -23 to -39 mV, because XF had 2.1 fF more wiring than XR and the two held gates had 1.7 fF between them, with unequal couplings to SAE, SAE_N and TAIL. The mirrored cell balances these to within 0.04 fF and decides within -1.2 to -2.0 mV at every corner (``signoff sim signoff/array8x8.toml offset --samples 0``, and the same at ss, -40 °C with ``--at cm=0.2,0.3``).
+The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The first drawing placed the two sides' devices and tracks wherever they packed best. Without mismatch, its extracted netlist decided with an offset of -23 to -39 mV, because XF had 2.1 fF more wiring than XR and the two held gates had 1.7 fF between them, with unequal couplings to SAE, SAE_N and TAIL. The mirrored cell balances these to within 0.04 fF and decides within -1.2 to -2.0 mV at every corner (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit d3a5977, and the same at ss, -40 °C with ``--at cm=0.2,0.3``).
 
 .. list-table:: Sizes in the ``[sense_amp]`` table
    :header-rows: 1
@@ -561,7 +561,7 @@ The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The fi
 
 We started with the planned pair of W 1 um a side. Its offset over ten mismatch samples at ss was 41.8 mV at three sigma on the schematic, past the 40 mV row. Doubling the pair and lengthening the load brought that to 25.1 mV (``signoff sim signoff/array8x8.toml offset --corner ss --schematic --samples 10``).
 
-On the mirrored layout, ff is the corner with the widest spread, since the pair there runs with the most overdrive. We tried three finger widths on the extracted cell with the 40 samples of the rows. Each ran in a copy of the tree with the three pair lines of ``sizes.toml`` changed, by ``make layouts netlists extracted`` and ``signoff sim signoff/array8x8.toml offset``. The figure is the larger of ``sense_offset`` and ``sense_offset_negated``.
+On the mirrored layout, ff is the corner with the widest spread, since the pair there runs with the most overdrive. We tried three finger widths on the extracted cell with the 40 samples of the rows, by ``make layouts netlists extracted`` and ``signoff sim signoff/array8x8.toml offset``. The 1.0 um run is of commit 5a32106, and the 1.5 um and 2.0 um runs are of copies of commit 43821cc with the three pair lines of ``sizes.toml`` changed, at ff and tt only. The figure is the larger of ``sense_offset`` and ``sense_offset_negated``.
 
 .. list-table:: Finger width of the input pair, 40 samples, extracted
    :header-rows: 1
