@@ -63,3 +63,5 @@ That is about 50 core-minutes more than the steps 1 and 2 measured, against the 
 ``.ci/run`` on a clean clone of commit 0ba273f, on an 8-core machine, took 17 min 11 s in all. Its stages were ci-install 5 s, install 6 s, make 21 s, pytest 55 s (255 tests) and signoff 950 s, of which spec took 229 s and faults 720 s. That run used 51 core-minutes of processor time, against 4 in the run of 814c24f. On 2 cores the signoff stage would take about 25 minutes.
 
 The mirrored sense amplifier and the wider pair keep the same number of runs. A local ``signoff run signoff/array8x8.toml`` on commit d3a5977 took 16 min 53 s of wall time and 58 core-minutes of processor time, with spec at 242 s and faults at 770 s. The faults stage, which runs one offset row over 40 samples at five corners for each pair fault, is the longest. On 2 cores the signoff stage would take about 29 minutes.
+
+``.ci/run`` on a clean clone of commit f78bb1e, on an 8-core machine, took 19 min 10 s in all. Its stages were ci-install 6 s, install 5 s, make 17 s, pytest 45 s (273 tests) and signoff 1082 s, of which spec took 226 s and faults 855 s.
