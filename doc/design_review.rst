@@ -210,12 +210,12 @@ Cases found while building steps 3 to 5
      - ``sense_offset`` and its three sibling rows on the extracted cell; the XOR of the layout with its mirror in ``tests/test_sense_amp.py``
      - met in the signoff run of commit d3a5977
    * - 27
-     - On the mirrored cell with fingers of 1.0 um, the offset at ff spread with 13.5 mV sigma over 40 samples, and ``sense_offset_negated`` missed at 45.30 mV. Fingers of 1.5 um spread no less (46.63 mV) over the same draws.
+     - On the mirrored cell with fingers of 1.0 um, the offset at ff spread with 13.5 mV sigma over 40 samples, and ``sense_offset_negated`` missed at 45.30 mV. Fingers of 1.5 um spread no less (46.63 mV) over the same draws. The runs are listed in ``doc/sizing.rst``.
      - Fingers of 2.0 um, 4.0 um a side. The pair's gate area is now four times the planned one, which the column's RBL load has to include.
      - ``sense_offset`` and ``sense_offset_negated`` at ff
      - met in the signoff run of commit d3a5977: 29.59 mV at worst
    * - 28
-     - On the extracted cell, a halved RBL side moves the offset down (-104 mV at tt without mismatch, fingers of 1.0 um) and a halved REF side up, while on the schematic the halved RBL side moves it up by 35 mV. The schematic has no wiring on XR and XF, so the halved device's drain is a large share of its latch node's load.
+     - On the extracted cell, a halved RBL side moves the offset down (-104 mV at tt without mismatch, fingers of 1.0 um) and a halved REF side up (+101 mV), while on the schematic the halved RBL side moves it up by 35 mV. These are ``signoff sim signoff/array8x8.toml offset --samples 0`` runs, with and without ``--schematic``, on copies of commit 43821cc with each fault's patch applied. The schematic has no wiring on XR and XF, so the halved device's drain is a large share of its latch node's load.
      - Each offset fault names the row of its sign on the extracted cell: ``half_sense_offset_left`` fails ``sense_offset_negated`` and ``half_sense_offset_right`` fails ``sense_offset``.
      - the two faults
      - caught in the signoff run of commit d3a5977 (57.94 and 63.59 mV at ff)

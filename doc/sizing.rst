@@ -535,7 +535,7 @@ Between reads SAE is low, the tail is off and two reset devices hold both latch 
 
 The first version drove the latch's NOR gates straight from XR and XF, and each node's load then depended on what DOUT held. Without mismatch that gave 2 to 4 mV of offset that depended on the last result. The buffers give both nodes the same load in either state, and the offset of the schematic without mismatch is now within the bisection's 0.8 mV step at every corner.
 
-The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The first drawing placed the two sides' devices and tracks wherever they packed best. Without mismatch, its extracted netlist decided with an offset of -23 to -39 mV, because XF had 2.1 fF more wiring than XR and the two held gates had 1.7 fF between them, with unequal couplings to SAE, SAE_N and TAIL. The mirrored cell balances these to within 0.04 fF and decides within -1.2 to -2.0 mV at every corner (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit d3a5977, and the same at ss, -40 °C with ``--at cm=0.2,0.3``).
+The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The first drawing placed the two sides' devices and tracks wherever they packed best. Without mismatch, its extracted netlist decided with an offset of -23 to -39 mV, because XF had 2.1 fF more wiring than XR and INF 1.7 fF more than INR, with unequal couplings to SAE, SAE_N and TAIL. The mirrored cell balances these to within 0.04 fF and decides within -1.2 to -2.0 mV at every corner (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit d3a5977, and the same at ss, -40 °C with ``--at cm=0.2,0.3``).
 
 .. list-table:: Sizes in the ``[sense_amp]`` table
    :header-rows: 1
@@ -580,7 +580,7 @@ On the mirrored layout, ff is the corner with the widest spread, since the pair 
      - 14.5
      - 46.63, missed
      - 12.0
-     - 
+     - not measured
    * - 2.0
      - 9.17
      - 29.59
