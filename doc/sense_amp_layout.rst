@@ -10,7 +10,7 @@ The cell is drawn as its RBL half and the mirror of that half about a vertical a
 
 Each half has two device rows with a routing channel between them. The NMOS row stands on the VSS rail at the bottom, with its substrate ties (ptap1) under the rail. Going in towards the axis it holds OUTN_NB, OUTN_NA, SAE_N_R, BUF_RN, RESET_R, LOAD_R and ISO_R. The PMOS row hangs from the VDD rail at the top and holds OUTN_PB, OUTN_PA, BUF_RP, SAE_P_R and TAIL_R, and then the input pair in its guard ring straddles the axis. The tail and the inverter that drives SAE_N are split into one device a side for this, so the template has 30 devices where the first drawing had 27. SAE_N is 0.30 um a side, the narrowest device with a contact at each end, so the pull-down that switches the tail on is 0.60 um in all, against 0.50 um before.
 
-Every device is a single PCell with a contacted gate pad on its left, on the channel side. A strip on a supply runs to its rail on first metal. Every other strip and every gate pad has a column into the channel. The PMOS row's columns come down on second metal and the NMOS row's go up on fourth metal through a via stack, so the two rows never meet in the channel and each net needs only one third-metal track. The nets of both halves take tracks of their own, from the bottom XR, XF, TAIL, DOUT_N, DOUT, SAE_N, SAE, ISO, INR and INF, and the nets of one half only (XR_N, OUTN_M, RBL) pack onto tracks left of them. That makes 11 tracks.
+Every device is a single PCell with a contacted gate pad on its side away from the axis, towards the channel. A strip on a supply runs to its rail on first metal. Every other strip and every gate pad has a column into the channel. The PMOS row's columns come down on second metal and the NMOS row's go up on fourth metal through a via stack, so the two rows never meet in the channel and each net needs only one third-metal track. The nets of both halves take tracks of their own, from the bottom XR, XF, TAIL, DOUT_N, DOUT, SAE_N, SAE, ISO, INR and INF, and the nets of one half only (XR_N, OUTN_M, RBL) pack onto tracks left of them. That makes 11 tracks.
 
 .. list-table:: Ports
    :header-rows: 1
