@@ -18,21 +18,6 @@ class _Parser(argparse.ArgumentParser):
         raise rules.RuleError(message)
 
 
-def _write_gds(drawn, out):
-    """Write to a temporary file first, so that a failure leaves nothing at `out`."""
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, partial = tempfile.mkstemp(suffix=".gds", dir=out.parent)
-    os.close(handle)
-    try:
-        drawn.layout.write(partial)
-        shutil.move(partial, out)
-    finally:
-        if os.path.exists(partial):
-            os.remove(partial)
-    return out
-
-
 def _prim(args):
     size = rules.check(args.dev, args.w, args.l, args.fingers)
     if args.o.suffix != ".gds":
@@ -43,7 +28,7 @@ def _prim(args):
         drawn = prims.device(args.dev, args.w, args.l, args.fingers, layout=None, library=library)
     top = drawn.layout.create_cell(f"{size.name}_top")
     top.insert(prims.db.CellInstArray(drawn.cell.cell_index(), prims.db.Trans()))
-    print(f"wrote {_write_gds(drawn, args.o)}")
+    print(f"wrote {prims.write_gds(drawn, args.o)}")
 
 
 def _pair(args):
@@ -70,7 +55,7 @@ def _pair(args):
     for port, shapes in drawn.ports.items():
         for metal, box in shapes:
             prims.label(drawn.cell, metal, port, box)
-    print(f"wrote {_write_gds(drawn, args.o)}")
+    print(f"wrote {prims.write_gds(drawn, args.o)}")
 
 
 def _cell(args):
@@ -82,7 +67,7 @@ def _cell(args):
     else:
         from .cells import pr9t
         drawn = pr9t.draw()
-    print(f"wrote {_write_gds(drawn, args.o)}")
+    print(f"wrote {prims.write_gds(drawn, args.o)}")
 
 
 def sim_command(args):

@@ -1,5 +1,8 @@
 """klayout.db primitives on the SG13_dev device cells of build/devices.gds."""
 
+import os
+import shutil
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -73,6 +76,29 @@ def label(cell, metal, text, box):
     where = db.Trans(box.center().x, box.center().y)
     cell.shapes(layer(cell.layout(), f"{metal}.pin")).insert(db.Text(text, where))
     cell.shapes(layer(cell.layout(), f"{metal}.text")).insert(db.Text(text, where))
+
+
+def labelled(cell, port_shapes, names):
+    """Labels each named port's (metal, box) in the cell; returns the ports as a Drawn holds them."""
+    for name in names:
+        metal, box = port_shapes[name]
+        label(cell, metal, name, box)
+    return {name: [port_shapes[name]] for name in names}
+
+
+def write_gds(drawn, out):
+    """Write to a temporary file first, so that a failure leaves nothing at `out`."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    handle, partial = tempfile.mkstemp(suffix=".gds", dir=out.parent)
+    os.close(handle)
+    try:
+        drawn.layout.write(partial)
+        shutil.move(partial, out)
+    finally:
+        if os.path.exists(partial):
+            os.remove(partial)
+    return out
 
 
 _device_library = {}

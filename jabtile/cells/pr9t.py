@@ -404,10 +404,7 @@ def main(argv=None):
     except rules.RuleError as error:
         print(f"pr9t: {error}", file=sys.stderr)
         return 2
-    out = Path("build") / f"{name}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawn.layout.write(str(out))
-    print(f"wrote {out}")
+    print(f"wrote {prims.write_gds(drawn, Path('build') / f'{name}.gds')}")
     return 0
 
 

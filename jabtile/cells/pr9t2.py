@@ -16,9 +16,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
 
 
 def main(out="build/pr9t2.gds"):
-    drawn = draw()
-    drawn.layout.write(out)
-    print(f"wrote {out}")
+    print(f"wrote {prims.write_gds(draw(), out)}")
 
 
 if __name__ == "__main__":

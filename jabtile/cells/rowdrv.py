@@ -445,14 +445,9 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     port_shapes = {name: ("metal2", lines[name]) for name in INPUTS + OUTPUTS}
     port_shapes["VDD"] = ("metal1", vdd_rail)
     port_shapes["VSS"] = ("metal1", vss_rail)
-    for name in PORTS:
-        metal, box = port_shapes[name]
-        prims.label(cell, metal, name, box)
+    ports = prims.labelled(cell, port_shapes, PORTS)
     rect(cell, "boundary", 0, outline.bottom, right, outline.top)
-
-    netlist = _netlist(chains, driver.gate_nets())
-    ports = {name: [port_shapes[name]] for name in PORTS}
-    return prims.Drawn(layout, cell, ports, netlist)
+    return prims.Drawn(layout, cell, ports, _netlist(chains, driver.gate_nets()))
 
 
 def _netlist(chains, gate_nets):
@@ -474,9 +469,7 @@ def _netlist(chains, gate_nets):
 
 
 def main(out="build/rowdrv.gds"):
-    drawn = draw()
-    drawn.layout.write(out)
-    print(f"wrote {out}")
+    print(f"wrote {prims.write_gds(draw(), out)}")
 
 
 if __name__ == "__main__":

@@ -391,13 +391,8 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell"):
     port_shapes = {name: ("metal3", lines[name]) for name in INPUTS + OUTPUTS}
     port_shapes["VDD"] = ("metal1", vdd_rail)
     port_shapes["VSS"] = ("metal1", vss_rail)
-    for name in PORTS:
-        metal, box = port_shapes[name]
-        prims.label(cell, metal, name, box)
-
-    netlist = _netlist(bottom_row, top_row, pair)
-    ports = {name: [port_shapes[name]] for name in PORTS}
-    return prims.Drawn(layout, cell, ports, netlist)
+    ports = prims.labelled(cell, port_shapes, PORTS)
+    return prims.Drawn(layout, cell, ports, _netlist(bottom_row, top_row, pair))
 
 
 def _netlist(bottom_row, top_row, pair):
@@ -429,10 +424,7 @@ def main(argv=None):
     except rules.RuleError as error:
         print(error, file=sys.stderr)
         return 2
-    out = Path("build") / "sense_amp.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawn.layout.write(str(out))
-    print(f"wrote {out}")
+    print(f"wrote {prims.write_gds(drawn, Path('build') / 'sense_amp.gds')}")
     return 0
 
 
