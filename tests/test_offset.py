@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from jabtile import sizes
+
 
 def sim(*args, root=Path("."), out="build/test_offset"):
     result = subprocess.run(["signoff", "sim", "signoff/array8x8.toml", "offset", "--corner", "tt", "--schematic",
@@ -71,3 +73,63 @@ def test_a_missing_or_garbled_offset_fails(tmp_path, printed):
                             text=True, timeout=600)
     line = next(line for line in result.stdout.splitlines() if line.startswith("row sense_offset,"))
     assert "not measured" in line, result.stdout
+
+
+# sg13_lv_pmos oxide, from the kit's toxo of 1.9704 nm
+PMOS_OXIDE_FF_PER_UM2 = 3.9 * 8.854e-3 / 1.9704e-3
+
+
+def held_gate_share(netlist, bitline, gate, pair_area_um2):
+    """Bounds in % on the share of a bitline step that reaches its held gate, from the extracted wiring.
+
+    The lower bound counts the pair's full oxide capacitance on the gate and the upper bound none of it.
+    """
+    coupling = wiring = 0.0
+    for line in netlist.read_text().splitlines():
+        if not line.startswith("Cw"):
+            continue
+        _, first, second, value = line.split()
+        on_gate = [net.split("__")[0].lower() == gate for net in (first, second)]
+        if all(on_gate) or not any(on_gate):
+            continue
+        other = second if on_gate[0] else first
+        wiring += float(value)
+        if other.split("__")[0] == bitline:
+            coupling += float(value)
+    if coupling == 0:
+        raise ValueError(f"no wiring capacitance between {bitline} and {gate} in {netlist}")
+    oxide = pair_area_um2 * PMOS_OXIDE_FF_PER_UM2 * 1e-15
+    return 100 * coupling / (wiring + oxide), 100 * coupling / wiring
+
+
+def figure(text, name):
+    found = re.findall(rf"\b{name}=(\S+?)(?:,|$)", text, re.M)
+    assert len(found) == 1, text
+    return float(found[0])
+
+
+def printed(*args, out):
+    result = subprocess.run(["signoff", "sim", "signoff/array8x8.toml", "offset", "--corner", "tt", "--samples", "0",
+                             *args, "--out", out], capture_output=True, text=True, timeout=600)
+    return result.stdout + result.stderr
+
+
+def test_a_bitline_step_after_iso_reaches_the_held_gate_by_the_wiring_between_them():
+    """On the schematic nothing couples, and on the extracted cell the share lies within the hand bounds."""
+    extracted = printed(out="build/test_offset/hold")
+    schematic = printed("--schematic", out="build/test_offset/hold_schematic")
+    pair = sizes.load("sense_amp")["PAIR_R"]
+    area = 2 * pair.w_um * pair.l_um
+    netlist = Path("build/extracted/sense_amp.spice")
+    for bitline, gate in (("RBL", "inr"), ("REF", "inf")):
+        name = f"hold_{bitline.lower()}_pct"
+        low, high = held_gate_share(netlist, bitline, gate, area)
+        assert low < figure(extracted, name) < high, (bitline, low, figure(extracted, name), high)
+        assert abs(figure(schematic, name)) < 1
+
+
+def test_a_netlist_without_the_coupling_is_refused(tmp_path):
+    netlist = tmp_path / "sense_amp.spice"
+    netlist.write_text("Cw1 REF__label3xt0 inf__a_1_2n0 1e-15\nCw2 VSS inr__a_1_2n0 1e-15\n")
+    with pytest.raises(ValueError, match="RBL and inr"):
+        held_gate_share(netlist, "RBL", "inr", 0.52)

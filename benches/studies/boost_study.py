@@ -24,6 +24,7 @@ from pathlib import Path
 import numpy as np
 
 import rst_section
+from checkout import checkout
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "build" / "boost_study"
@@ -270,12 +271,7 @@ def run(command, tree, log):
 
 
 def copy_tree(name, base):
-    tree = STUDY / name
-    shutil.rmtree(tree, ignore_errors=True)
-    tree.mkdir(parents=True)
-    archive = subprocess.run(["git", "archive", base], cwd=ROOT, capture_output=True, check=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
-    return tree
+    return checkout(ROOT, base, STUDY / name)
 
 
 def build(tree, *targets):

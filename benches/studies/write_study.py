@@ -11,12 +11,12 @@ doc/write_study.rst, between `.. begin write study` and `.. end write study`.
 import csv
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import rst_section
+from checkout import checkout
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "build" / "study"
@@ -62,11 +62,7 @@ def values(folder):
 
 
 def attempt(name, widths):
-    tree = STUDY / name
-    shutil.rmtree(tree, ignore_errors=True)
-    tree.mkdir(parents=True)
-    archive = subprocess.run(["git", "archive", BASE], cwd=ROOT, capture_output=True, check=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
+    tree = checkout(ROOT, BASE, STUDY / name)
     (tree / "jabtile" / "sizes.toml").write_text(sizes_toml(widths))
 
     result = {"widths": widths}
