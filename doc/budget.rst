@@ -48,7 +48,7 @@ Steps 3 to 5 add three cells, the pair's spread row, the write through the extra
    * - ``write`` at the rails only, for ``write_gate_voltage`` and ``wl_boost``
      - 15
      - about 8 s a run, 2 core-minutes
-   * - ``offset``, 11 decisions and one kickback transient a sample
+   * - ``offset``, 11 decisions and one kickback transient a sample (two hold transients of 0.78 ns came later)
      - 200 at five corners and 80 at ss, -40 °C
      - about 3 s a run, 14 core-minutes
    * - ``pair_leak``

@@ -210,12 +210,17 @@ Cases found while building steps 3 to 5
      - ``sense_offset`` and its three sibling rows on the extracted cell; the XOR of the layout with its mirror in ``tests/test_sense_amp.py``
      - met in the signoff run of commit d3a5977
    * - 27
-     - On the mirrored cell with fingers of 1.0 um, the offset at ff spread with 13.5 mV sigma over 40 samples, and ``sense_offset_negated`` missed at 45.30 mV. Fingers of 1.5 um spread no less (46.63 mV) over the same draws. The runs are listed in ``doc/sizing.rst``.
+     - On the mirrored cell with fingers of 1.0 um, the offset at ff spread with 13.5 mV sigma over 40 samples, and ``sense_offset_negated`` missed at 45.30 mV. Fingers of 1.5 um spread no less (46.63 mV) over the same draw, which two more draws showed to be chance. The runs are listed in ``doc/sizing.rst``.
      - Fingers of 2.0 um, 4.0 um a side. The pair's gate area is now four times the planned one, which the column's RBL load has to include.
      - ``sense_offset`` and ``sense_offset_negated`` at ff
-     - met in the signoff run of commit d3a5977: 29.59 mV at worst
+     - met in the signoff run of commit d3a5977: 29.59 mV at worst. Two other draws at ff gave 34.19 and 34.10 mV.
    * - 28
      - On the extracted cell, a halved RBL side moves the offset down (-104 mV at tt without mismatch, fingers of 1.0 um) and a halved REF side up (+101 mV), while on the schematic the halved RBL side moves it up by 35 mV. These are ``signoff sim signoff/array8x8.toml offset --samples 0`` runs, with and without ``--schematic``, on copies of commit 43821cc with each fault's patch applied. The schematic has no wiring on XR and XF, so the halved device's drain is a large share of its latch node's load.
      - Each offset fault names the row of its sign on the extracted cell: ``half_sense_offset_left`` fails ``sense_offset_negated`` and ``half_sense_offset_right`` fails ``sense_offset``.
      - the two faults
      - caught in the signoff run of commit d3a5977 (57.94 and 63.59 mV at ff)
+   * - 29
+     - The held gates of ``sense_amp`` are not fully isolated on the extracted cell. Each bitline input has about 1.16 fF of wiring to its held gate, so 10.4 to 12.1 % of a bitline's move after ISO falls reaches the held differential, and the floating bitlines rise by 40 to 69 mV when SAE fires. ISO's wiring beside the held gates steps them down by about 250 mV when ISO falls. On the schematic the step is 73 mV, and the coupling and the kick at SAE are absent.
+     - Left as drawn. The kick at SAE comes after the sample, and a bitline that keeps moving the way it moved before the sample adds to the differential. The column's read bench moves the bitlines after ISO and holds the effect to the swing rows. A layout that shields the held gates from their bitlines and from ISO would remove it.
+     - ``offset.hold_rbl_pct``, ``hold_ref_pct`` and the four kick figures of the offset bench; ``tests/test_offset.py`` holds the hold share to bounds from the extracted capacitances
+     - noted; figures from the CI run of commit 3c2ca52 in ``doc/sizing.rst``

@@ -587,6 +587,89 @@ On the mirrored layout, ff is the corner with the widest spread, since the pair 
      - 6.72
      - 276.11
 
-The 1.5 um fingers spread no less than the 1.0 um ones over the same 40 draws, where the area alone would predict 11 mV. We did not trace this, and took 2.0 um, which keeps 10 mV of margin. The pair of 4.0 um a side has four times the gate area of the planned pair and loads RBL through ISO. The sizing code chose MDR's length for a lighter RBL, so the column step has to take the pair into its RBL load.
+The 1.5 um fingers spread no less than the 1.0 um ones over the rows' draw, where the area alone would predict 11 mV. We took 2.0 um, which keeps 10 mV of margin there, and later traced the 1.5 um figure to the draw. The table below repeats the three widths at ff on copies of commit 3c2ca52 with the pair lines of ``sizes.toml`` changed, on the schematic and on the extracted cell, with the rows' draw and two more (``signoff sim signoff/array8x8.toml offset --corner ff --samples 40``, with ``--schematic`` or ``--seed 11`` or ``--seed 23``).
 
-When SAE turns the tail on, TAIL rises by a few hundred millivolts and lifts the held gates through the pair's gate capacitance, both by about the same amount. At ss, -40 °C with the inputs sampled at 0.3 V the gates reach about 0.5 V, close to where the pair stops conducting, and the latch decides more slowly there. The bench accepts a slow decision inside the search but requires a clear one at both ends of the range. The sampled levels of the column should stay at or below 0.3 V for this reason.
+.. list-table:: Sigma of the offset at ff over 40 samples (mV)
+   :header-rows: 1
+
+   * - Finger W (um)
+     - Schematic, rows' draw
+     - Extracted, rows' draw
+     - Extracted, seed 11
+     - Extracted, seed 23
+   * - 1.0
+     - 8.79
+     - 13.5
+     - 15.6
+     - 16.8
+   * - 1.5
+     - 7.32
+     - 14.5
+     - 12.6
+     - 14.2
+   * - 2.0
+     - 6.42
+     - 9.17
+     - 10.7
+     - 10.3
+
+On the schematic the sigma falls with the square root of the area, as it should. On the extracted cell, a sigma from 40 samples moves by 10 to 20 % from one draw to the next, and over the three draws the 1.5 um fingers sit between the other two. The extracted cell spreads 1.4 to 2 times as much as the schematic at every width. We have not traced that factor. The wiring on the held gates, which couples them to their latch nodes (below), is where we would look first. With 2.0 um fingers the larger of the two row figures is 29.59 mV on the rows' draw, 34.19 mV with seed 11 and 34.10 mV with seed 23, so another draw leaves about 6 mV of margin rather than 10.
+
+The pair of 4.0 um a side has four times the gate area of the planned pair and loads RBL through ISO. The sizing code chose MDR's length for a lighter RBL, so the column step has to take the pair into its RBL load.
+
+Isolation and kickback
+~~~~~~~~~~~~~~~~~~~~~~
+
+When ISO falls, the isolation devices give up their channel charge and ISO's own wiring, which runs beside each held gate (1.45 fF a side in the extraction), pulls both gates down. On the extracted cell the gates sampled at 0.2 V land near -0.05 V, a step of about 250 mV, against 73 mV on the schematic at tt. The two sides step together to within a few millivolts, and that difference is part of the offset rows. A pair whose gates sit below VSS has more overdrive, which suits a PMOS pair reading near ground.
+
+Each bitline input also has about 1.16 fF of wiring to its own held gate. So the held gates are not fully isolated. When SAE fires and the gates rise, the floating bitlines rise with them, and a bitline that still moves after ISO has fallen carries part of that move into the held differential. The offset bench prints both, each input on its own. The kickback is the step on each 10 fF bitline, floating from 0.5 ns, across the fall of ISO and across the rise of SAE. The hold share is the change of the held differential for a 100 mV step on one bitline after ISO has fallen and before SAE, in percent of that step.
+
+.. list-table:: Isolation and kickback on the extracted cell, 40 samples, both inputs
+   :header-rows: 1
+
+   * - Corner
+     - Held gates after ISO (V)
+     - Kick at ISO (mV)
+     - Kick at SAE (mV)
+     - Hold share (%)
+   * - tt
+     - -0.056 to -0.051
+     - -55.2 to -51.3
+     - 48.2 to 61.1
+     - 10.6 to 12.0
+   * - ss
+     - -0.042 to -0.038
+     - -45.4 to -43.0
+     - 46.1 to 48.6
+     - 11.0 to 12.0
+   * - ff
+     - -0.066 to -0.059
+     - -68.3 to -62.7
+     - 49.3 to 69.0
+     - 10.4 to 11.9
+   * - sf
+     - -0.037 to -0.034
+     - -45.3 to -42.8
+     - 46.1 to 53.7
+     - 10.7 to 11.9
+   * - fs
+     - -0.036 to -0.032
+     - -48.2 to -45.0
+     - 41.5 to 47.6
+     - 10.7 to 12.0
+   * - ss, -40 °C, 0.2 V
+     - -0.041 to -0.037
+     - -44.0 to -41.9
+     - 42.6 to 48.1
+     - 10.7 to 12.1
+   * - ss, -40 °C, 0.3 V
+     - 0.058 to 0.061
+     - -42.0 to -40.6
+     - 40.1 to 43.9
+     - 10.7 to 12.1
+
+The figures are from the logs of the offset rows in ``.ci/run`` on a clean clone of commit 3c2ca52 (``kick_iso_rbl_mv``, ``kick_iso_ref_mv``, ``kick_sae_rbl_mv``, ``kick_sae_ref_mv``, ``hold_rbl_pct``, ``hold_ref_pct``, and ``inr_before`` of the hold transient). On the schematic the kick at SAE and the hold share are zero, so both come from the wiring. A hand figure from the extracted capacitances bounds the hold share. The bitline's coupling over the held gate's wiring alone gives 20.6 %, and with the pair's full oxide capacitance added it gives 7.9 %. The 10.9 % measured at tt without mismatch (``signoff sim signoff/array8x8.toml offset --corner tt --samples 0`` on commit 3c2ca52) lies between, and puts about half the pair's oxide capacitance on the gate. ``tests/test_offset.py`` holds both inputs to these bounds and the schematic below 1 %.
+
+The kick at SAE comes after the sample and does not disturb the decision in progress. REF is shared by the eight amplifiers of the array, though, so it takes all eight kicks at once, which the column's reference has to settle before the next read. The hold share matters to the column. RBL keeps charging for one buffer delay after ISO falls, by up to 0.7 V at ff according to the sense timing of the architecture, and about 11 % of that reaches the held gate. As long as each bitline keeps moving the way it moved before the sample, the share adds to the differential. It also lifts the held level towards the top of the pair's input range, and the column's read bench, which moves the bitlines after ISO, is where both show.
+
+When SAE turns the tail on, TAIL rises to about 1 V and lifts the held gates through the pair's gate capacitance, both by about the same amount. At ss, -40 °C with the inputs sampled at 0.3 V and equal, the gates start at 0.07 V after ISO and reach 0.36 V 0.4 ns after SAE and 0.40 V after 0.7 ns, while the balanced latch is still deciding. That is close to where the pair stops conducting, and the latch decides more slowly there. These levels are from the deck of ``signoff sim signoff/array8x8.toml offset --corner ss --at temp=-40 --at cm=0.3 --samples 0`` on commit 3c2ca52, run once to 2 ns with ``v(xdut.inr)`` printed. The bench accepts a slow decision inside the search but requires a clear one at both ends of the range. The sampled levels of the column should stay at or below 0.3 V for this reason.
