@@ -196,7 +196,7 @@ Cases found while building steps 3 to 5
      - fault caught in the signoff run of commit d3a5977
    * - 24
      - Above VDD, the word-line pull-up MP conducts from WL back to VDD with its gate at VDD, and the boost droops by about 0.1 V over the pulse at 125 °C.
-     - Left, since the trip margin at 125 °C is above 500 mV. The droop now sets the lowest ``wl_boost``, 1.119 at ff, 125 °C, 0.019 above the limit. A gate that follows WL would remove it.
+     - Left, since the trip margin at 125 °C is above 500 mV. The droop now sets the lowest ``wl_boost``, 1.119 at ff, 125 °C, 0.019 above the limit. A longer MP barely moves it (93.0 mV against 100.6 mV at L 0.20 um, ``doc/sizing.rst``), because WL falls until MP's subthreshold current dies out. A gate that follows WL would remove it.
      - ``write.droop_mv`` in the write bench; ``wl_boost``
      - noted
    * - 25

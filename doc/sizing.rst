@@ -500,7 +500,9 @@ The kick overshoots. At ss, -40 °C with the row at 0, WL peaks at 1.253 V and h
 
 The row is built from the extracted pair. Row 0 of each ``pr9t2`` is a cell of the written row and its row 1 a cell of the next row, held in standby with WL low, so the written row sees the pair's own wiring and the next row sees its WBL swing. The two searched cells in columns 7 and 8 are single extracted ``pr9t`` cells, at the far end of the word line from the driver, because the locked row ``write_trip`` is held on ``pr9t``. Dummies at both ends are wired to WL like the other cells and hold the row's data, which is the heavier load at ss and the more boosting data at ff.
 
-The boost droops during the pulse, by 28 to 46 mV at -40 °C and by 101 to 114 mV at 125 °C on the extracted netlists, counted from the peak. The study traced it to MP's channel. Once WL is above VDD, MP's drain becomes its source, and with its gate at VDD it conducts in weak inversion. Its drain junction forward-biases by the boost too, but carries only 12 to 30 nA at 125 °C on the schematic, which accounts for less than 0.4 mV of the droop. The trip margin at 125 °C is still above 500 mV, so we left MP's gate at VDD. The hot droop sets the lowest ``wl_boost``, 1.119 at ff, 125 °C, where the peak is 1.195. A gate that follows WL would remove the droop.
+The boost droops during the pulse, by 28 to 46 mV at -40 °C and by 101 to 114 mV at 125 °C on the extracted netlists, counted from the peak. The study traced it to MP's channel. Once WL is above VDD, MP's drain becomes its source, and with its gate at VDD it conducts in weak inversion. Its drain junction forward-biases by the boost too, but carries only 12 to 30 nA at 125 °C on the schematic, which accounts for less than 0.4 mV of the droop. The trip margin at 125 °C is still above 500 mV, so we left MP's gate at VDD. The hot droop sets the lowest ``wl_boost``, 1.119 at ff, 125 °C, where the peak is 1.195.
+
+A longer MP does not help. With MP at L 0.20 um the droop at ff, 125 °C with the row at 0 fell only from 100.6 to 93.0 mV on the extracted row and from 318 to 309 mV on the schematic (``signoff sim signoff/array8x8.toml write --corner ff --at temp=125 --at search=0``, with and without ``--schematic``, on copies of commit b5faaa9 with the MP line of ``sizes.toml`` changed). WL falls until MP's subthreshold current has died out, about 0.16 V above VDD at ff, 125 °C, where MP's threshold is lowest. A smaller W/L moves that level only by the logarithm of the ratio. Setting MP's drain junction areas on WL to zero in the extracted netlist of the same run left the droop at 100.8 mV, so the junction plays no part. A gate that follows WL would remove the droop, since MP's gate-source voltage would then be zero.
 
 A word line of sixteen cells, as the next release's tile needs, settles at only 1.045 at ss, -40 °C with this CB (1.079 at the peak), and the cell is not written. The next release starts from that figure and needs a larger CB, checked against 1.65 V at ff (the same CB gives 1.626 V there).
 
