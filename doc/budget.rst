@@ -65,3 +65,5 @@ That is about 50 core-minutes more than the steps 1 and 2 measured, against the 
 The mirrored sense amplifier and the wider pair keep the same number of runs. A local ``signoff run signoff/array8x8.toml`` on commit d3a5977 took 16 min 53 s of wall time and 58 core-minutes of processor time, with spec at 242 s and faults at 770 s. The faults stage, which runs one offset row over 40 samples at five corners for each pair fault, is the longest. On 2 cores the signoff stage would take about 29 minutes.
 
 ``.ci/run`` on a clean clone of commit f78bb1e, on an 8-core machine, took 19 min 10 s in all. Its stages were ci-install 6 s, install 5 s, make 17 s, pytest 45 s (273 tests) and signoff 1082 s, of which spec took 226 s and faults 855 s.
+
+``.ci/run`` on a clean clone of commit 4ca523e, on an 8-core machine, took 18 min 21 s in all. Its stages were ci-install 4 s, install 4 s, make 14 s, pytest 70 s (276 tests and one expected failure) and signoff 1013 s, of which spec took 224 s and faults 788 s. The offset bench there runs two hold transients of 0.78 ns a sample beyond the earlier run, and the spec stage stayed where it was.
