@@ -40,20 +40,36 @@ def test_a_half_side_draws_and_follows_the_sizes(half_side):
 def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
     found = labels(drawn)
     assert sorted(found) == sorted(sense_amp.PORTS)
-    assert {found[name] for name in sense_amp.INPUTS + sense_amp.OUTPUTS} == {"metal3"}
+    assert {found[name] for name in ("RBL", "REF", "DOUT")} == {"metal2"}
+    assert found["ISO"] == found["SAE"] == "metal3"
     assert found["VDD"] == found["VSS"] == "metal1"
 
 
-def test_bitlines_stand_over_their_isolation_devices_and_the_strobes_cross_the_cell(drawn):
-    outline = prims.boxes(drawn.cell, "boundary")[0]
+def outline(drawn):
+    return prims.boxes(drawn.cell, "boundary")[0]
+
+
+def test_the_cell_is_one_column_pitch_wide(drawn):
+    assert outline(drawn).width() == sense_amp.PITCH == sense_amp.BITCELL_WIDTH + sense_amp.REFERENCE_STRIP
+
+
+def test_a_wider_pitch_draws_a_wider_cell_and_a_narrow_one_is_refused():
+    wide = sense_amp.draw(pitch=sense_amp.PITCH + 2 * sense_amp.LANE)
+    assert outline(wide).width() == sense_amp.PITCH + 2 * sense_amp.LANE
+    with pytest.raises(rules.RuleError, match="a pitch of 5.6 um leaves no room for 6 lanes a side"):
+        sense_amp.draw(pitch=5600)
+
+
+def test_bitlines_enter_at_the_top_dout_leaves_at_the_bottom_and_the_strobes_cross_the_cell(drawn):
+    box = outline(drawn)
     (_, rbl), (_, ref) = drawn.ports["RBL"][0], drawn.ports["REF"][0]
-    assert rbl.right < outline.right // 2 < ref.left
-    assert (rbl.left + ref.right, rbl.bottom) == (outline.right, ref.bottom)
+    assert rbl.right < box.right // 2 < ref.left
+    assert (rbl.left + ref.right, rbl.top, ref.top) == (box.right, box.top, box.top)
     for name in ("ISO", "SAE"):
-        (_, box), = drawn.ports[name]
-        assert (box.left, box.right) == (0, outline.right)
-    (_, box), = drawn.ports["DOUT"]
-    assert box.right == outline.right and box.left == outline.right // 2 - sense_amp.JOG - prims.VIA_END
+        (_, strobe), = drawn.ports[name]
+        assert (strobe.left, strobe.right) == (0, box.right)
+    (_, dout), = drawn.ports["DOUT"]
+    assert dout.bottom == 0
 
 
 def test_every_device_has_its_mirror_with_the_nets_swapped(drawn):
@@ -64,90 +80,103 @@ def test_every_device_has_its_mirror_with_the_nets_swapped(drawn):
         assert own[5:] == other[5:]
 
 
-def geometry(drawn, name):
-    return db.Region(drawn.cell.begin_shapes_rec(prims.layer(drawn.layout, name))).merged()
+def geometry(cell, name):
+    return db.Region(cell.begin_shapes_rec(prims.layer(cell.layout(), name))).merged()
 
 
-def test_the_layout_is_its_own_mirror_outside_the_crossings(drawn):
-    outline = prims.boxes(drawn.cell, "boundary")[0]
-    axis = outline.right // 2
-    reach = prims.SPLIT_AXIS + prims.VIA_END
-    crossings = db.Region(db.Box(axis - reach, outline.bottom, axis + reach, outline.top))
-    for name in ("activ", "gatpoly", "cont", "psd", "nwell", "metal1", "via1", "metal2", "via2", "metal3",
-                 "via3", "metal4"):
-        shapes = geometry(drawn, name)
-        differ = shapes ^ shapes.transformed(db.Trans(db.Trans.M90, outline.right, 0))
-        assert (differ - crossings).is_empty(), name
+LAYERS = ("activ", "gatpoly", "cont", "psd", "nwell", "metal1", "via1", "metal2", "via2", "metal3", "via3",
+          "metal4")
 
 
-def test_each_crossing_pair_lies_on_neighbouring_tracks(drawn):
-    outline = prims.boxes(drawn.cell, "boundary")[0]
-    track_of = {net: index for index, net in enumerate(sense_amp.AXIS_TRACKS)}
-    for quiet, mirrored in sense_amp.CROSSED:
-        assert abs(track_of[quiet] - track_of[mirrored]) == 1
-    # two crossings never share a track's neighbour, so their second-metal steps keep apart
-    steps = geometry(drawn, "metal2") & db.Region(db.Box(outline.right // 2 - sense_amp.JOG - 100, 0,
-                                                         outline.right // 2 - sense_amp.JOG + 100, outline.top))
-    assert steps.count() == len(sense_amp.CROSSED)
+def test_the_layout_is_its_own_mirror_outside_the_pair_and_the_jumpers(drawn):
+    box = outline(drawn)
+    ring = geometry(drawn.layout.cell("sense_amp_pair"), "activ").bbox()
+    (pair,) = [inst for inst in drawn.cell.each_inst() if inst.cell.name == "sense_amp_pair"]
+    others = db.Region(ring.transformed(pair.trans))
+    jumpers = db.Region()
+    for y in (*sense_amp_jumpers(drawn),):
+        jumpers.insert(db.Box(0, y - 300, box.right, y + 300))
+    for name in LAYERS:
+        shapes = geometry(drawn.cell, name)
+        differ = shapes ^ shapes.transformed(db.Trans(db.Trans.M90, box.right, 0))
+        outside = others + jumpers if name in ("metal3", "via2") else others
+        assert (differ - outside).is_empty(), name
 
 
-def test_crossings_on_tracks_apart_are_refused():
-    layout = prims.new_layout()
-    cell = layout.create_cell("crossing")
-    track_y = {net: index * sense_amp.TRACK_PITCH for index, net in enumerate(sense_amp.AXIS_TRACKS)}
-    track_y["INF"] += sense_amp.TRACK_PITCH
-    with pytest.raises(rules.RuleError, match="INF and INR must lie on neighbouring tracks"):
-        sense_amp._crossings(cell, track_y, 20000)
+def sense_amp_jumpers(drawn):
+    """Heights of the third-metal pieces that stop short of both sides: the cross-coupling jumpers."""
+    box = outline(drawn)
+    return sorted({piece.center().y for piece in crossing_pieces(drawn)})
 
 
-@pytest.mark.parametrize("net, x, left", [("INF", 20000 - sense_amp.JOG - sense_amp.CROSS + 5, True),
-                                          ("XF", 20000 - sense_amp.JOG + 5, True),
-                                          ("INR", 20000 + sense_amp.JOG - 5, False)])
-def test_a_column_inside_its_crossing_is_refused(net, x, left):
-    terminal = sense_amp._Terminal(net, x, True, 0)
-    with pytest.raises(rules.RuleError, match="inside its crossing"):
-        sense_amp._check_columns([terminal] if left else [], [] if left else [terminal], 20000)
+def crossing_pieces(drawn):
+    box = outline(drawn)
+    pieces = [piece.bbox() for piece in geometry(drawn.cell, "metal3").each()]
+    return [piece for piece in pieces if 0 < piece.left < box.right // 2 < piece.right < box.right]
 
 
-@pytest.mark.parametrize("net, x, left", [("INF", 20000 - sense_amp.JOG - sense_amp.CROSS, True),
-                                          ("XF", 20000 - sense_amp.JOG, True),
-                                          ("INR", 20000 + sense_amp.JOG, False), ("TAIL", 19990, True)])
-def test_a_column_at_the_edge_of_its_crossing_is_taken(net, x, left):
-    terminal = sense_amp._Terminal(net, x, True, 0)
-    sense_amp._check_columns([terminal] if left else [], [] if left else [terminal], 20000)
+def test_four_jumpers_cross_the_axis_in_two_mirrored_pairs(drawn):
+    box = outline(drawn)
+    pieces = crossing_pieces(drawn)
+    assert len(pieces) == 4
+    spans = sorted((piece.left, piece.right) for piece in pieces)
+    for left, right in spans:
+        assert left < box.right // 2 < right
+        assert (box.right - right, box.right - left) in spans
 
 
-def test_rails_run_the_whole_width_at_the_bottom_and_top(drawn):
-    outline = prims.boxes(drawn.cell, "boundary")[0]
+def test_the_pair_is_its_own_half_turn(drawn):
+    pair = drawn.layout.cell("sense_amp_pair")
+    centre = geometry(pair, "activ").bbox().center()
+    turn = db.Trans(db.Trans.R180, 2 * centre.x, 2 * centre.y)
+    for name in LAYERS[:8]:
+        shapes = geometry(pair, name)
+        assert (shapes ^ shapes.transformed(turn)).is_empty(), name
+
+
+def test_rails_run_the_whole_width(drawn):
+    box = outline(drawn)
     (_, vss), (_, vdd) = drawn.ports["VSS"][0], drawn.ports["VDD"][0]
-    assert (vss.left, vss.right, vdd.left, vdd.right) == (0, outline.right, 0, outline.right)
-    assert vss.bottom - outline.bottom == outline.top - vdd.top == sense_amp.MARGIN
+    assert (vss.left, vss.right, vdd.left, vdd.right) == (0, box.right, 0, box.right)
+    assert vss.bottom == 0 < vss.top < vdd.bottom
 
 
 def test_the_pair_is_a_cell_of_its_own_inside_an_nwell_ring(drawn):
     children = {inst.cell.name for inst in drawn.cell.each_inst()}
     assert "sense_amp_pair" in children
     pair = drawn.layout.cell("sense_amp_pair")
-    gates = (db.Region(pair.begin_shapes_rec(prims.layer(drawn.layout, "gatpoly")))
-             & db.Region(pair.begin_shapes_rec(prims.layer(drawn.layout, "activ"))))
+    gates = geometry(pair, "gatpoly") & geometry(pair, "activ")
     # four pair fingers and a dummy at each end
     assert gates.merged().count() == 6
 
 
-def test_tracks_pack_left_to_right_with_their_space():
-    space = sense_amp.TRACK_SPACE
-    spans = {"B": (1000, 2000), "A": (0, 1000 - space), "C": (500, 900)}
-    assert sense_amp._tracks(spans) == {"A": 0, "B": 0, "C": 1}
-    spans = {"A": (0, 1000 - space + 5), "B": (1000, 2000)}
-    assert sense_amp._tracks(spans) == {"A": 0, "B": 1}
-    spans = {"B": (0, 1000 - space + 5), "A": (1000, 2000)}
-    assert sense_amp._tracks(spans) == {"B": 0, "A": 1}
+def test_two_nets_too_close_on_one_lane_are_refused():
+    lanes = sense_amp._Lanes(10000)
+    lanes.reach("DOUT_N", 0)
+    lanes.reach("DOUT_N", 2000)
+    lanes.reach("INR", 2000 + prims.VIA_END + sense_amp.M2_SPACE + prims.M2_MIN_LENGTH // 2 - 5)
+    layout = prims.new_layout()
+    cell = layout.create_cell("lanes")
+    with pytest.raises(rules.RuleError, match="DOUT_N and INR come too close on lane 3"):
+        lanes.draw(cell)
 
 
-def test_fixed_tracks_come_first_and_the_rest_pack_round_them():
-    space = sense_amp.TRACK_SPACE
-    spans = {"F": (1000, 5000), "G": (0, 5000), "A": (0, 1000 - space), "B": (0, 1000 - space + 5)}
-    assert sense_amp._tracks(spans, ["F", "G"]) == {"F": 0, "G": 1, "A": 0, "B": 2}
+def test_two_nets_just_apart_on_one_lane_are_taken():
+    lanes = sense_amp._Lanes(10000)
+    lanes.reach("INR", 0)
+    lanes.reach("INR", 2000)
+    lanes.reach("DOUT_N", -prims.VIA_END - sense_amp.M2_SPACE - prims.M2_MIN_LENGTH // 2)
+    layout = prims.new_layout()
+    cell = layout.create_cell("lanes")
+    boxes = lanes.draw(cell)
+    assert boxes["INR"].bottom - boxes["DOUT_N"].top == sense_amp.M2_SPACE
+
+
+def test_a_device_of_two_fingers_is_refused():
+    size_of = sizes.load("sense_amp")
+    size_of["LOAD"] = rules.check("sg13_lv_nmos", 2.0, 0.5, 2)
+    with pytest.raises(rules.RuleError, match="LOAD has 2 fingers"):
+        sense_amp.draw(size_of)
 
 
 def test_a_size_table_without_the_dummy_is_refused():

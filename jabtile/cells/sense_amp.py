@@ -1,272 +1,202 @@
-"""The pulsed PMOS sense amplifier sense_amp, drawn as a half and its mirror about the input pair's axis."""
+"""The pulsed PMOS sense amplifier sense_amp, drawn one column pitch wide as a half and its mirror."""
 
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import devices, prims, rules, sizes
-from ..prims import COLUMN, PAD, VIA, VIA_END, rect, square
+from ..prims import PAD, VIA, VIA_END, rect, square
 
 PORTS = ["RBL", "REF", "ISO", "SAE", "DOUT", "VDD", "VSS"]
 INPUTS = ["RBL", "REF", "ISO", "SAE"]
 OUTPUTS = ["DOUT"]
 
-# The RBL half, outer end first; the REF half is its mirror with every net and name swapped.
-# name, size key, drain, gate, source, as in the template
-NMOS_ROW = [
-    ("OUTN_NB", "LATCH_N", "OUTN_M", "DOUT", "VSS"),
-    ("OUTN_NA", "LATCH_N", "DOUT_N", "XR_N", "OUTN_M"),
-    ("SAE_N_R", "SAE_N", "SAE_N", "SAE", "VSS"),
-    ("BUF_RN", "LATCH_N", "XR_N", "XR", "VSS"),
-    ("RESET_R", "RESET", "XR", "SAE_N", "VSS"),
-    ("LOAD_R", "LOAD", "XR", "XF", "VSS"),
-    ("ISO_R", "ISO", "RBL", "ISO", "INR"),
+# A column is the mirrored bitcell pair beside the reference strip, which holds one MDR-sized reference
+# device and the load that doubles REF's capacitance for each row.
+BITCELL_WIDTH = 4600
+REFERENCE_STRIP = 2200
+PITCH = BITCELL_WIDTH + REFERENCE_STRIP
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One device of the RBL half, turned so that its gate runs across the cell.
+
+    `lower` and `upper` are the nets of its two contact strips, bottom first. Its gate leaves at the
+    `tail` end of the poly ("inner", toward the axis, or "outer") for a pad in the gap above or below
+    (`gap`). `inner` is the activ's inner end, measured from the axis.
+    """
+    name: str
+    key: str
+    lower: str
+    upper: str
+    gate: str
+    gap: str = "up"
+    tail: str = "inner"
+    inner: int = 320
+
+
+# bottom to top; the template names each device's drain, gate and source, and a channel is symmetric
+NMOS_SLOTS = [
+    Slot("OUTN_NB", "LATCH_N", "VSS", "OUTN_M", "DOUT"),
+    Slot("OUTN_NA", "LATCH_N", "OUTN_M", "DOUT_N", "XR_N"),
+    Slot("BUF_RN", "LATCH_N", "VSS", "XR_N", "XR"),
+    Slot("SAE_N_R", "SAE_N", "VSS", "SAE_N", "SAE"),
+    Slot("RESET_R", "RESET", "VSS", "XR", "SAE_N"),
+    Slot("LOAD_R", "LOAD", "VSS", "XR", "XF"),
 ]
-PMOS_ROW = [
-    ("OUTN_PB", "LATCH_P", "DOUT_N", "DOUT", "VDD"),
-    ("OUTN_PA", "LATCH_P", "DOUT_N", "XR_N", "VDD"),
-    ("BUF_RP", "LATCH_P", "XR_N", "XR", "VDD"),
-    ("SAE_P_R", "SAE_P", "SAE_N", "SAE", "VDD"),
-    ("TAIL_R", "TAIL", "TAIL", "SAE_N", "VDD"),
+PMOS_SLOTS = [
+    Slot("OUTN_PB", "LATCH_P", "VDD", "DOUT_N", "DOUT"),
+    Slot("OUTN_PA", "LATCH_P", "VDD", "DOUT_N", "XR_N"),
+    Slot("BUF_RP", "LATCH_P", "VDD", "XR_N", "XR"),
+    # SAE's tail leaves outward, since TAIL_R's gate comes down into the same gap at the inner end
+    Slot("SAE_P_R", "SAE_P", "VDD", "SAE_N", "SAE", tail="outer"),
+    Slot("TAIL_R", "TAIL", "VDD", "TAIL", "SAE_N", gap="down"),
 ]
+# The isolation device stands under the shield lane, between the held gate's lane and the bitline's,
+# so that neither strip passes under the other's lane.
+ISO_SLOT = Slot("ISO_R", "ISO", "INR", "RBL", "ISO", inner=1490)
+
 MIRRORED = {"OUTN_NB": "OUT_NB", "OUTN_NA": "OUT_NA", "SAE_N_R": "SAE_N_F", "BUF_RN": "BUF_FN",
             "RESET_R": "RESET_F", "LOAD_R": "LOAD_F", "ISO_R": "ISO_F", "OUTN_PB": "OUT_PB",
             "OUTN_PA": "OUT_PA", "BUF_RP": "BUF_FP", "SAE_P_R": "SAE_P_F", "TAIL_R": "TAIL_F"}
 SWAP = {"XR": "XF", "INR": "INF", "RBL": "REF", "XR_N": "XF_N", "DOUT_N": "DOUT", "OUTN_M": "OUT_M"}
 SWAP.update({other: own for own, other in list(SWAP.items())})
-# Nets of both halves, on tracks that meet at the axis, lowest first. Each pair of CROSSED swaps
-# tracks there; a shared net lies between two pairs so that their crossings keep apart. The held
-# gates INR and INF lie on top, beside ISO, which is still while the latch decides.
-AXIS_TRACKS = ["XR", "XF", "TAIL", "DOUT_N", "DOUT", "SAE_N", "SAE", "ISO", "INR", "INF"]
-# (net on the quiet track, net on the other), as named left of the axis
-CROSSED = [("XR", "XF"), ("DOUT_N", "DOUT"), ("INF", "INR")]
-# reach the cell's edges; DOUT_N's mirror is the output DOUT
-EDGE_NETS = ("ISO", "SAE", "DOUT_N")
-# the pair's ports on the template's nets; A is the RBL side
-PAIR_NETS = {"GA": "INR", "GB": "INF", "DA": "XR", "DB": "XF", "S": "TAIL"}
-PAIR_KEYS = ("PAIR_R", "PAIR_F", "DUMMY")
-SIZE_KEYS = sorted({key for _, key, *_ in NMOS_ROW + PMOS_ROW} | set(PAIR_KEYS))
+DRAIN_GATE_SOURCE = {
+    "OUTN_NB": ("OUTN_M", "DOUT", "VSS"), "OUTN_NA": ("DOUT_N", "XR_N", "OUTN_M"),
+    "BUF_RN": ("XR_N", "XR", "VSS"), "SAE_N_R": ("SAE_N", "SAE", "VSS"), "RESET_R": ("XR", "SAE_N", "VSS"),
+    "LOAD_R": ("XR", "XF", "VSS"), "OUTN_PB": ("DOUT_N", "DOUT", "VDD"), "OUTN_PA": ("DOUT_N", "XR_N", "VDD"),
+    "BUF_RP": ("XR_N", "XR", "VDD"), "SAE_P_R": ("SAE_N", "SAE", "VDD"), "TAIL_R": ("TAIL", "SAE_N", "VDD"),
+    "ISO_R": ("RBL", "ISO", "INR"),
+}
+
+# Second-metal lanes of the RBL half, counted out from the axis. Lane 0 is the axis itself and carries
+# the nets that both halves share. SHIELD is a VSS lane between the bitline and the held gate; inside
+# the ring a VDD lane stands between the held gate and the latch node.
+LANE_OF = {"TAIL": 0, "SAE_N": 0, "ISO": 0, "XR": 1, "XR_N": 2, "DOUT_N": 3, "INR": 3, "XF": 4,
+           "OUTN_M": 4, "SHIELD": 4, "DOUT": 5, "RBL": 5, "SAE": 6}
+SHARED = ("TAIL", "SAE_N", "ISO")
+SCREEN_LANE = 2
 SUPPLIES = ("VDD", "VSS")
+PAIR_KEYS = ("PAIR_R", "PAIR_F", "DUMMY")
+SIZE_KEYS = sorted({slot.key for slot in NMOS_SLOTS + PMOS_SLOTS + [ISO_SLOT]} | set(PAIR_KEYS))
 
-MARGIN = 240                 # outline past the rails, as pr9t
+LANE = 410                   # second-metal pitch
+LANE_WIDTH = 200
+GAP = 570                    # activ to activ across a gap that holds gate pads
+PAD_RISE = 285               # a gap's pads from the lower activ
+POLY = 150                   # gate tails and runs
+TAIL_FROM_ACTIV = 70
+STRIP_PAD = (430, 210)       # first metal round a via on a strip, along and across
+EDGE_RAIL = 260              # each half's share of the supply rail on the cell's side
+RAIL = 520                   # the horizontal rails, as tall as pr9t's
+TAP_INSET = 250             # NW.e for the n-well tie
+M1_SPACE = 180
+M2_SPACE = 210
+M3_SPACE = 210
 PSD_TO_NGATE = 300           # pSD.j
-PSD_AROUND_PMOS = 300        # as the PCell draws it
 PSD_TO_NTAP = 30             # pSD.d1
-NWELL_AROUND_PMOS = 310      # NW.c
-POLY_TO_ACTIV = 70
-TRACK_PITCH = 410            # third-metal tracks
-TRACK = 200
-CHANNEL_CLEARANCE = 450      # the lowest top-row via above the highest track, so every column meets M2.d
-STACK_PAD = 720              # second and third metal under a via3, 0.144 um2
-TRACK_SPACE = 300
-KEEP_OUT = 240               # first metal beside the guard ring
-TAP_PITCH = 6000
-TAP_CLEARANCE = 1000         # the n-well tie under the VDD rail stops short of the guard ring
-VDD_RAIL = 520               # as tall as pr9t's
-# A crossing is mirrored about the axis on one of its two tracks and keeps its unequal part on the
-# other, quiet one. The mirrored track's left net steps onto the quiet track on second metal JOG left
-# of the axis. The quiet track's left net rises to fourth metal JOG + CROSS left of the axis and comes
-# down onto the mirrored track JOG right of it.
-JOG = 250
-CROSS = prims.SPLIT_AXIS - JOG
-CROSS_CLEARANCE = prims.SPLIT_AXIS + COLUMN     # the bottom row's fourth-metal columns from the axis
+NWELL_TO_NACTIV = 310
+NWELL_AROUND_NTAP = 240
+STRAP_X = 175                # the fourth-metal VSS straps from each side
+STRAP_PAD = (30, 750)        # their second and third metal pads, along the rails
+STRIP_FROM_ACTIV = 70        # a strip's edge inside its activ
+M1_WIDE_SPACE = 220          # M1.e, beside a wide rail
+PSD_PAST_STRIPS = 180        # a turned PMOS device's implant past its activ
+
+
+def lane_x(axis, net):
+    return axis - LANE_OF[net] * LANE
 
 
 @dataclass
-class _Terminal:
-    """A column from a device down to its net's track on second metal (top row) or up on fourth (bottom row)."""
-    net: str
-    x: int
-    top: bool
-    end: int                 # a bottom column's via, or the far end of a top column's second metal
+class _Placed:
+    slot: Slot
+    size: rules.Size
+    drawn: prims.Drawn
+    activ: db.Box
+    bars: list               # lower and upper strip boxes
+    psd: list
+    gate_y: int              # the gate's lower edge
 
 
-@dataclass
-class _Row:
-    placed: list = field(default_factory=list)      # name, size, drawn, strip nets, gate net
-    terminals: list = field(default_factory=list)
-    strips: list = field(default_factory=list)      # strip nets, strips
-    activ: list = field(default_factory=list)
-    implants: list = field(default_factory=list)
-    right: int = 0
+def _place(cell, slot, size, library, axis, bottom):
+    """The slot's device turned a quarter, its activ's lower edge at `bottom`."""
+    drawn = prims.device(size.device, size.w_um, size.l_um, 1, layout=cell.layout(), library=library)
+    trans = db.Trans(db.Trans.R90, axis - slot.inner, bottom)
+    cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+    strips = sorted((box for _, box in drawn.ports["S"] + drawn.ports["D"]), key=lambda box: box.left)
+    bars = [box.transformed(trans) for box in strips]
+    activ = drawn.ports["activ"][0][1].transformed(trans)
+    gate = drawn.ports["G"][0][1].transformed(trans)
+    psd = [box.transformed(trans) for box in prims.boxes(drawn.cell, "psd")]
+    return _Placed(slot, size, drawn, activ, bars, psd, gate.bottom)
 
 
-def _device_row(cell, entries, size_of, library, x0, edge, bottom_row):
-    """Single devices left to right, each with its gate column on its left.
+def _bar_to(cell, bar, x):
+    """First metal from a strip to a via at x on its centre line; returns the via's centre."""
+    cy = prims.centre_y(bar)
+    along, across = STRIP_PAD
+    rect(cell, "metal1", min(bar.left, x), bar.bottom, max(bar.right, x), bar.top)
+    rect(cell, "metal1", x - along // 2, cy - across // 2, x + along // 2, cy + across // 2)
+    square(cell, "via1", x, cy, VIA)
+    return cy
 
-    An NMOS row stands on `edge` with its gate pads above it, a PMOS row hangs from `edge` with its pads
-    below. A supply strip runs to its rail on first metal; every other strip and the gate get a column.
-    """
-    row = _Row()
-    layout = cell.layout()
-    cursor = x0
-    slots = []
-    for name, key, drain, gate, source in entries:
-        size = size_of[key]
-        drawn = prims.device(size.device, size.w_um, size.l_um, size.fingers, layout=layout, library=library)
-        strips = sorted((box for _, box in drawn.ports["S"] + drawn.ports["D"]), key=lambda box: box.left)
-        activ = drawn.ports["activ"][0][1]
-        x_gate = cursor + PAD // 2
-        dx = x_gate + COLUMN - prims.centre(strips[0])
-        dy = edge - activ.bottom if bottom_row else edge - activ.top
-        trans = db.Trans(dx, dy)
-        cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
-        strips = [box.transformed(trans) for box in strips]
-        # the supply on the first strip; a channel is symmetric
-        nets = [source, drain] if size.fingers == 1 else [source, drain, source]
-        if size.fingers == 1 and drain in SUPPLIES:
-            nets.reverse()
-        row.placed.append((name, size, drawn, nets, gate))
-        row.activ.append(activ.transformed(trans))
-        row.implants += [box.transformed(trans) for box in prims.boxes(drawn.cell, "psd")]
-        slots.append((x_gate, strips, [box.transformed(trans) for _, box in drawn.ports["G"]], nets, gate))
-        cursor = prims.centre(strips[-1]) + COLUMN - PAD // 2
-    row.right = cursor
 
-    if bottom_row:
-        y_pad = max(box.top for box in row.activ) + POLY_TO_ACTIV + PAD // 2
+def _gate_to(cell, placed, pad_x, pad_y):
+    """The gate's tail from its end to the gap, a run along the gap and a contacted pad with a via."""
+    activ, size, slot = placed.activ, placed.size, placed.slot
+    if slot.tail == "inner":
+        x1 = activ.right + TAIL_FROM_ACTIV
     else:
-        y_pad = min(box.bottom for box in row.activ) - POLY_TO_ACTIV - PAD // 2
-    for x_gate, strips, gates, nets, gate_net in slots:
-        for gate in gates:
-            if bottom_row:
-                rect(cell, "gatpoly", gate.left, gate.top, gate.right, y_pad)
-            else:
-                rect(cell, "gatpoly", gate.left, y_pad, gate.right, gate.bottom)
-        rect(cell, "gatpoly", x_gate - PAD // 2, y_pad - PAD // 2, gates[-1].right, y_pad + PAD // 2)
-        prims.poly_pad(cell, x_gate, y_pad)
-        square(cell, "via1", x_gate, y_pad, VIA)
-        row.terminals.append(_Terminal(gate_net, x_gate, not bottom_row, y_pad if bottom_row else y_pad + VIA_END))
-        for net, strip in zip(nets, strips):
-            if net in SUPPLIES:
-                continue
-            cx, cy = prims.strip_via(cell, strip)
-            row.terminals.append(_Terminal(net, cx, not bottom_row, cy if bottom_row else cy + VIA_END))
-        row.strips.append((nets, strips))
-    return row
+        x1 = activ.left - TAIL_FROM_ACTIV - POLY
+    x2 = x1 + POLY
+    gate_top = placed.gate_y + size.l_nm
+    if pad_y > gate_top:
+        rect(cell, "gatpoly", x1, placed.gate_y, x2, pad_y + POLY // 2)
+    else:
+        rect(cell, "gatpoly", x1, pad_y - POLY // 2, x2, gate_top)
+    rect(cell, "gatpoly", min(x1, pad_x), pad_y - PAD // 2, max(x2, pad_x), pad_y + PAD // 2)
+    prims.poly_pad(cell, pad_x, pad_y)
+    square(cell, "via1", pad_x, pad_y, VIA)
 
 
-def _supply_strips(cell, row, rail_edge, bottom_row):
-    for nets, strips in row.strips:
-        for net, strip in zip(nets, strips):
-            if net in SUPPLIES:
-                if bottom_row:
-                    rect(cell, "metal1", strip.left, rail_edge, strip.right, strip.bottom)
-                else:
-                    rect(cell, "metal1", strip.left, strip.top, strip.right, rail_edge)
+class _Lanes:
+    """The points each half net must reach on its lane, and the second metal drawn from them."""
 
+    def __init__(self, axis):
+        self.axis = axis
+        self.points = {}
 
-def _implant_between(cell, row):
-    """pSD across the gap between neighbours, which is narrower than pSD.b allows."""
-    for left, right in zip(row.implants, row.implants[1:]):
-        if right.left > left.right:
-            rect(cell, "psd", left.right, max(left.bottom, right.bottom), right.left, min(left.top, right.top))
+    def reach(self, net, y):
+        self.points.setdefault(net, []).append(y)
 
+    def span(self, net):
+        ys = self.points[net]
+        low, high = min(ys) - VIA_END, max(ys) + VIA_END
+        if high - low < prims.M2_MIN_LENGTH:
+            middle = (low + high) // 2
+            low, high = middle - prims.M2_MIN_LENGTH // 2, middle + prims.M2_MIN_LENGTH // 2
+        return low, high
 
-def _tracks(spans, fixed=()):
-    """Net to track index, lowest first. The nets of `fixed` take a track each in that order; the rest
-    pack left to right onto the first track where they keep TRACK_SPACE from what is there."""
-    taken = [[spans[net]] for net in fixed]
-    track_of = {net: index for index, net in enumerate(fixed)}
-    for net in sorted((net for net in spans if net not in track_of), key=lambda net: (spans[net][0], net)):
-        low, high = spans[net]
-        index = next((i for i, used in enumerate(taken)
-                      if all(low >= end + TRACK_SPACE or high + TRACK_SPACE <= start for start, end in used)),
-                     len(taken))
-        if index == len(taken):
-            taken.append([])
-        taken[index].append((low, high))
-        track_of[net] = index
-    return track_of
-
-
-def _stack(cell, x, y):
-    """Second and third metal pads with vias up from a via1 at (x, y) to a fourth-metal column."""
-    for metal in ("metal2", "metal3"):
-        rect(cell, metal, x - TRACK // 2, y - STACK_PAD // 2, x + TRACK // 2, y + STACK_PAD // 2)
-    square(cell, "via2", x, y, VIA)
-    square(cell, "via3", x, y, VIA)
-
-
-def _spans(terminals, axis):
-    """Each half net's extent on its track, left of the axis: its terminals, the axis for the nets that
-    meet there, and the left edge for EDGE_NETS."""
-    spans = {}
-    for terminal in terminals:
-        low, high = spans.get(terminal.net, (terminal.x, terminal.x))
-        spans[terminal.net] = (min(low, terminal.x), max(high, terminal.x))
-    out = {}
-    for net, (low, high) in spans.items():
-        low, high = low - VIA_END, high + VIA_END
-        if net in EDGE_NETS:
-            low = 0
-        if net in AXIS_TRACKS:
-            high = axis
-        if net in {quiet for quiet, _ in CROSSED}:
-            # its left piece stops short of the crossing and still needs the third metal's least area
-            low = min(low, axis - JOG - CROSS + VIA_END - prims.M2_MIN_LENGTH)
-        out[net] = (low, max(high, low + prims.M2_MIN_LENGTH))
-    return out
-
-
-def _track_boxes(spans, track_y, axis):
-    """Third-metal boxes of every track as (net, box), left pieces and right pieces."""
-    quiet = {net for net, _ in CROSSED}
-    mirrored = {net for _, net in CROSSED}
-    boxes = []
-    for net, (low, high) in spans.items():
-        y = track_y[net]
-        mirror = 2 * axis - low
-        if net in mirrored:
-            parts = [(net, low, axis - JOG + VIA_END), (SWAP[net], axis + JOG - VIA_END, mirror)]
-        elif net in quiet:
-            parts = [(net, low, axis - JOG - CROSS + VIA_END), (SWAP[net], axis - JOG - VIA_END, mirror)]
-        elif net in AXIS_TRACKS:
-            parts = [(net, low, mirror)]
-        else:
-            parts = [(net, low, high), (SWAP.get(net, net), 2 * axis - high, mirror)]
-        boxes += [(name, db.Box(x1, y - TRACK // 2, x2, y + TRACK // 2)) for name, x1, x2 in parts]
-    return boxes
-
-
-def _crossings(cell, track_y, axis):
-    """Each pair of CROSSED swaps tracks at the axis, as JOG and CROSS describe."""
-    for quiet, mirrored in CROSSED:
-        y_quiet, y_mirrored = track_y[quiet], track_y[mirrored]
-        if abs(y_quiet - y_mirrored) != TRACK_PITCH:
-            raise rules.RuleError(f"sense_amp: {quiet} and {mirrored} must lie on neighbouring tracks to cross")
-        low, high = min(y_quiet, y_mirrored), max(y_quiet, y_mirrored)
-
-        # the mirrored track's left net up or down to the quiet track
-        step = axis - JOG
-        for y in (low, high):
-            square(cell, "via2", step, y, VIA)
-        bottom = low - VIA_END
-        rect(cell, "metal2", step - TRACK // 2, bottom, step + TRACK // 2,
-             max(high + VIA_END, bottom + prims.M2_MIN_LENGTH))
-
-        # the quiet track's left net over it on fourth metal
-        start, land = axis - JOG - CROSS, axis + JOG
-        square(cell, "via3", start, y_quiet, VIA)
-        square(cell, "via3", land, y_mirrored, VIA)
-        rect(cell, "metal4", start - VIA_END, y_quiet - TRACK // 2, land + TRACK // 2, y_quiet + TRACK // 2)
-        rect(cell, "metal4", land - TRACK // 2, low - (VIA_END if y_mirrored == low else TRACK // 2),
-             land + TRACK // 2, high + (VIA_END if y_mirrored == high else TRACK // 2))
-
-
-def _check_columns(left, right, axis):
-    """Every column meets its piece of track: none stands inside a crossing."""
-    quiet = {net for net, _ in CROSSED}
-    mirrored = {net for _, net in CROSSED}
-    for terminal in left:
-        limit = axis - JOG - CROSS if terminal.net in quiet else axis - JOG if terminal.net in mirrored else None
-        if limit is not None and terminal.x > limit:
-            raise rules.RuleError(f"sense_amp: a column of {terminal.net} stands inside its crossing")
-    for terminal in right:
-        if terminal.net in mirrored and terminal.x < axis + JOG:
-            raise rules.RuleError(f"sense_amp: a column of {SWAP[terminal.net]} stands inside its crossing")
+    def draw(self, cell):
+        by_lane = {}
+        boxes = {}
+        for net in self.points:
+            low, high = self.span(net)
+            x = lane_x(self.axis, net)
+            # a lane on the axis is drawn up to it, and the mirror adds the other half
+            right = self.axis if LANE_OF[net] == 0 else x + LANE_WIDTH // 2
+            boxes[net] = rect(cell, "metal2", x - LANE_WIDTH // 2, low, right, high)
+            by_lane.setdefault(LANE_OF[net], []).append((low, high, net))
+        for lane, spans in by_lane.items():
+            spans.sort()
+            for (_, high, net), (low, _, other) in zip(spans, spans[1:]):
+                if low - high < M2_SPACE:
+                    raise rules.RuleError(f"sense_amp: {net} and {other} come too close on lane {lane}")
+        return boxes
 
 
 def _sizes(size_of):
@@ -274,141 +204,328 @@ def _sizes(size_of):
     if missing:
         raise rules.RuleError(f"sense_amp: sizes.toml [sense_amp] lacks {', '.join(missing)}")
     pair_sizes = [size_of[key] for key in PAIR_KEYS]
-    for key, size in zip(PAIR_KEYS, pair_sizes):
-        if size.fingers != 1:
-            raise rules.RuleError(f"sense_amp: {key} has {size.fingers} fingers; the pair draws one finger a device")
+    for key in SIZE_KEYS:
+        if size_of[key].fingers != 1:
+            raise rules.RuleError(f"sense_amp: {key} has {size_of[key].fingers} fingers; "
+                                  "every device is drawn as one finger")
     if len({(size.device, size.l_nm) for size in pair_sizes}) != 1:
         raise rules.RuleError("sense_amp: PAIR_R, PAIR_F and DUMMY must share device and L")
 
 
-def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell"):
-    """Draw sense_amp from the sizes file; returns a prims.Drawn with its ports and the drawn netlist."""
+def _pair(layout, size_of, library, ring, reach):
+    """The input pair across the axis at x = 0, with a dummy at each end.
+
+    The fingers run across the cell, and each of the two diffusions reads D_A, A, S, B, D_B from the
+    bottom, A being RBL's side. A half turn about the pair's centre with A and B swapped leaves the pair
+    as it is, wiring included, so the two latch nodes and the two held gates see equal capacitance. The
+    price is that A's and B's centroids lie one finger pitch apart. A's gates leave to the left for pads
+    in the gaps below the diffusions, B's to the right for pads in the gaps above them.
+    """
+    a, b, dummy = (size_of[key] for key in PAIR_KEYS)
+    kind = a.device
+    cell = layout.create_cell("sense_amp_pair")
+    row = layout.create_cell("sense_amp_pair_row")
+    columns, gates, placed = prims._one_diffusion(row, kind, [a, b], 0, library)
+    row_activ = db.Region(row.begin_shapes_rec(prims.layer(layout, "activ"))).bbox()
+    dummy_drawn = prims.device(kind, dummy.w_um, dummy.l_um, 1, layout=layout, library=library)
+    dummy_activ = dummy_drawn.ports["activ"][0][1]
+    dummy_strips = sorted((box for _, box in dummy_drawn.ports["S"] + dummy_drawn.ports["D"]),
+                          key=lambda box: box.left)
+
+    def turned(box, trans):
+        return box.transformed(trans)
+
+    # dummy, gap, lower diffusion, gap, upper diffusion, gap, dummy
+    low_dummy = db.Trans(db.Trans.R90, dummy_activ.height() // 2, 0)
+    y = dummy_activ.width() + GAP
+    lower = db.Trans(db.Trans.R90, 0, y - row_activ.left)
+    y += row_activ.width() + GAP
+    upper = db.Trans(db.Trans.R90, 0, y - row_activ.left)
+    y += row_activ.width() + GAP
+    high_dummy = db.Trans(db.Trans.R90, dummy_activ.height() // 2, y)
+    for trans in (lower, upper):
+        cell.insert(db.CellInstArray(row.cell_index(), trans))
+    for trans in (low_dummy, high_dummy):
+        cell.insert(db.CellInstArray(dummy_drawn.cell.cell_index(), trans))
+    rect(cell, "psd", *prims._edges(db.Region(cell.begin_shapes_rec(prims.layer(layout, "psd"))).bbox()))
+
+    # drains and the source onto their lanes: XR left of the axis, XF right of it, TAIL on it
+    points = {"XR": [], "XF": [], "TAIL": [], "INR": [], "INF": []}
+    for trans in (lower, upper):
+        for net, column in zip(("XR", "TAIL", "XF"), columns):
+            x = {"XR": -LANE, "TAIL": 0, "XF": LANE}[net]
+            points[net].append(_bar_to(cell, turned(column, trans), x))
+
+    # A's gates to pads left of the axis below each diffusion, B's to pads right of it above each one
+    lower_activ, upper_activ = turned(row_activ, lower), turned(row_activ, upper)
+    low_dummy_activ, high_dummy_activ = turned(dummy_activ, low_dummy), turned(dummy_activ, high_dummy)
+    gap_low = low_dummy_activ.top + PAD_RISE
+    gap_middle = lower_activ.top + PAD_RISE
+    gap_high = upper_activ.top + PAD_RISE
+    gate_lane = LANE_OF["INR"] * LANE
+    for trans, gate_a, gate_b in ((lower, gates[0], gates[1]), (upper, gates[0], gates[1])):
+        gate_a, gate_b = turned(gate_a, trans), turned(gate_b, trans)
+        a_activ = turned(placed[0][2], trans)
+        b_activ = turned(placed[1][2], trans)
+        pad_a, pad_b = (gap_low, gap_middle) if trans is lower else (gap_middle, gap_high)
+        x1 = a_activ.left - TAIL_FROM_ACTIV - POLY
+        rect(cell, "gatpoly", x1, pad_a - POLY // 2, x1 + POLY, gate_a.top)
+        rect(cell, "gatpoly", min(x1, -gate_lane), pad_a - PAD // 2, max(x1 + POLY, -gate_lane), pad_a + PAD // 2)
+        x2 = b_activ.right + TAIL_FROM_ACTIV
+        rect(cell, "gatpoly", x2, gate_b.bottom, x2 + POLY, pad_b + POLY // 2)
+        rect(cell, "gatpoly", min(x2, gate_lane), pad_b - PAD // 2, max(x2 + POLY, gate_lane), pad_b + PAD // 2)
+    for x, pad_y, net in ((-gate_lane, gap_low, "INR"), (-gate_lane, gap_middle, "INR"),
+                          (gate_lane, gap_middle, "INF"), (gate_lane, gap_high, "INF")):
+        prims.poly_pad(cell, x, pad_y)
+        square(cell, "via1", x, pad_y, VIA)
+        points[net].append(pad_y)
+
+    # Each dummy's gate runs past its activ's end to a pad, the lower one's to the left and the upper
+    # one's to the right, so that the pair keeps its half-turn symmetry.
+    ties = []
+    for trans, side in ((low_dummy, -1), (high_dummy, 1)):
+        activ = turned(dummy_activ, trans)
+        gate = turned(dummy_drawn.ports["G"][0][1], trans)
+        strips = [turned(box, trans) for box in dummy_strips]
+        gate_y = prims.centre_y(gate)
+        end = activ.left - prims.ENDCAP if side < 0 else activ.right + prims.ENDCAP
+        pad_x = end - PAD // 2 if side < 0 else end + PAD // 2
+        rect(cell, "gatpoly", min(end, pad_x), gate.bottom, max(end, pad_x), gate.top)
+        ties.append((side, prims.poly_pad(cell, pad_x, gate_y), strips))
+
+    ring_ports = prims.guard_ring(cell, ring) if ring else None
+    if ring_ports:
+        # VDD lanes between the held gates' lanes and the drains', from the ring's bottom to its top
+        bottom, top = (prims.centre_y(box) for _, box in ring_ports[:2])
+        for x in (-SCREEN_LANE * LANE, SCREEN_LANE * LANE):
+            rect(cell, "metal2", x - LANE_WIDTH // 2, bottom - VIA_END, x + LANE_WIDTH // 2, top + VIA_END)
+            for y in (bottom, top):
+                square(cell, "via1", x, y, VIA)
+        left, right = ring_ports[2][1], ring_ports[3][1]
+        for side, pad, strips in ties:
+            # the pad goes out to its side of the ring and the strips to the other side
+            if side < 0:
+                rect(cell, "metal1", left.left, pad.bottom, pad.right, pad.top)
+                for strip in strips:
+                    rect(cell, "metal1", strip.left, strip.bottom, right.right, strip.top)
+            else:
+                rect(cell, "metal1", pad.left, pad.bottom, right.right, pad.top)
+                for strip in strips:
+                    rect(cell, "metal1", left.left, strip.bottom, strip.right, strip.top)
+    else:
+        # without the ring each dummy's ties run out to the VDD rail on the cell's side
+        for side, pad, strips in ties:
+            low = min(strip.bottom for strip in strips)
+            high = max(strip.top for strip in strips)
+            left = min(box.left for box in strips + [pad])
+            right = max(box.right for box in strips + [pad])
+            rect(cell, "metal1", -reach if side < 0 else left, low, reach if side > 0 else right, high)
+
+    netlist = []
+    for suffix in "AB":
+        for prefix, (d, g), (_, drawn, _) in zip(("PAIR_R", "PAIR_F"), (("XR", "INR"), ("XF", "INF")), placed):
+            netlist.append(drawn.netlist[0].format(name=f"{prefix}{suffix}", d=d, g=g, s="TAIL", b="VDD"))
+    for side in "LR":
+        netlist.append(dummy_drawn.netlist[0].format(name=f"DUMMY_{side}", d="VDD", g="VDD", s="VDD", b="VDD"))
+    return cell, points, ring_ports, netlist
+
+
+def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell", pitch=PITCH):
+    """Draw sense_amp one column pitch wide; returns a prims.Drawn with its ports and the drawn netlist."""
     size_of = size_of or sizes.load("sense_amp")
     _sizes(size_of)
     layout = layout or prims.new_layout()
     cell = layout.create_cell("sense_amp")
+    half = layout.create_cell("sense_amp_half")
+    axis = pitch // 2
+    outermost = lane_x(axis, max(LANE_OF, key=LANE_OF.get))
+    if outermost - STRIP_PAD[0] // 2 < EDGE_RAIL + M1_SPACE:
+        raise rules.RuleError(f"sense_amp: a pitch of {pitch / 1000:g} um leaves no room for "
+                              f"{max(LANE_OF.values())} lanes a side")
+    lanes = _Lanes(axis)
+    placed = []
 
-    # the input pair in its guard ring, split about its own axis at x = 0
-    a, b, dummy = (size_of[key] for key in PAIR_KEYS)
-    pair = prims.pair(a.device, 2 * a.w_um, a.l_um, dummies=1, ring=ring, w_b=2 * b.w_um, dummy_w=dummy.w_um,
-                      rail="VDD", name="sense_amp_pair", prefixes=("PAIR_R", "PAIR_F"), layout=layout,
-                      library=library, style="split")
-    rail_port = max((box for _, box in pair.ports["VDD"]), key=lambda box: box.top)
-    core = db.Region(pair.cell.begin_shapes_rec(prims.layer(layout, "activ")))
-    core += db.Region(pair.cell.begin_shapes_rec(prims.layer(layout, "metal1")))
-    core = core.bbox()
-    pair_y = prims.RING_METAL - rail_port.top
-
-    # Both halves of each row are drawn in a cell of their own and placed with their mirror. The top
-    # row's cell has the VDD rail's lower edge at y = 0 and moves up once the channel's height is known.
-    upper = layout.create_cell("sense_amp_top_half")
-    lower = layout.create_cell("sense_amp_bottom_half")
-    pmos_edge = -PSD_TO_NTAP - PSD_AROUND_PMOS
-    top_row = _device_row(upper, PMOS_ROW, size_of, library, MARGIN, pmos_edge, False)
-    _supply_strips(upper, top_row, 0, False)
-    _implant_between(upper, top_row)
-
-    ptap = prims.tap("ptap", layout, library)
-    ptap_activ = prims.boxes(ptap.cell, "activ")[0]
-    ptap_psd = prims.boxes(ptap.cell, "psd")[0]
-    vss_bottom = MARGIN
-    vss_top = vss_bottom + ptap_activ.height()
-    nmos_edge = vss_top + (ptap_psd.top - ptap_activ.top) + PSD_TO_NGATE
-    bottom_row = _device_row(lower, NMOS_ROW, size_of, library, MARGIN, nmos_edge, True)
-    _supply_strips(lower, bottom_row, vss_top, True)
-
-    # the axis clears the top row by the ring's keep-out and the bottom row's columns by the crossings
-    axis = max(top_row.right + KEEP_OUT - core.left,
-               max(t.x for t in bottom_row.terminals) + CROSS_CLEARANCE)
-    right_edge = 2 * axis
-    # The rows' columns are drawn with their mirrors, the pair's where they stand. A column right of
-    # the axis is known by its half net, the net that its mirror would carry.
-    rows = bottom_row.terminals + top_row.terminals
-    pair_left, pair_right = [], []
-    for port, net in PAIR_NETS.items():
-        (_, left), (_, right) = pair.ports[port]
-        pair_left.append(_Terminal(net, axis + prims.centre(left), True, left.bottom + pair_y))
-        pair_right.append(_Terminal(net, axis + prims.centre(right), True, right.bottom + pair_y))
-    pair_right = [_Terminal(SWAP.get(t.net, t.net), t.x, t.top, t.end) for t in pair_right]
-    _check_columns(rows + pair_left, pair_right, axis)
-    half = rows + pair_left + [_Terminal(t.net, 2 * axis - t.x, t.top, t.end) for t in pair_right]
-
-    spans = _spans(half, axis)
-    present = [net for net in AXIS_TRACKS if net in spans]
-    if present != AXIS_TRACKS:
-        raise rules.RuleError(f"sense_amp: no columns reach {', '.join(sorted(set(AXIS_TRACKS) - set(present)))}")
-    track_of = _tracks(spans, AXIS_TRACKS)
-
-    # The channel starts where a top-row column ending under the lowest track clears the bottom row's
-    # stacks, and the top row moves up to clear the highest track.
-    first_track = max(t.end for t in bottom_row.terminals) + STACK_PAD // 2 + prims.M2_SPACE + VIA_END
-    last_track = first_track + max(track_of.values()) * TRACK_PITCH
-    lowest_top = min(t.end for t in half if t.top)
-    rise = last_track + CHANNEL_CLEARANCE + VIA_END - lowest_top
-    track_y = {net: first_track + index * TRACK_PITCH for net, index in track_of.items()}
-
-    middle = layout.create_cell("sense_amp_middle")
-    middle.insert(db.CellInstArray(pair.cell.cell_index(), db.Trans(axis, pair_y)))
-    for row, dy in ((upper, rise), (lower, 0), (middle, rise)):
-        cell.insert(db.CellInstArray(row.cell_index(), db.Trans(0, dy)))
-        if row is not middle:
-            cell.insert(db.CellInstArray(row.cell_index(), db.Trans(db.Trans.M90, right_edge, dy)))
-
-    # tracks, crossings, and each column with its mirror
-    lines = {}
-    for net, box in _track_boxes(spans, track_y, axis):
-        lines[net] = box
-        cell.shapes(prims.layer(layout, "metal3")).insert(box)
-    _crossings(cell, track_y, axis)
-    drawn = [(t, (t.x, 2 * axis - t.x)) for t in rows] + [(t, (t.x,)) for t in pair_left + pair_right]
-    for terminal, places in drawn:
-        y = track_y[terminal.net]
-        end = terminal.end + (rise if terminal.top else 0)
-        for x in places:
-            if terminal.top:
-                rect(cell, "metal2", x - TRACK // 2, y - VIA_END, x + TRACK // 2, end)
-                square(cell, "via2", x, y, VIA)
+    def slot_row(slots, bottom):
+        """Devices of one well, bottom first, each with its strips and gate on their lanes."""
+        rows = []
+        for slot in slots:
+            device = _place(half, slot, size_of[slot.key], library, axis, bottom)
+            rows.append(device)
+            bottom = device.activ.top + GAP
+        for index, device in enumerate(rows):
+            for bar, net in zip(device.bars, (device.slot.lower, device.slot.upper)):
+                if net in SUPPLIES:
+                    rect(half, "metal1", 0, bar.bottom, bar.right, bar.top)
+                else:
+                    lanes.reach(net, _bar_to(half, bar, lane_x(axis, net)))
+                    if net in SHARED:
+                        rect(half, "metal1", bar.left, bar.bottom, axis, bar.top)
+            if device.slot.gap == "up":
+                pad_y = device.activ.top + PAD_RISE
             else:
-                _stack(cell, x, end)
-                rect(cell, "metal4", x - TRACK // 2, end - VIA_END, x + TRACK // 2, y + VIA_END)
-                square(cell, "via3", x, y, VIA)
+                pad_y = device.activ.bottom - GAP + PAD_RISE
+            _gate_to(half, device, lane_x(axis, device.slot.gate), pad_y)
+            lanes.reach(device.slot.gate, pad_y)
+            device.pad_y = pad_y
+        placed.extend(rows)
+        return rows
 
-    # rails, ties, wells and outline
-    vdd_bottom = rise
-    vdd_top = vdd_bottom + VDD_RAIL
-    top = vdd_top + MARGIN
-    vss_rail = rect(cell, "metal1", 0, vss_bottom, right_edge, vss_top)
-    vdd_rail = rect(cell, "metal1", 0, vdd_bottom, right_edge, vdd_top)
-    for x in range(MARGIN, axis - ptap_activ.width() - MARGIN + 1, TAP_PITCH):
-        at = db.Trans(x - ptap_activ.left, vss_bottom - ptap_activ.bottom)
-        lower.insert(db.CellInstArray(ptap.cell.cell_index(), at))
-    prims.tap_strip(upper, "nwell", MARGIN, axis + core.left - TAP_CLEARANCE, VDD_RAIL // 2)
-    pmos_bottom = min(box.bottom for box in top_row.activ) + rise
-    rect(cell, "nwell", 0, pmos_bottom - NWELL_AROUND_PMOS, right_edge, top)
-    rect(cell, "boundary", 0, 0, right_edge, top)
+    # bottom rail with its substrate ties, then the NMOS devices
+    ptap_psd = RAIL // 2 + prims.RING_ACTIV // 2 + prims.PSD_AROUND_RING
+    nmos = slot_row(NMOS_SLOTS, ptap_psd + PSD_TO_NGATE)
+    nmos_top = max(device.pad_y for device in nmos) + PAD // 2
 
-    cell.flatten(1, True)
-    port_shapes = {name: ("metal3", lines[name]) for name in INPUTS + OUTPUTS}
-    port_shapes["VDD"] = ("metal1", vdd_rail)
-    port_shapes["VSS"] = ("metal1", vss_rail)
+    # VDD rail with its n-well tie, then the PMOS devices
+    vdd_bottom = max(nmos_top + M1_SPACE,
+                     nmos[-1].activ.top + NWELL_TO_NACTIV + NWELL_AROUND_NTAP - (RAIL - prims.RING_ACTIV) // 2)
+    vdd_top = vdd_bottom + RAIL
+    ntap_top = vdd_top - (RAIL - prims.RING_ACTIV) // 2
+    # the lowest strips clear the wide rail (M1.e), and the implant the tie
+    pmos_bottom = max(vdd_top + M1_WIDE_SPACE - STRIP_FROM_ACTIV, ntap_top + PSD_TO_NTAP + PSD_PAST_STRIPS)
+    pmos = slot_row(PMOS_SLOTS, pmos_bottom)
+    psd = [box for device in pmos for box in device.psd]
+    psd_box = db.Box()
+    for box in psd:
+        psd_box += box
+    rect(half, "psd", psd_box.left, psd_box.bottom, axis, psd_box.top)
+
+    # the pair in its ring, clear of the tail's implant and strips
+    pair, pair_points, ring_ports, pair_netlist = _pair(layout, size_of, library, ring, axis)
+    pair_box = db.Region(pair.begin_shapes_rec(prims.layer(layout, "activ"))).bbox()
+    pair_y = pmos[-1].activ.top + prims.ACTIV_SPACE - pair_box.bottom
+    if ring_ports is None:
+        pair_y += prims.RING_ACTIV + prims.ACTIV_SPACE
+    cell.insert(db.CellInstArray(pair.cell_index(), db.Trans(axis, pair_y)))
+    # a lane and its mirror reach the vias of both sides, so that the two stay equal
+    for net in ("XR", "TAIL", "INR"):
+        for y in pair_points[net] + pair_points.get(SWAP.get(net), []):
+            lanes.reach(net, y + pair_y)
+    pair_well = db.Region(pair.begin_shapes_rec(prims.layer(layout, "nwell"))).bbox().moved(0, pair_y)
+    pair_top = max(pair_well.top, pair_box.top + pair_y + NWELL_TO_NACTIV)
+
+    # the isolation device above the ring, and the top rail with its ties
+    iso, = slot_row([ISO_SLOT], pair_top + NWELL_TO_NACTIV)
+    top_bottom = iso.pad_y + PAD // 2 + M1_SPACE + 100
+    top = top_bottom + RAIL
+    top_rail_y = (top_bottom + top) // 2
+
+    # RBL leaves at the top edge, the shield runs from the top rail down past the held gate's strip,
+    # and DOUT leaves at the bottom edge
+    lanes.reach("RBL", top - VIA_END)
+    inr_bar = prims.centre_y(iso.bars[0])
+    lanes.reach("SHIELD", top_rail_y)
+    lanes.reach("SHIELD", inr_bar - LANE)
+    square(half, "via1", lane_x(axis, "SHIELD"), top_rail_y, VIA)
+    lanes.reach("DOUT", VIA_END)
+
+    # the cross-coupled nets cross the axis on third metal, each pair of jumpers at two heights
+    load = nmos[-1]
+    cross_xr = (load.activ.bottom + 300, load.activ.bottom + 300 + LANE)
+    cross_dout = (prims.centre_y(nmos[2].activ), prims.centre_y(nmos[3].activ))
+    for net in ("XR", "XF"):
+        for y in cross_xr:
+            lanes.reach(net, y)
+    for net in ("DOUT", "DOUT_N"):
+        for y in cross_dout:
+            lanes.reach(net, y)
+    boxes = lanes.draw(half)
+
+    # the two halves
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans()))
+    cell.insert(db.CellInstArray(half.cell_index(), db.Trans(db.Trans.M90, pitch, 0)))
+
+    def mirror_x(x):
+        return 2 * axis - x
+
+    def jumper(x1, x2, y):
+        low, high = min(x1, x2), max(x1, x2)
+        box = rect(cell, "metal3", low - VIA_END, y - prims.M2_LINE // 2, high + VIA_END, y + prims.M2_LINE // 2)
+        for x in (x1, x2):
+            square(cell, "via2", x, y, VIA)
+        return box
+
+    # XF's gate lane to the other half's XF, and the mirror of that; likewise for DOUT
+    jumper(lane_x(axis, "XF"), mirror_x(lane_x(axis, "XR")), cross_xr[0])
+    jumper(mirror_x(lane_x(axis, "XF")), lane_x(axis, "XR"), cross_xr[1])
+    jumper(lane_x(axis, "DOUT"), mirror_x(lane_x(axis, "DOUT_N")), cross_dout[0])
+    jumper(mirror_x(lane_x(axis, "DOUT")), lane_x(axis, "DOUT_N"), cross_dout[1])
+
+    # the strobes cross the whole cell on third metal
+    sae_y = pmos[3].pad_y
+    buses = {}
+    for name, y, x in (("ISO", iso.pad_y, axis), ("SAE", sae_y, lane_x(axis, "SAE"))):
+        buses[name] = rect(cell, "metal3", 0, y - prims.M2_LINE // 2, pitch, y + prims.M2_LINE // 2)
+        for at in {x, mirror_x(x)}:
+            square(cell, "via2", at, y, VIA)
+    if any(abs(y - sae_y) < LANE for y in cross_xr + cross_dout):
+        raise rules.RuleError("sense_amp: a jumper comes too close to SAE")
+
+    # rails, ties and wells
+    vss_rail = rect(cell, "metal1", 0, 0, pitch, RAIL)
+    vdd_rail = rect(cell, "metal1", 0, vdd_bottom, pitch, vdd_top)
+    top_rail = rect(cell, "metal1", 0, top_bottom, pitch, top)
+    for y in (RAIL // 2, top_rail_y):
+        prims.tap_strip(cell, "substrate", TAP_INSET, pitch - TAP_INSET, y)
+    prims.tap_strip(cell, "nwell", TAP_INSET, pitch - TAP_INSET, (vdd_bottom + vdd_top) // 2)
+    ntap_bottom = (vdd_bottom + vdd_top) // 2 - prims.RING_ACTIV // 2
+    rect(cell, "nwell", 0, ntap_bottom - NWELL_AROUND_NTAP, pitch, pair_well.top)
+
+    # supply rails down both sides: VSS beside the NMOS devices, VDD beside the PMOS devices and the ring
+    for x1, x2 in ((0, EDGE_RAIL), (pitch - EDGE_RAIL, pitch)):
+        rect(cell, "metal1", x1, RAIL, x2, nmos_top)
+        rect(cell, "metal1", x1, vdd_top, x2, pair_box.top + pair_y)
+    if ring_ports:
+        left_side = ring_ports[2][1].moved(axis, pair_y)
+        right_side = ring_ports[3][1].moved(axis, pair_y)
+        middle = prims.centre_y(left_side)
+        rect(cell, "metal1", 0, middle - RAIL // 2, left_side.right, middle + RAIL // 2)
+        rect(cell, "metal1", right_side.left, middle - RAIL // 2, pitch, middle + RAIL // 2)
+
+    # VSS straps on fourth metal join the top rail to the bottom one
+    for x in (STRAP_X, pitch - STRAP_X):
+        rect(cell, "metal4", x - prims.M2_LINE // 2, RAIL // 2 - VIA_END, x + prims.M2_LINE // 2, top_rail_y + VIA_END)
+        for y in (RAIL // 2, top_rail_y):
+            square(cell, "via1", x, y, VIA)
+            x1, x2 = STRAP_PAD if x < axis else (pitch - STRAP_PAD[1], pitch - STRAP_PAD[0])
+            for metal in ("metal2", "metal3"):
+                rect(cell, metal, x1, y - prims.M2_LINE // 2, x2, y + prims.M2_LINE // 2)
+            square(cell, "via2", x, y, VIA)
+            square(cell, "via3", x, y, VIA)
+    rect(cell, "boundary", 0, 0, pitch, top)
+
+    # the halves go flat into the top cell, and the pair stays a cell of its own
+    for instance in list(cell.each_inst()):
+        if instance.cell_index == half.cell_index():
+            instance.flatten(1)
+    half.delete()
+    rbl = boxes["RBL"]
+    port_shapes = {
+        "RBL": ("metal2", rbl),
+        "REF": ("metal2", db.Box(mirror_x(rbl.right), rbl.bottom, mirror_x(rbl.left), rbl.top)),
+        "ISO": ("metal3", buses["ISO"]),
+        "SAE": ("metal3", buses["SAE"]),
+        "DOUT": ("metal2", boxes["DOUT"]),
+        "VDD": ("metal1", vdd_rail),
+        "VSS": ("metal1", vss_rail),
+    }
     ports = prims.labelled(cell, port_shapes, PORTS)
-    return prims.Drawn(layout, cell, ports, _netlist(bottom_row, top_row, pair))
+    return prims.Drawn(layout, cell, ports, _netlist(placed, pair_netlist))
 
 
-def _netlist(bottom_row, top_row, pair):
+def _netlist(placed, pair_netlist):
     """The devices as drawn, each half device with its mirror; compared with the rendered schematic in a test."""
     lines = [f".subckt sense_amp {' '.join(PORTS)}"]
-    for row in (bottom_row, top_row):
-        for name, size, drawn, nets, gate in row.placed:
-            body = "VSS" if size.pcell == "nmos" else "VDD"
-            lines.append(drawn.netlist[0].format(name=name, d=nets[1], g=gate, s=nets[0], b=body))
-            swapped = [SWAP.get(net, net) for net in (nets[1], gate, nets[0])]
-            lines.append(drawn.netlist[0].format(name=MIRRORED[name], d=swapped[0], g=swapped[1], s=swapped[2],
-                                                 b=body))
-    for line in pair.netlist[1:-1]:
-        instance, *words = line.split()
-        terminals = [PAIR_NETS.get(word, word) for word in words[:4]]
-        lines.append(" ".join([instance, *terminals, *words[4:]]))
+    for device in placed:
+        name = device.slot.name
+        body = "VSS" if device.size.pcell == "nmos" else "VDD"
+        drain, gate, source = DRAIN_GATE_SOURCE[name]
+        if {drain, source} != {device.slot.lower, device.slot.upper}:
+            raise rules.RuleError(f"sense_amp: {name}'s strips are not its drain and source")
+        line = device.drawn.netlist[0]
+        lines.append(line.format(name=name, d=drain, g=gate, s=source, b=body))
+        swapped = [SWAP.get(net, net) for net in (drain, gate, source)]
+        lines.append(line.format(name=MIRRORED[name], d=swapped[0], g=swapped[1], s=swapped[2], b=body))
+    lines += pair_netlist
     lines.append(".ends sense_amp")
     return lines
 
