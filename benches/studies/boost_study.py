@@ -24,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 import rst_section
-from checkout import checkout
+from checkout import checkout, one_thread
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "build" / "boost_study"
@@ -205,7 +205,8 @@ def junction_deck(text):
     """
     saved = [f"{device(row, 'mp')}[{part}]" for row in ROWS for part in ("ijs", "ijd", "ibe", "ids")]
     saved += [f"{device(row, 'mn')}[ide]" for row in ROWS]
-    setup = ["set noaskquit", f"save all {' '.join(saved)}", "set wr_singlescale", "set wr_vecnames"]
+    setup = ["set noaskquit", "set num_threads=1", f"save all {' '.join(saved)}", "set wr_singlescale",
+             "set wr_vecnames"]
     after = ["  tran 20p 8n"]
     columns = []
     for row in ROWS:
@@ -271,7 +272,9 @@ def run(command, tree, log):
 
 
 def copy_tree(name, base):
-    return checkout(ROOT, base, STUDY / name)
+    tree = checkout(ROOT, base, STUDY / name)
+    one_thread(tree / CONFIG)
+    return tree
 
 
 def build(tree, *targets):

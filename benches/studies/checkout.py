@@ -2,6 +2,9 @@
 
 import shutil
 import subprocess
+import tomllib
+
+ONE_THREAD = "set num_threads=1"
 
 
 def checkout(root, commit, tree):
@@ -11,3 +14,16 @@ def checkout(root, commit, tree):
     archive = subprocess.run(["git", "archive", commit], cwd=root, capture_output=True, check=True).stdout
     subprocess.run(["tar", "-x", "-C", str(tree)], input=archive, check=True)
     return tree
+
+
+def one_thread(config):
+    """Give a copy's sign-off configuration the init line that holds ngspice to one thread, if it lacks it.
+
+    Older commits, such as the write study's, have no [spice] table.
+    """
+    text = config.read_text()
+    spice = tomllib.loads(text).get("spice")
+    if spice is None:
+        config.write_text(f'{text.rstrip()}\n\n[spice]\ninit = ["{ONE_THREAD}"]\n')
+    elif ONE_THREAD not in spice.get("init", []):
+        raise SystemExit(f"{config}: its [spice] table has no init line {ONE_THREAD!r}")

@@ -18,6 +18,7 @@ Vdd_low vdd_low 0 {vdd}
 Vin_low in_low 0 {vdd}
 
 .control
+set num_threads=1
 op
 let high_pa = -i(vdd_high) * 1e12
 let low_pa = -(i(vdd_low) + i(vin_low)) * 1e12

@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 import rst_section
-from checkout import checkout
+from checkout import checkout, one_thread
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "build" / "study"
@@ -63,6 +63,7 @@ def values(folder):
 
 def attempt(name, widths):
     tree = checkout(ROOT, BASE, STUDY / name)
+    one_thread(tree / CONFIG)
     (tree / "jabtile" / "sizes.toml").write_text(sizes_toml(widths))
 
     result = {"widths": widths}
