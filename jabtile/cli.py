@@ -102,7 +102,7 @@ def _bench(args):
 def _size(args):
     from . import sizing
 
-    status = sizing.main([args.cell])
+    status = sizing.main([args.cell] + (["-o", str(args.output)] if args.output else []))
     if status:
         sys.exit(status)
 
@@ -158,6 +158,8 @@ def parser():
 
     size = commands.add_parser("size", help="size a cell from its leakage and read current")
     size.add_argument("cell", help="pr9t")
+    size.add_argument("-o", "--output", type=Path,
+                      help="the sizes file to write (default: jabtile/sizes.toml of the working folder's checkout)")
     size.set_defaults(run=_size)
 
     render = commands.add_parser("netlists", help="render the schematics into build/netlists")

@@ -43,6 +43,10 @@ def test_missing_pdk_root_writes_nothing(tmp_path):
     refused(result, tmp_path, "PDK_ROOT is not set")
 
 
+def test_sizing_outside_a_checkout_writes_nothing(tmp_path):
+    refused(jabtile(["size", "pr9t"], tmp_path), tmp_path, "is not the root of a jabtile checkout")
+
+
 def test_missing_klayout_writes_nothing(tmp_path):
     path = os.pathsep.join(p for p in os.environ["PATH"].split(os.pathsep)
                            if not os.path.exists(os.path.join(p, "klayout")))

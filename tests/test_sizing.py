@@ -1,5 +1,7 @@
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -201,3 +203,72 @@ def test_another_cell_gets_one_line_and_writes_nothing(capsys):
     error = capsys.readouterr().err
     assert len(error.strip().splitlines()) == 2 and "pr9t_wide" in error
     assert sizes.SIZES.read_text() == before
+
+
+def second_checkout(tmp_path):
+    """A checkout holding what the sizing reads and none of the package, which stays the installed one."""
+    copy = tmp_path / "second"
+    for part in ("pyproject.toml", "jabtile/sizes.toml", "signoff/array8x8.limits.toml", "build/extracted/pr9t.spice"):
+        (copy / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(part, copy / part)
+    return copy.resolve()
+
+
+def stamps(folder):
+    return {path.relative_to(folder): (path.stat().st_ino, path.stat().st_mtime_ns)
+            for path in folder.rglob("*") if path.is_file()}
+
+
+def test_the_command_writes_the_sizes_file_of_the_checkout_it_runs_in(tmp_path):
+    copy = second_checkout(tmp_path)
+    python = [sys.executable, "-P"]
+    installed = Path(subprocess.run([*python, "-c", "from jabtile import sizes; print(sizes.SIZES)"], cwd=copy,
+                                    capture_output=True, text=True, check=True).stdout.strip())
+    assert installed.resolve() != copy / sizing.SIZES
+    installed_text, installed_stamp = installed.read_bytes(), installed.stat()
+    before = stamps(copy)
+
+    result = subprocess.run([*python, "-m", "jabtile.cli", "size", "pr9t"], cwd=copy, capture_output=True,
+                            text=True, timeout=900)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == f"wrote {copy / sizing.SIZES}"
+
+    after = stamps(copy)
+    changed = {path for path in after if before.get(path) != after[path]}
+    assert set(before) <= set(after)
+    assert sizing.SIZES in changed
+    assert all(path == sizing.SIZES or path.parts[:2] == sizing.RUNS.parts for path in changed)
+    assert (copy / sizing.SIZES).read_text().splitlines()[0] == sizing.BANNER
+    assert installed.read_bytes() == installed_text
+    assert (installed.stat().st_ino, installed.stat().st_mtime_ns) == \
+        (installed_stamp.st_ino, installed_stamp.st_mtime_ns)
+
+
+def test_an_output_elsewhere_starts_from_the_checkouts_file(tmp_path, monkeypatch):
+    copy = second_checkout(tmp_path)
+    monkeypatch.chdir(copy)
+    output = tmp_path / "trial" / "sizes.toml"
+    source, path = sizing.sizes_files(output)
+    assert (source.resolve(), path) == (copy / sizing.SIZES, output)
+    before = source.read_text()
+    chosen = sizing.as_given(sizes.load("pr9t", source))
+    chosen["MDR"] = mdr(1.205)
+    sizing.write_sizes(chosen, path, source=source)
+    assert source.read_text() == before
+    assert sizes.load("pr9t", output) == chosen
+    assert sizes.load("rowdrv", output) == sizes.load("rowdrv", source)
+    assert output.stat().st_mode == source.stat().st_mode
+
+
+def test_a_bad_output_or_a_folder_that_is_no_checkout_gets_one_line(tmp_path, monkeypatch, capsys):
+    copy = second_checkout(tmp_path)
+    monkeypatch.chdir(copy)
+    before = stamps(copy)
+    assert sizing.main(["pr9t", "-o", "sizes.txt"]) != 0
+    monkeypatch.chdir(copy / "build")
+    assert sizing.main(["pr9t"]) != 0
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 2
+    assert "-o sizes.txt does not end in .toml" in error[0]
+    assert f"{copy / 'build'} is not the root of a jabtile checkout" in error[1]
+    assert stamps(copy) == before

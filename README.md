@@ -32,7 +32,7 @@ Benches need `PDK=ihp-sg13g2` in the environment, which the Makefile sets. `jabt
     jabtile bench offset --corner all --mc 40 --seed 7
     jabtile signoff build/array8x8
 
-A bad argument gets one line that names it and a non-zero exit, and nothing is written.
+A bad argument gets one line that names it and a non-zero exit, and nothing is written. `jabtile size pr9t` runs from the root of a checkout and rewrites the `[pr9t]` table of that checkout's `jabtile/sizes.toml`, or of the file given with `-o`, and prints the path it wrote.
 
 ## Layout of the repository
 
