@@ -155,3 +155,14 @@ def test_a_three_finger_word_line_pull_up_is_refused(tmp_path):
     devices.build(devices.design_items() + [size_of["MP"]], library)
     with pytest.raises(rules.RuleError, match="4 contact columns for 3 nets"):
         rowdrv.draw(size_of, library=library)
+
+
+def test_a_single_finger_word_line_pull_up_is_refused(tmp_path):
+    size_of = sizes.load("rowdrv")
+    size_of["MP"] = rules.check("sg13_lv_pmos", 2.0, 0.13, 1)
+    library = tmp_path / "devices.gds"
+    devices.build(devices.design_items() + [size_of["MP"]], library)
+    with pytest.raises(rules.RuleError) as caught:
+        rowdrv.draw(size_of, library=library)
+    assert str(caught.value) == ("rowdrv: MP of W 2 um in 1 finger is not drawn; its PU_N pad needs a second "
+                                 "finger, clear of MN's gate under the first")

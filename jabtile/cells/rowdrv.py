@@ -410,6 +410,10 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     missing = set(SIZE_KEYS) - set(size_of)
     if missing:
         raise rules.RuleError(f"sizes.toml [rowdrv] lacks {', '.join(sorted(missing))}")
+    # MN's gate and its PD pad lie under MP's first finger, so PU_N can only reach MP through a second one.
+    if size_of["MP"].fingers < 2:
+        raise rules.RuleError(f"rowdrv: MP of W {size_of['MP'].w_um:g} um in 1 finger is not drawn; its PU_N pad "
+                              "needs a second finger, clear of MN's gate under the first")
 
     # pr9t's rails, row lines and height
     bitcell = pr9t.draw(library=library)
@@ -469,8 +473,14 @@ def _netlist(chains, gate_nets):
 
 
 def main(out="build/rowdrv.gds"):
-    print(f"wrote {prims.write_gds(draw(), out)}")
+    try:
+        drawn = draw()
+    except rules.RuleError as error:
+        print(error, file=sys.stderr)
+        return 2
+    print(f"wrote {prims.write_gds(drawn, out)}")
+    return 0
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    sys.exit(main(*sys.argv[1:]))
