@@ -208,19 +208,66 @@ Cases found while building steps 3 to 5
      - The drawn ``sense_amp`` had a systematic offset of -23 to -39 mV without mismatch, against 0.4 mV on the schematic (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit 19c2519, with and without ``--schematic``). Its latch nodes and the pair's gates were wired unequally (XR 7.0 fF against XF 9.2 fF, INR 2.7 fF against INF 4.4 fF), and with one side halved the drawn cell's offset moved by 110 to 200 mV, where the schematic's moved by 35 mV.
      - The cell is drawn as a half and its mirror, with a split pair and the cross-coupled nets swapping tracks at the axis (``doc/sense_amp_layout.rst``). Each side's nets now carry equal wiring to within 0.04 fF, and the offset without mismatch is -1.2 to -2.0 mV at every corner.
      - ``sense_offset`` and its three sibling rows on the extracted cell; the XOR of the layout with its mirror in ``tests/test_sense_amp.py``
-     - met in the signoff run of commit d3a5977
+     - met in the signoff run of commit d3a5977, and again on the drawing at the column pitch, whose latch nodes and held gates differ by 0.006 and 0.004 fF (``.ci/run`` on a clean clone of commit 32959cf)
    * - 27
      - On the mirrored cell with fingers of 1.0 um, the offset at ff spread with 13.5 mV sigma over 40 samples, and ``sense_offset_negated`` missed at 45.30 mV. Fingers of 1.5 um spread no less (46.63 mV) over the same draw, which two more draws showed to be chance. The runs are listed in ``doc/sizing.rst``.
      - Fingers of 2.0 um, 4.0 um a side. The pair's gate area is now four times the planned one, which the column's RBL load has to include.
      - ``sense_offset`` and ``sense_offset_negated`` at ff
-     - met in the signoff run of commit d3a5977: 29.59 mV at worst. Two other draws at ff gave 34.19 and 34.10 mV.
+     - met in the signoff run of commit d3a5977: 29.59 mV at worst. Two other draws at ff gave 34.19 and 34.10 mV. On the drawing at the column pitch the sigma at ff is 6.82 mV and the worse row figure 20.59 mV (``.ci/run`` on a clean clone of commit 32959cf).
    * - 28
      - On the extracted cell, a halved RBL side moves the offset down (-104 mV at tt without mismatch, fingers of 1.0 um) and a halved REF side up (+101 mV), while on the schematic the halved RBL side moves it up by 35 mV. These are ``signoff sim signoff/array8x8.toml offset --samples 0`` runs, with and without ``--schematic``, on copies of commit 43821cc with each fault's patch applied. The schematic has no wiring on XR and XF, so the halved device's drain is a large share of its latch node's load.
-     - Each offset fault names the row of its sign on the extracted cell: ``half_sense_offset_left`` fails ``sense_offset_negated`` and ``half_sense_offset_right`` fails ``sense_offset``.
+     - Each offset fault names the row of its sign on the extracted cell. On the drawing at the column pitch the extracted cell and the schematic move the same way: a halved RBL side moves the offset up by 41.8 mV at ss, -40 °C without mismatch (44.9 mV on the schematic), and a halved REF side down by as much. So ``half_sense_offset_left`` fails ``sense_offset_cold`` and ``half_sense_offset_right`` fails ``sense_offset_cold_negated``, the rows at ss, -40 °C of 40 samples at one corner.
      - the two faults
-     - caught in the signoff run of commit d3a5977 (57.94 and 63.59 mV at ff)
+     - caught in the signoff run of commit d3a5977 (57.94 and 63.59 mV at ff), and on the drawing at the pitch at 56.79 and 58.39 mV (``.ci/run`` on a clean clone of commit 32959cf)
    * - 29
      - The held gates of ``sense_amp`` are not fully isolated on the extracted cell. Each bitline input has about 1.16 fF of wiring to its held gate, so 10.4 to 12.1 % of a bitline's move after ISO falls reaches the held differential, and the floating bitlines rise by 40 to 69 mV when SAE fires. ISO's wiring beside the held gates steps them down by about 250 mV when ISO falls. On the schematic the step is 73 mV, and the coupling and the kick at SAE are absent.
-     - Left as drawn. The kick at SAE comes after the sample, and a bitline that keeps moving the way it moved before the sample adds to the differential. The column's read bench moves the bitlines after ISO and holds the effect to the swing rows. A layout that shields the held gates from their bitlines and from ISO would remove it.
+     - The first drawing left it. The drawing at the column pitch shields the held gates (``doc/sense_amp_layout.rst``). RBL and REF stop at the isolation devices under a grounded lane, ISO's wiring no longer runs beside the gates, and inside the ring a VDD lane stands between each held gate and its latch node. The column's read bench still moves the bitlines after ISO and holds what is left to the swing rows.
      - ``offset.hold_rbl_pct``, ``hold_ref_pct`` and the four kick figures of the offset bench; ``tests/test_offset.py`` holds the hold share to bounds from the extracted capacitances
-     - noted; figures from the CI run of commit 3c2ca52 in ``doc/sizing.rst``
+     - met on the drawing at the column pitch, which shields the held gates: the share is 0.49 to 0.57 %, the kick at SAE 0.8 to 1.5 mV and at ISO -28.6 to -17.8 mV (``.ci/run`` on a clean clone of commit 32959cf; the first drawing's figures, from commit 3c2ca52, are in ``doc/sizing.rst``)
+
+Findings of the review of the column, read and array steps
+----------------------------------------------------------
+
+These rows carry the findings of ``shared/design-review.md`` that came with the plan of steps 6 to 8. Where the part is not built yet, the row names the step that brings it and its open item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 18 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 30
+     - A reference of two MDR-sized PMOS in series must charge its middle node before REF moves, so REF lags. On eight extracted cells read 0 had only 20 to 87 mV where 75 to 80 mV were needed.
+     - high
+     - Each row has one reference device identical to MDR, its gate on VSS and its source on the row's VVSS, and REF carries twice RBL's capacitance, so that it rises at half the read-1 rate. RBL and REF start from equal levels when PRE falls.
+     - the read window study on the extracted ``column8`` (step 6, REF over RBL at the sample) and ``bitline_swing_read0`` (step 7)
+     - open. This step settles the reference strip at 2.20 um for one reference device and its load a row (``doc/sense_amp_layout.rst``). ``column8`` draws it, ``jabtile:cell:column8``
+   * - 31
+     - The drawn column's RBL carries about 16 fF, not the 8.9 fF that sized MDR. With MDR at L 1.06 um the slowest read is at ss 125 °C, and a SEN that falls at tick 2 resets the latch before DOUT settles, so ``pattern`` errs and ``read_access`` finds no edge.
+     - high
+     - SEN falls at tick 3. MDR is sized again on the extracted column's load, between the access time at ss 125 °C and the window at ff -40 °C.
+     - the read window study and ``jabtile size pr9t`` on the column's load (step 6); the read bench at ss 125 °C and -40 °C, ``read_access`` and ``pattern`` (steps 7 to 9)
+     - open, ``jabtile:cell:column8`` and the swing, access and pattern rows
+   * - 32
+     - One offset sample costs 6 to 9 core-seconds and a read sample 13 to 18, so the offset rows, the read rows and their four faults with the rest came to about 300 core-minutes against 180.
+     - high
+     - Every ngspice run takes one thread. The two offset faults fail the ss -40 °C rows, 40 samples at one corner. The read bench prints the offset, so the offset rows move into it and the offset bench leaves CI. Reads end after their decision, and measured one-thread figures go into ``doc/budget.rst`` before each step lands.
+     - the stage times of ``.ci/run`` and ``doc/budget.rst``; ``tests/test_threads.py`` for the thread setting
+     - partly met in this step: one thread a run, and the offset faults on the ss -40 °C rows, which halves the faults stage (``doc/budget.rst``). The offset rows move into the read bench in step 7.
+   * - 33
+     - Only about 11 % of the bitline's move after ISO falls reaches the held gates, so a swing taken between the bitlines at SAE counts a divergence that the latch never sees, 10 to 35 mV too lenient against a 50 mV guard.
+     - high
+     - The swing and the sampled common mode are taken at ISO's fall, and the offset is found with the bitlines held through the same ISO and SAE edges. The drawing at the column pitch also brings the share down to about 0.5 % (row 29).
+     - a test of the read analysis with bitlines that diverge after ISO, which must return the value at ISO, and both ``bitline_swing`` rows (step 7)
+     - open, ``array8x8:spec:bitline_swing_read0`` and ``_read1``
+   * - 34
+     - The array's standby current is mostly the periphery's (a row driver 0.91 nA and a sense amplifier 0.23 nA at tt 25 °C, against 37 pA a cell), so MAD at twice AC1 moves the array by about 2.5 %, inside the 10 % of ``array_spread``, and the planted fault would go uncaught.
+     - medium
+     - The array bench prints the cells' and the periphery's current apart. The array fault first runs with the cell fault's own patch and stays a listed miss with its figure if uncaught. The periphery's standby current is cut toward the cells' own.
+     - ``wide_balancer_array`` and the array bench's two currents (step 8)
+     - open, ``jabtile:fault:wide_balancer_array``. The amplifier at the pitch draws 205.8 pA from VDD at tt 25 °C in standby with DOUT at 0 and 205.9 pA with DOUT at 1, and the first mirrored drawing 206.6 pA (``benches/studies/sense_amp_leak.sp`` on the extractions of commits 32959cf and 141af54).
+
