@@ -537,7 +537,7 @@ Between reads SAE is low, the tail is off and two reset devices hold both latch 
 
 The first version drove the latch's NOR gates straight from XR and XF, and each node's load then depended on what DOUT held. Without mismatch that gave 2 to 4 mV of offset that depended on the last result. The buffers give both nodes the same load in either state, and the offset of the schematic without mismatch is now within the bisection's 0.8 mV step at every corner.
 
-The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The first drawing placed the two sides' devices and tracks wherever they packed best. Without mismatch, its extracted netlist decided with an offset of -23 to -39 mV, because XF had 2.1 fF more wiring than XR and INF 1.7 fF more than INR, with unequal couplings to SAE, SAE_N and TAIL. The mirrored cell balances these to within 0.04 fF and decides within -1.2 to -2.0 mV at every corner (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit d3a5977, and the same at ss, -40 °C with ``--at cm=0.2,0.3``).
+The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The first drawing placed the two sides' devices and tracks wherever they packed best. Without mismatch, its extracted netlist decided with an offset of -23 to -39 mV, because XF had 2.1 fF more wiring than XR and INF 1.7 fF more than INR, with unequal couplings to SAE, SAE_N and TAIL. The first mirrored cell balanced these to within 0.04 fF and decided within -1.2 to -2.0 mV at every corner (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit d3a5977, and the same at ss, -40 °C with ``--at cm=0.2,0.3``). It was 23.3 um wide, five bitcells. The drawing at the column pitch, 6.80 um wide, keeps the mirror and turns every device across the cell. Its latch nodes differ by 0.006 fF and its held gates by 0.004 fF, and it decides within the bisection's 0.39 mV at every corner without mismatch (``signoff sim signoff/array8x8.toml offset --samples 0`` on commit cb0242b).
 
 .. list-table:: Sizes in the ``[sense_amp]`` table
    :header-rows: 1
@@ -615,18 +615,75 @@ The 1.5 um fingers spread no less than the 1.0 um ones over the rows' draw, wher
      - 10.7
      - 10.3
 
-On the schematic the sigma falls with the square root of the area, as it should. On the extracted cell, a sigma from 40 samples moves by 10 to 20 % from one draw to the next, and over the three draws the 1.5 um fingers sit between the other two. The extracted cell spreads 1.4 to 2 times as much as the schematic at every width. We have not traced that factor. The wiring on the held gates, which couples them to their latch nodes (below), is where we would look first. With 2.0 um fingers the larger of the two row figures is 29.59 mV on the rows' draw, 34.19 mV with seed 11 and 34.10 mV with seed 23, so another draw leaves about 6 mV of margin rather than 10.
+On the schematic the sigma falls with the square root of the area, as it should. On the extracted cell, a sigma from 40 samples moves by 10 to 20 % from one draw to the next, and over the three draws the 1.5 um fingers sit between the other two. The extracted cell spreads 1.4 to 2 times as much as the schematic at every width. With 2.0 um fingers the larger of the two row figures is 29.59 mV on the rows' draw, 34.19 mV with seed 11 and 34.10 mV with seed 23, so another draw leaves about 6 mV of margin rather than 10.
+
+Why the first drawing spread more
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/studies/offset_sigma/`` traced the factor on the first mirrored drawing of commit 141af54, at ff over 40 samples. signoff's seed gives a schematic device and its extracted twin different mismatch draws, because Magic writes the devices in another order and with their areas, so the study writes every variant with its devices in the schematic's order to hold one draw. On that draw the extracted devices without wiring spread by 6.76 mV and the whole extraction by 9.29 mV. The devices' geometry plays no part, and neither does the wiring's resistance.
+
+The extra spread is the pair's mismatch of length, width and current factor, which the wiring brings out. On the pair alone that part gives 1.64 mV on the extracted devices and 7.10 mV on the whole extraction, while the pair's threshold mismatch gives 4.15 and 4.47 mV. The kit draws a length error of 2 nm on every finger, whatever its area, so wider fingers do not shrink this part. What brings it out is mostly ISO's wiring beside each held gate, 1.45 fF a side, which pulls the held gates to -0.063 V when ISO falls (0.120 V without wiring). The pair then runs with more overdrive, where a current mismatch weighs more. Putting those two couplings to VSS alone brings the extraction from 9.29 to 7.25 mV. The latch nodes' 13.5 fF make up most of the rest, since the schematic with the four extracted totals of XR, XF, INR and INF lumped to VSS gives 7.80 mV.
+
+The drawing at the column pitch keeps ISO off the held gates (0.019 fF a side) and puts 11.0 fF on each latch node. ISO's fall now takes the held gates from 0.2 V to 0.152 to 0.163 V at the five corners. Its extraction spreads by 6.82 mV at ff in the rows' draw (``.ci/run`` on a clean clone of commit 32959cf) and the schematic by 6.42 mV in its own draw (``signoff sim signoff/array8x8.toml offset --corner ff --samples 40 --schematic``, whose schematic is unchanged since commit 141af54), a ratio of 1.06 where the first drawing had 1.43 on the same two draws.
 
 The pair of 4.0 um a side has four times the gate area of the planned pair and loads RBL through ISO. The sizing code chose MDR's length for a lighter RBL, so the column step has to take the pair into its RBL load.
 
 Isolation and kickback
 ~~~~~~~~~~~~~~~~~~~~~~
 
-When ISO falls, the isolation devices give up their channel charge and ISO's own wiring, which runs beside each held gate (1.45 fF a side in the extraction), pulls both gates down. On the extracted cell the gates sampled at 0.2 V land near -0.05 V, a step of about 250 mV, against 73 mV on the schematic at tt. The two sides step together to within a few millivolts, and that difference is part of the offset rows. A pair whose gates sit below VSS has more overdrive, which suits a PMOS pair reading near ground.
+When ISO falls, the isolation devices give up their channel charge and pull both held gates down, and any wiring that ISO has beside the gates adds to the step. After ISO, whatever still couples to a held gate carries a bitline's later move, or the latch's own, into the held differential. The offset bench prints both, each input on its own. The kickback is the step on each 10 fF bitline, floating from 0.5 ns, across the fall of ISO and across the rise of SAE. The hold share is the change of the held differential for a 100 mV step on one bitline after ISO has fallen and before SAE, in percent of that step.
 
-Each bitline input also has about 1.16 fF of wiring to its own held gate. So the held gates are not fully isolated. When SAE fires and the gates rise, the floating bitlines rise with them, and a bitline that still moves after ISO has fallen carries part of that move into the held differential. The offset bench prints both, each input on its own. The kickback is the step on each 10 fF bitline, floating from 0.5 ns, across the fall of ISO and across the rise of SAE. The hold share is the change of the held differential for a 100 mV step on one bitline after ISO has fallen and before SAE, in percent of that step.
+The drawing at the column pitch shields the held gates (``doc/sense_amp_layout.rst``). Each bitline has 0.031 fF of wiring to its held gate and ISO 0.019 fF, against 1.16 and 1.45 fF in the first mirrored drawing.
 
-.. list-table:: Isolation and kickback on the extracted cell, 40 samples, both inputs
+.. list-table:: Isolation and kickback at the column pitch, extracted, 40 samples, both inputs
+   :header-rows: 1
+
+   * - Corner
+     - Held gates after ISO (V)
+     - Kick at ISO (mV)
+     - Kick at SAE (mV)
+     - Hold share (%)
+   * - tt
+     - 0.156 to 0.158
+     - -23.7 to -22.3
+     - 0.9 to 1.2
+     - 0.50 to 0.57
+   * - ss
+     - 0.161 to 0.163
+     - -19.7 to -18.6
+     - 0.9 to 1.0
+     - 0.52 to 0.56
+   * - ff
+     - 0.152 to 0.154
+     - -28.6 to -26.7
+     - 0.9 to 1.5
+     - 0.49 to 0.56
+   * - sf
+     - 0.161 to 0.163
+     - -20.0 to -18.9
+     - 0.9 to 1.1
+     - 0.50 to 0.56
+   * - fs
+     - 0.160 to 0.162
+     - -21.1 to -19.9
+     - 0.8 to 1.0
+     - 0.51 to 0.57
+   * - ss, -40 °C, 0.2 V
+     - 0.161 to 0.163
+     - -19.6 to -18.6
+     - 0.9
+     - 0.51 to 0.57
+   * - ss, -40 °C, 0.3 V
+     - 0.262 to 0.264
+     - -18.8 to -17.8
+     - 0.8
+     - 0.51 to 0.57
+
+These figures are from the logs of the offset rows in ``.ci/run`` on a clean clone of commit 32959cf (``kick_iso_rbl_mv``, ``kick_iso_ref_mv``, ``kick_sae_rbl_mv``, ``kick_sae_ref_mv``, ``hold_rbl_pct``, ``hold_ref_pct``, and ``inr_before`` of the hold transients). The hand bounds of ``tests/test_offset.py``, from the extracted capacitances, hold the share of both inputs on this drawing too. What is left of the share is mostly the isolation device's own drain-to-source capacitance, and what is left of the kick at ISO is its channel charge, which the schematic shows as well (-37 to -31 mV at ff, where the extracted gates carry more capacitance).
+
+The first mirrored drawing had ISO's wiring beside each held gate, and on it the gates sampled at 0.2 V landed near -0.05 V. Its figures follow, taken from the same lines in the logs of the offset rows in ``.ci/run`` on a clean clone of commit 3c2ca52.
+
+.. list-table:: Isolation and kickback of the first mirrored drawing, extracted, 40 samples, both inputs
    :header-rows: 1
 
    * - Corner
@@ -670,8 +727,8 @@ Each bitline input also has about 1.16 fF of wiring to its own held gate. So the
      - 40.1 to 43.9
      - 10.7 to 12.1
 
-The figures are from the logs of the offset rows in ``.ci/run`` on a clean clone of commit 3c2ca52 (``kick_iso_rbl_mv``, ``kick_iso_ref_mv``, ``kick_sae_rbl_mv``, ``kick_sae_ref_mv``, ``hold_rbl_pct``, ``hold_ref_pct``, and ``inr_before`` of the hold transient). On the schematic the kick at SAE and the hold share are zero, so both come from the wiring. A hand figure from the extracted capacitances bounds the hold share. The bitline's coupling over the held gate's wiring alone gives 20.6 %, and with the pair's full oxide capacitance added it gives 7.9 %. The 10.9 % measured at tt without mismatch (``signoff sim signoff/array8x8.toml offset --corner tt --samples 0`` on commit 3c2ca52) lies between, and puts about half the pair's oxide capacitance on the gate. ``tests/test_offset.py`` holds both inputs to these bounds and the schematic below 1 %.
+On the schematic the kick at SAE and the hold share are zero, so on that drawing both came from the wiring. A hand figure from the extracted capacitances bounds the hold share. The bitline's coupling over the held gate's wiring alone gives 20.6 %, and with the pair's full oxide capacitance added it gives 7.9 %. The 10.9 % measured at tt without mismatch (``signoff sim signoff/array8x8.toml offset --corner tt --samples 0`` on commit 3c2ca52) lies between, and puts about half the pair's oxide capacitance on the gate. ``tests/test_offset.py`` holds both inputs to these bounds and the schematic below 1 %.
 
-The kick at SAE comes after the sample and does not disturb the decision in progress. REF is shared by the eight amplifiers of the array, though, so it takes all eight kicks at once, which the column's reference has to settle before the next read. The hold share matters to the column. RBL keeps charging for one buffer delay after ISO falls, by up to 0.7 V at ff according to the sense timing of the architecture, and about 11 % of that reaches the held gate. As long as each bitline keeps moving the way it moved before the sample, the share adds to the differential. It also lifts the held level towards the top of the pair's input range, and the column's read bench, which moves the bitlines after ISO, is where both show.
+The kick at SAE comes after the sample and does not disturb the decision in progress. The hold share matters to the column. RBL keeps charging for one buffer delay after ISO falls, by up to 0.7 V at ff according to the sense timing of the architecture. On the first mirrored drawing about 11 % of that reached the held gate, and on the drawing at the pitch about 0.5 % does, so the latch decides on what the bitlines held at ISO's fall. The column's read bench, which moves the bitlines after ISO, is where what is left shows.
 
-When SAE turns the tail on, TAIL rises to about 1 V and lifts the held gates through the pair's gate capacitance, both by about the same amount. At ss, -40 °C with the inputs sampled at 0.3 V and equal, the gates start at 0.07 V after ISO and reach 0.36 V 0.4 ns after SAE and 0.40 V after 0.7 ns, while the balanced latch is still deciding. That is close to where the pair stops conducting, and the latch decides more slowly there. These levels are from the deck of ``signoff sim signoff/array8x8.toml offset --corner ss --at temp=-40 --at cm=0.3 --samples 0`` on commit 3c2ca52, run once to 2 ns with ``v(xdut.inr)`` printed. The bench accepts a slow decision inside the search but requires a clear one at both ends of the range. The sampled levels of the column should stay at or below 0.3 V for this reason.
+When SAE turns the tail on, TAIL rises to about 1 V and lifts the held gates through the pair's gate capacitance, both by about the same amount. The figures of this paragraph are of the first mirrored drawing. At ss, -40 °C with the inputs sampled at 0.3 V and equal, the gates start at 0.07 V after ISO and reach 0.36 V 0.4 ns after SAE and 0.40 V after 0.7 ns, while the balanced latch is still deciding. That is close to where the pair stops conducting, and the latch decides more slowly there. These levels are from the deck of ``signoff sim signoff/array8x8.toml offset --corner ss --at temp=-40 --at cm=0.3 --samples 0`` on commit 3c2ca52, run once to 2 ns with ``v(xdut.inr)`` printed. The bench accepts a slow decision inside the search but requires a clear one at both ends of the range. The sampled levels of the column should stay at or below 0.3 V for this reason.
