@@ -166,3 +166,17 @@ def test_a_single_finger_word_line_pull_up_is_refused(tmp_path):
         rowdrv.draw(size_of, library=library)
     assert str(caught.value) == ("rowdrv: MP of W 2 um in 1 finger is not drawn; its PU_N pad needs a second "
                                  "finger, clear of MN's gate under the first")
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="a single 2.0 um KICK_P finger stops the generator with an empty gate-poly box "
+                          "instead of a drawing or a one-line refusal")
+def test_a_single_finger_kick_pull_up_is_drawn_or_refused_in_one_line(tmp_path):
+    size_of = sizes.load("rowdrv")
+    size_of["KICK_P"] = rules.check("sg13_lv_pmos", 2.0, 0.13, 1)
+    library = tmp_path / "devices.gds"
+    devices.build(devices.design_items() + [size_of["KICK_P"]], library)
+    try:
+        rowdrv.draw(size_of, library=library)
+    except rules.RuleError as error:
+        assert "KICK_P" in str(error)
