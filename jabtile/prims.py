@@ -721,3 +721,67 @@ def _split_pair(kind, finger_a, finger_b, dummy, dummies, ring, rail, name, pref
         lines.append(drawn.netlist[0].format(name=f"DUMMY_{side}", d=rail, g=rail, s=rail, b=body))
     lines.append(f".ends {name}")
     return Drawn(layout, cell, ports, lines)
+
+
+# devices turned a quarter, so that the gate runs across the cell and the contact strips are bars
+
+GAP = 570                    # activ to activ across a gap that holds gate pads
+PAD_RISE = 285               # a gap's pads from the lower activ
+POLY = 150                   # gate tails and runs
+TAIL_FROM_ACTIV = 70
+STRIP_PAD = (430, 210)       # first metal round a via on a bar, along and across
+
+
+@dataclass
+class Turned:
+    """A single-finger device turned a quarter: its activ, its two strips bottom first, its implant."""
+    size: rules.Size
+    drawn: Drawn
+    activ: db.Box
+    bars: list
+    psd: list
+    gate_y: int              # the gate's lower edge
+
+
+def turned(cell, size, right, bottom, library=devices.DEVICES_GDS):
+    """One PCell device turned a quarter, its activ's right end at `right` and its lower edge at `bottom`."""
+    drawn = device(size.device, size.w_um, size.l_um, 1, layout=cell.layout(), library=library)
+    trans = db.Trans(db.Trans.R90, right, bottom)
+    cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
+    strips = sorted((box for _, box in drawn.ports["S"] + drawn.ports["D"]), key=lambda box: box.left)
+    gate = drawn.ports["G"][0][1].transformed(trans)
+    return Turned(size, drawn, drawn.ports["activ"][0][1].transformed(trans),
+                  [box.transformed(trans) for box in strips],
+                  [box.transformed(trans) for box in boxes(drawn.cell, "psd")], gate.bottom)
+
+
+def bar_to(cell, bar, x):
+    """First metal from a bar to a via at x on its centre line; returns the via's height."""
+    cy = centre_y(bar)
+    along, across = STRIP_PAD
+    rect(cell, "metal1", min(bar.left, x), bar.bottom, max(bar.right, x), bar.top)
+    rect(cell, "metal1", x - along // 2, cy - across // 2, x + along // 2, cy + across // 2)
+    square(cell, "via1", x, cy, VIA)
+    return cy
+
+
+def gate_to(cell, placed, tail, pad_x, pad_y):
+    """A turned device's gate out at its `tail` end ("inner" for the right, "outer" for the left), along
+    a gap to a contacted pad at (pad_x, pad_y) with a via up to second metal."""
+    activ, size = placed.activ, placed.size
+    if tail == "inner":
+        x1 = activ.right + TAIL_FROM_ACTIV
+    elif tail == "outer":
+        x1 = activ.left - TAIL_FROM_ACTIV - POLY
+    else:
+        raise rules.RuleError(f"a gate's tail leaves at the inner or outer end, not {tail!r}")
+    x2 = x1 + POLY
+    gate_top = placed.gate_y + size.l_nm
+    if pad_y > gate_top:
+        rect(cell, "gatpoly", x1, placed.gate_y, x2, pad_y + POLY // 2)
+    else:
+        rect(cell, "gatpoly", x1, pad_y - POLY // 2, x2, gate_top)
+    rect(cell, "gatpoly", min(x1, pad_x), pad_y - PAD // 2, max(x2, pad_x), pad_y + PAD // 2)
+    poly_pad(cell, pad_x, pad_y)
+    square(cell, "via1", pad_x, pad_y, VIA)
+

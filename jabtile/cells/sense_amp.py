@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import devices, prims, rules, sizes
-from ..prims import PAD, VIA, VIA_END, rect, square
+from ..prims import GAP, PAD, PAD_RISE, POLY, STRIP_PAD, TAIL_FROM_ACTIV, VIA, VIA_END, rect, square
 
 PORTS = ["RBL", "REF", "ISO", "SAE", "DOUT", "VDD", "VSS"]
 INPUTS = ["RBL", "REF", "ISO", "SAE"]
@@ -85,11 +85,6 @@ SIZE_KEYS = sorted({slot.key for slot in NMOS_SLOTS + PMOS_SLOTS + [ISO_SLOT]} |
 
 LANE = 410                   # second-metal pitch
 LANE_WIDTH = 200
-GAP = 570                    # activ to activ across a gap that holds gate pads
-PAD_RISE = 285               # a gap's pads from the lower activ
-POLY = 150                   # gate tails and runs
-TAIL_FROM_ACTIV = 70
-STRIP_PAD = (430, 210)       # first metal round a via on a strip, along and across
 EDGE_RAIL = 260              # each half's share of the supply rail on the cell's side
 RAIL = 520                   # the horizontal rails, as tall as pr9t's
 TAP_INSET = 250             # NW.e for the n-well tie
@@ -115,52 +110,20 @@ def lane_x(axis, net):
 class _Placed:
     slot: Slot
     size: rules.Size
-    drawn: prims.Drawn
-    activ: db.Box
-    bars: list               # lower and upper strip boxes
-    psd: list
-    gate_y: int              # the gate's lower edge
+    device: prims.Turned
+
+    @property
+    def activ(self):
+        return self.device.activ
+
+    @property
+    def bars(self):
+        return self.device.bars
 
 
 def _place(cell, slot, size, library, axis, bottom):
     """The slot's device turned a quarter, its activ's lower edge at `bottom`."""
-    drawn = prims.device(size.device, size.w_um, size.l_um, 1, layout=cell.layout(), library=library)
-    trans = db.Trans(db.Trans.R90, axis - slot.inner, bottom)
-    cell.insert(db.CellInstArray(drawn.cell.cell_index(), trans))
-    strips = sorted((box for _, box in drawn.ports["S"] + drawn.ports["D"]), key=lambda box: box.left)
-    bars = [box.transformed(trans) for box in strips]
-    activ = drawn.ports["activ"][0][1].transformed(trans)
-    gate = drawn.ports["G"][0][1].transformed(trans)
-    psd = [box.transformed(trans) for box in prims.boxes(drawn.cell, "psd")]
-    return _Placed(slot, size, drawn, activ, bars, psd, gate.bottom)
-
-
-def _bar_to(cell, bar, x):
-    """First metal from a strip to a via at x on its centre line; returns the via's centre."""
-    cy = prims.centre_y(bar)
-    along, across = STRIP_PAD
-    rect(cell, "metal1", min(bar.left, x), bar.bottom, max(bar.right, x), bar.top)
-    rect(cell, "metal1", x - along // 2, cy - across // 2, x + along // 2, cy + across // 2)
-    square(cell, "via1", x, cy, VIA)
-    return cy
-
-
-def _gate_to(cell, placed, pad_x, pad_y):
-    """The gate's tail from its end to the gap, a run along the gap and a contacted pad with a via."""
-    activ, size, slot = placed.activ, placed.size, placed.slot
-    if slot.tail == "inner":
-        x1 = activ.right + TAIL_FROM_ACTIV
-    else:
-        x1 = activ.left - TAIL_FROM_ACTIV - POLY
-    x2 = x1 + POLY
-    gate_top = placed.gate_y + size.l_nm
-    if pad_y > gate_top:
-        rect(cell, "gatpoly", x1, placed.gate_y, x2, pad_y + POLY // 2)
-    else:
-        rect(cell, "gatpoly", x1, pad_y - POLY // 2, x2, gate_top)
-    rect(cell, "gatpoly", min(x1, pad_x), pad_y - PAD // 2, max(x2, pad_x), pad_y + PAD // 2)
-    prims.poly_pad(cell, pad_x, pad_y)
-    square(cell, "via1", pad_x, pad_y, VIA)
+    return _Placed(slot, size, prims.turned(cell, size, axis - slot.inner, bottom, library))
 
 
 class _Lanes:
@@ -254,7 +217,7 @@ def _pair(layout, size_of, library, ring, reach):
     for trans in (lower, upper):
         for net, column in zip(("XR", "TAIL", "XF"), columns):
             x = {"XR": -LANE, "TAIL": 0, "XF": LANE}[net]
-            points[net].append(_bar_to(cell, turned(column, trans), x))
+            points[net].append(prims.bar_to(cell, turned(column, trans), x))
 
     # A's gates to pads left of the axis below each diffusion, B's to pads right of it above each one
     lower_activ, upper_activ = turned(row_activ, lower), turned(row_activ, upper)
@@ -357,14 +320,14 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell", p
                 if net in SUPPLIES:
                     rect(half, "metal1", 0, bar.bottom, bar.right, bar.top)
                 else:
-                    lanes.reach(net, _bar_to(half, bar, lane_x(axis, net)))
+                    lanes.reach(net, prims.bar_to(half, bar, lane_x(axis, net)))
                     if net in SHARED:
                         rect(half, "metal1", bar.left, bar.bottom, axis, bar.top)
             if device.slot.gap == "up":
                 pad_y = device.activ.top + PAD_RISE
             else:
                 pad_y = device.activ.bottom - GAP + PAD_RISE
-            _gate_to(half, device, lane_x(axis, device.slot.gate), pad_y)
+            prims.gate_to(half, device.device, device.slot.tail, lane_x(axis, device.slot.gate), pad_y)
             lanes.reach(device.slot.gate, pad_y)
             device.pad_y = pad_y
         placed.extend(rows)
@@ -383,7 +346,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell", p
     # the lowest strips clear the wide rail (M1.e), and the implant the tie
     pmos_bottom = max(vdd_top + M1_WIDE_SPACE - STRIP_FROM_ACTIV, ntap_top + PSD_TO_NTAP + PSD_PAST_STRIPS)
     pmos = slot_row(PMOS_SLOTS, pmos_bottom)
-    psd = [box for device in pmos for box in device.psd]
+    psd = [box for device in pmos for box in device.device.psd]
     psd_box = db.Box()
     for box in psd:
         psd_box += box
@@ -521,7 +484,7 @@ def _netlist(placed, pair_netlist):
         drain, gate, source = DRAIN_GATE_SOURCE[name]
         if {drain, source} != {device.slot.lower, device.slot.upper}:
             raise rules.RuleError(f"sense_amp: {name}'s strips are not its drain and source")
-        line = device.drawn.netlist[0]
+        line = device.device.drawn.netlist[0]
         lines.append(line.format(name=name, d=drain, g=gate, s=source, b=body))
         swapped = [SWAP.get(net, net) for net in (drain, gate, source)]
         lines.append(line.format(name=MIRRORED[name], d=swapped[0], g=swapped[1], s=swapped[2], b=body))
