@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -121,16 +122,19 @@ def butterflies(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jabtile.analysis")
     commands = parser.add_subparsers(dest="command", required=True)
-    hold = commands.add_parser("snm", help="print hold_mv for each butterfly in wrdata files")
-    hold.add_argument("files", nargs="+")
+    square = commands.add_parser("snm", help="print the largest square in mV for each butterfly in wrdata files")
+    square.add_argument("--figure", default="hold_mv", help="name the values are printed under (default hold_mv)")
+    square.add_argument("files", nargs="+")
     args = parser.parse_args(argv)
 
     try:
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", args.figure):
+            raise ValueError(f"figure name {args.figure!r} is not lower case letters, digits and underscores")
         for path in args.files:
             for value in butterflies(path).values():
                 if not math.isfinite(value):
                     raise ValueError(f"{path} gave a square of {value}")
-                print(f"hold_mv = {value * 1000:.2f}")
+                print(f"{args.figure} = {value * 1000:.2f}")
     except ValueError as error:
         print(f"error: {error}")
         return 1

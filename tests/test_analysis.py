@@ -90,3 +90,28 @@ def test_garbled_butterfly_file_fails(tmp_path, text, capsys):
 def test_missing_butterfly_file_fails(tmp_path):
     with pytest.raises(ValueError):
         analysis.butterflies(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("order", ["weaker first", "weaker second"])
+def test_every_case_is_printed_under_the_figure_name(tmp_path, capsys, order):
+    # signoff judges every printed value, so the post step prints each case and picks none.
+    sweep = np.linspace(0, 1, 101)
+    strong = np.interp(sweep, *inverter(0.4, 0.6).T)
+    weak = np.interp(sweep, *inverter(0.3, 0.7).T)
+    cases = (("weak", weak), ("strong", strong)) if order == "weaker first" else (("strong", strong), ("weak", weak))
+    names = ["v-sweep"] + [f"{side}_{case}" for case, _ in cases for side in ("first", "second")]
+    columns = [sweep] + [curve for _, curve in cases for _ in range(2)]
+    path = tmp_path / "butterfly.txt"
+    write_butterfly(path, names, np.column_stack(columns))
+    assert analysis.main(["snm", "--figure", "read_mv", str(path)]) == 0
+    expected = {"weak": "read_mv = 300.00", "strong": "read_mv = 400.00"}
+    assert capsys.readouterr().out.splitlines() == [expected[case] for case, _ in cases]
+
+
+@pytest.mark.parametrize("figure", ["", "read mv", "Read_mv", "1_mv", "read_mv=1"])
+def test_garbled_figure_name_fails(tmp_path, capsys, figure):
+    curve = inverter(0.4, 0.6, points=101)
+    path = tmp_path / "butterfly.txt"
+    write_butterfly(path, ["v-sweep", "first_low", "second_low"], np.column_stack([curve, curve[:, 1]]))
+    assert analysis.main(["snm", "--figure", figure, str(path)]) == 1
+    assert capsys.readouterr().out.startswith("error:")
