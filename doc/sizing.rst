@@ -442,6 +442,61 @@ The lengthened MDR is drawn clean in DRC and LVS (``signoff run signoff/array8x8
 
 The cell grows by a quarter. The write margin falls by 15 mV where writing 1 is weakest. We read that as MDR's larger gate on QB, which the second inverter must discharge within the word-line pulse. The margin is still three times its limit of 150 mV. The patch of the fault ``wide_balancer_cell`` carries the ``[pr9t]`` table as context, so it was regenerated against the new file, and the fault still fails ``cell_ratio``.
 
+Read butterfly
+~~~~~~~~~~~~~~
+
+``benches/read_snm.sp`` opens the loop as ``benches/snm.sp`` does, but with the cell in the read condition. WL is low, both power gates conduct, the selected row's VVSS is at VDD and WBL is low or high. Of all this, only MDR reaches the storage nodes, through its gate on QB. With its source at VDD, MDR's gate passes current into QB, and that current grows with RBL at any level of QB. A lone MDR at tt, 25 °C passes 10 pA into a low QB with RBL at VSS and 23 pA with RBL at VDD (``.op`` of the device alone). A released RBL rises from VSS only through MDR, so we hold it at VSS and at VDD, which bound every level a read can reach, and the project row ``read_snm`` takes the worst of the four butterflies. We do not let RBL float. In DC a floating RBL with MDR off settles where MDR's leakage meets ``gmin``, a level that no column sees. MDR's capacitances play no part in a DC butterfly, so the kick that VVSS's rise puts on QB through MDR's gate overlap belongs to the column's read transient.
+
+.. list-table:: Read SNM in mV, the worst of WBL low and high with RBL at VSS and at VDD
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, -40 °C
+     - 25 °C
+     - 125 °C
+     - Schematic, -40 °C
+     - 25 °C
+     - 125 °C
+   * - tt
+     - 501.49
+     - 482.43
+     - 447.66
+     - 499.84
+     - 480.86
+     - 446.32
+   * - ss
+     - 486.83
+     - 469.98
+     - 438.94
+     - 485.92
+     - 469.09
+     - 438.13
+   * - ff
+     - 510.00
+     - 489.90
+     - 452.98
+     - 507.43
+     - 487.56
+     - 451.08
+   * - sf
+     - 460.83
+     - 444.64
+     - 413.67
+     - 460.04
+     - 443.82
+     - 412.87
+   * - fs
+     - 453.60
+     - 435.86
+     - 403.78
+     - 452.13
+     - 434.48
+     - 402.63
+
+The worst point is fs at 125 °C, 403.78 mV extracted and 402.63 mV on the schematic, against the limit of 250 mV. The figures are from ``signoff sim -j 3 signoff/array8x8.toml read_snm``, with and without ``--schematic``, on the working tree on top of commit b5e4397.
+
+The read SNM equals the hold SNM of ``signoff sim -j 3 signoff/array8x8.toml snm --at temp=-40,25,125`` to the printed 0.01 mV at all 15 points. In the butterfly files it lies 0.05 to 0.52 µV below the hold SNM, with RBL at VDD the worse end at every point. That agrees with a hand bound. MDR's 23 pA flows into a node that the second inverter holds with an output conductance of at least 4.2 µS, the smallest over its sweep on the schematic at tt, 25 °C, so QB moves by at most 5.5 µV. The largest move in the extracted butterfly there is 1.7 µV, and the square moves by no more than QB does. ``tests/test_read_snm.py`` runs both benches at tt, 25 °C and holds these relations.
+
 Row driver
 ----------
 
