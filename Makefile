@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := pr9t pr9t_wide pr9t2 rowdrv sense_amp
+CELLS := pr9t pr9t_wide pr9t2 rowdrv sense_amp column8 column8_pair
 LAYOUTS := build/devices.gds $(CELLS:%=build/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SOURCES := $(wildcard jabtile/*.py jabtile/cells/*.py) jabtile/sizes.toml
@@ -41,6 +41,12 @@ build/rowdrv.gds: build/devices.gds $(SOURCES)
 
 build/sense_amp.gds: build/devices.gds $(SOURCES)
 	$(PYTHON) -m jabtile.cells.sense_amp
+
+build/column8.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.cells.column8
+
+build/column8_pair.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.cells.column8 pair
 
 # one run renders every schematic; pr9t_wide shares the pr9t template
 $(NETLISTS) &: $(wildcard jabtile/templates/*.spice.j2) $(SOURCES)

@@ -58,10 +58,23 @@ def _pair(args):
     print(f"wrote {prims.write_gds(drawn, args.o)}")
 
 
+CELLS = ("pr9t", "sense_amp", "column8")
+
+
 def _cell(args):
-    if args.name != "pr9t":
-        raise rules.RuleError(f"cell {args.name!r} is not drawn by jabtile yet (pr9t is)")
-    if args.mirror:
+    if args.name not in CELLS:
+        raise rules.RuleError(f"cell {args.name!r} is not drawn by jabtile yet ({', '.join(CELLS)} are)")
+    if args.mirror and args.name != "pr9t":
+        raise rules.RuleError(f"--mirror draws the mirrored pair of pr9t only, not of {args.name}")
+    if args.o.suffix != ".gds":
+        raise rules.RuleError(f"-o {args.o} does not end in .gds")
+    if args.name == "column8":
+        from .cells import column8
+        drawn = column8.draw()
+    elif args.name == "sense_amp":
+        from .cells import sense_amp
+        drawn = sense_amp.draw()
+    elif args.mirror:
         from .cells import pr9t2
         drawn = pr9t2.draw()
     else:

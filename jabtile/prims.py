@@ -28,6 +28,8 @@ LAYERS = {
     "metal3.text": (30, 25),
     "via3": (49, 0),
     "metal4": (50, 0),
+    "metal4.pin": (50, 2),
+    "metal4.text": (50, 25),
     "nwell": (31, 0),
     "boundary": (189, 4),
 }
@@ -38,11 +40,15 @@ VIA = 190
 
 @dataclass
 class Drawn:
-    """A drawn cell, its ports as (layer, box) lists and a SPICE netlist of what was drawn."""
+    """A drawn cell, its ports as (layer, box) lists and a SPICE netlist of what was drawn.
+
+    `places` names shapes that are no ports but that the level above connects to, as (layer, box) lists.
+    """
     layout: db.Layout
     cell: db.Cell
     ports: dict = field(default_factory=dict)
     netlist: list = field(default_factory=list)
+    places: dict = field(default_factory=dict)
 
 
 def new_layout():
@@ -84,6 +90,23 @@ def labelled(cell, port_shapes, names):
         metal, box = port_shapes[name]
         label(cell, metal, name, box)
     return {name: [port_shapes[name]] for name in names}
+
+
+def unlabel(cell):
+    """Clear a cell's port labels, so that a cell placed inside another adds no names to it."""
+    for name in LAYERS:
+        if name.endswith((".pin", ".text")):
+            cell.shapes(layer(cell.layout(), name)).clear()
+
+
+def prune(layout, top):
+    """Delete every top cell but `top`, with what only they used."""
+    while True:
+        others = [cell for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]
+        if not others:
+            return
+        for cell in others:
+            layout.delete_cell(cell.cell_index())
 
 
 def write_gds(drawn, out):

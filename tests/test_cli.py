@@ -125,4 +125,27 @@ def test_mirrored_pair_is_drawn(tmp_path):
 
 
 def test_cell_not_drawn_yet(tmp_path):
-    refused(jabtile(["cell", "sense_amp", "-o", "sense_amp.gds"], tmp_path), tmp_path, "sense_amp")
+    refused(jabtile(["cell", "array8x8", "-o", "array8x8.gds"], tmp_path), tmp_path, "array8x8")
+
+
+def test_the_column_is_drawn(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "jabtile.cli", "cell", "column8", "-o",
+                             str(tmp_path / "column8.gds")], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(tmp_path / "column8.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["column8"]
+
+
+@pytest.mark.parametrize("args, words", [
+    (["cell", "column8", "--mirror", "-o", "column8.gds"], "pr9t only, not of column8"),
+    (["cell", "column8", "-o", "column8.oas"], "does not end in .gds"),
+    (["cell", "column8"], "-o"),
+])
+def test_the_column_with_a_bad_argument(tmp_path, args, words):
+    result = jabtile(args, tmp_path)
+    assert result.returncode != 0
+    assert words in result.stderr.strip().splitlines()[-1], result.stderr
+    assert result.stdout == ""
+    assert list(tmp_path.iterdir()) == []

@@ -95,8 +95,10 @@ PSD_TO_NGATE = 300           # pSD.j
 PSD_TO_NTAP = 30             # pSD.d1
 NWELL_TO_NACTIV = 310
 NWELL_AROUND_NTAP = 240
-STRAP_X = 175                # the fourth-metal VSS straps from each side
-STRAP_PAD = (30, 750)        # their second and third metal pads, along the rails
+# The fourth-metal VSS straps stand in from each side by half the space that V3.b and M4.b need, and
+# their pads run to the side, so that the next column's merge with them.
+STRAP_X = 205
+STRAP_PAD = (0, 750)
 STRIP_FROM_ACTIV = 70        # a strip's edge inside its activ
 M1_WIDE_SPACE = 220          # M1.e, beside a wide rail
 PSD_PAST_STRIPS = 180        # a turned PMOS device's implant past its activ
@@ -437,12 +439,13 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell", p
     for x1, x2 in ((0, EDGE_RAIL), (pitch - EDGE_RAIL, pitch)):
         rect(cell, "metal1", x1, RAIL, x2, nmos_top)
         rect(cell, "metal1", x1, vdd_top, x2, pair_box.top + pair_y)
+    straps = []
     if ring_ports:
         left_side = ring_ports[2][1].moved(axis, pair_y)
         right_side = ring_ports[3][1].moved(axis, pair_y)
         middle = prims.centre_y(left_side)
-        rect(cell, "metal1", 0, middle - RAIL // 2, left_side.right, middle + RAIL // 2)
-        rect(cell, "metal1", right_side.left, middle - RAIL // 2, pitch, middle + RAIL // 2)
+        straps.append(rect(cell, "metal1", 0, middle - RAIL // 2, left_side.right, middle + RAIL // 2))
+        straps.append(rect(cell, "metal1", right_side.left, middle - RAIL // 2, pitch, middle + RAIL // 2))
 
     # VSS straps on fourth metal join the top rail to the bottom one
     for x in (STRAP_X, pitch - STRAP_X):
@@ -472,7 +475,9 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell", p
         "VSS": ("metal1", vss_rail),
     }
     ports = prims.labelled(cell, port_shapes, PORTS)
-    return prims.Drawn(layout, cell, ports, _netlist(placed, pair_netlist))
+    places = {"VDD_STRAP": [("metal1", box) for box in straps], "TOP_RAIL": [("metal1", top_rail)],
+              "SHIELD": [("metal2", boxes["SHIELD"])]}
+    return prims.Drawn(layout, cell, ports, _netlist(placed, pair_netlist), places)
 
 
 def _netlist(placed, pair_netlist):

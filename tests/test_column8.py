@@ -1,0 +1,103 @@
+import klayout.db as db
+import pytest
+
+from jabtile import netlists, prims, rules, sizes
+from jabtile.cells import column8, pr9t2, sense_amp
+from test_pr9t import device_lines
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return column8.draw()
+
+
+def outline(drawn):
+    return prims.boxes(drawn.cell, "boundary")[0]
+
+
+def test_drawn_netlist_equals_the_rendered_schematic(drawn):
+    schematic = netlists.render("column8").splitlines()
+    assert device_lines(drawn.netlist) == device_lines(schematic)
+    assert [line for line in schematic if line.startswith(".subckt")] == [drawn.netlist[0]]
+    # four bitcell pairs, eight references, the foot's nine devices and the sense amplifier
+    assert len(device_lines(drawn.netlist)) == 4 + 8 + 9 + 1
+
+
+def test_every_reference_device_is_mdr(drawn):
+    mdr = sizes.load("pr9t")["MDR"]
+    references = [line.split() for line in drawn.netlist if line.startswith("XREF")]
+    assert len(references) == column8.ROWS
+    for row, words in enumerate(references):
+        assert words[1:5] == ["REF", "VSS", f"VVSS{row}", "VDD"]
+        assert words[5:8] == [mdr.device, f"w={mdr.w_um:g}u", f"l={mdr.l_um:g}u"]
+
+
+def test_the_column_is_one_pitch_wide_and_one_top_cell(drawn):
+    pair = pr9t2.draw()
+    pair_width = prims.boxes(pair.cell, "boundary")[0].width()
+    assert outline(drawn).width() == pair_width + sense_amp.REFERENCE_STRIP == sense_amp.PITCH
+    assert [cell.name for cell in drawn.layout.top_cells()] == ["column8"]
+
+
+def port_labels(drawn):
+    """Port name to the metal under its text, for texts of the top cell over metal anywhere below it."""
+    found = {}
+    for metal in ("metal1", "metal2", "metal3", "metal4"):
+        shapes = db.Region(drawn.cell.begin_shapes_rec(prims.layer(drawn.layout, metal)))
+        for shape in drawn.cell.shapes(prims.layer(drawn.layout, f"{metal}.text")).each():
+            point = shape.text.trans.disp
+            if shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))):
+                found[shape.text.string] = metal
+    return found
+
+
+def test_every_port_is_labelled_in_the_top_cell_and_no_other_name(drawn):
+    found = port_labels(drawn)
+    assert sorted(found) == sorted(column8.PORTS)
+    assert {found[f"{line}{row}"] for line in column8.ROW_LINES for row in range(column8.ROWS)} == {"metal2"}
+    assert found["DIN"] == "metal4"
+    for index in drawn.layout.each_cell_bottom_up():
+        child = drawn.layout.cell(index)
+        if child.name != "column8":
+            assert not port_labels(prims.Drawn(drawn.layout, child)), child.name
+
+
+def test_row_lines_and_strobes_reach_both_sides(drawn):
+    box = outline(drawn)
+    for name in [f"{line}{row}" for line in column8.ROW_LINES for row in range(column8.ROWS)] + ["PRE", "WR",
+                                                                                                   "ISO", "SAE"]:
+        (_, shape), = drawn.ports[name]
+        assert (shape.left, shape.right) == (0, box.right), name
+
+
+def test_din_and_dout_leave_at_the_bottom_edge(drawn):
+    for name in ("DIN", "DOUT"):
+        (_, shape), = drawn.ports[name]
+        assert shape.bottom == 0, name
+
+
+def test_the_pair_is_two_columns_side_by_side():
+    pair = column8.draw_pair()
+    assert outline(pair).width() == 2 * sense_amp.PITCH
+    schematic = netlists.render("column8_pair").splitlines()
+    assert len([line for line in schematic if line.startswith("XCOLUMN")]) == 2
+    assert schematic[1].split()[2:] == column8.PAIR_PORTS
+
+
+def test_a_size_table_without_the_load_is_refused():
+    size_of = sizes.load("column8")
+    del size_of["CREF"]
+    with pytest.raises(rules.RuleError, match="lacks CREF"):
+        column8.draw(size_of)
+
+
+def test_a_device_of_two_fingers_is_refused():
+    size_of = sizes.load("column8")
+    size_of["INV_P"] = rules.check("sg13_lv_pmos", 1.2, 0.13, 2)
+    with pytest.raises(rules.RuleError, match="INV_P has 2 fingers"):
+        column8.draw(size_of)
+
+
+def test_main_takes_pair_or_nothing(capsys):
+    assert column8.main(["triple"]) == 2
+    assert capsys.readouterr().err.strip() == "column8: takes no argument but pair, not triple"
