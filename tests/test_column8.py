@@ -35,7 +35,8 @@ def test_every_reference_device_is_mdr(drawn):
 def test_the_column_is_one_pitch_wide_and_one_top_cell(drawn):
     pair = pr9t2.draw()
     pair_width = prims.boxes(pair.cell, "boundary")[0].width()
-    assert outline(drawn).width() == pair_width + sense_amp.REFERENCE_STRIP == sense_amp.PITCH
+    strip = sense_amp.reference_strip(sizes.load("pr9t")["MDR"])
+    assert outline(drawn).width() == pair_width + strip == sense_amp.column_pitch()
     assert [cell.name for cell in drawn.layout.top_cells()] == ["column8"]
 
 
@@ -78,7 +79,7 @@ def test_din_and_dout_leave_at_the_bottom_edge(drawn):
 
 def test_the_pair_is_two_columns_side_by_side():
     pair = column8.draw_pair()
-    assert outline(pair).width() == 2 * sense_amp.PITCH
+    assert outline(pair).width() == 2 * sense_amp.column_pitch()
     schematic = netlists.render("column8_pair").splitlines()
     assert len([line for line in schematic if line.startswith("XCOLUMN")]) == 2
     assert schematic[1].split()[2:] == column8.PAIR_PORTS

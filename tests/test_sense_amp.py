@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from jabtile import devices, netlists, prims, rules, sizes
-from jabtile.cells import sense_amp
+from jabtile.cells import pr9t, sense_amp
 from test_pr9t import device_lines
 from test_rowdrv import labels
 
@@ -50,12 +50,17 @@ def outline(drawn):
 
 
 def test_the_cell_is_one_column_pitch_wide(drawn):
-    assert outline(drawn).width() == sense_amp.PITCH == sense_amp.BITCELL_WIDTH + sense_amp.REFERENCE_STRIP
+    bitcell = pr9t.draw()
+    mdr = sizes.load("pr9t")["MDR"]
+    strip = sense_amp.reference_strip(mdr)
+    assert strip == sense_amp.REFERENCE_FROM_EDGE + mdr.l_nm + 680 + sense_amp.NWELL_AROUND_PMOS == 2200
+    assert outline(drawn).width() == sense_amp.column_pitch() == prims.boxes(bitcell.cell, "boundary")[0].width() + strip
 
 
 def test_a_wider_pitch_draws_a_wider_cell_and_a_narrow_one_is_refused():
-    wide = sense_amp.draw(pitch=sense_amp.PITCH + 2 * sense_amp.LANE)
-    assert outline(wide).width() == sense_amp.PITCH + 2 * sense_amp.LANE
+    pitch = sense_amp.column_pitch()
+    wide = sense_amp.draw(pitch=pitch + 2 * sense_amp.LANE)
+    assert outline(wide).width() == pitch + 2 * sense_amp.LANE
     with pytest.raises(rules.RuleError, match="a pitch of 5.6 um leaves no room for 6 lanes a side"):
         sense_amp.draw(pitch=5600)
 

@@ -36,7 +36,7 @@ PSD_PAST_STRIPS = 180
 PSD_TO_NTAP = 30
 STACK_PAD = 720              # second or third metal under a via, 0.144 um2
 STRAP_HEIGHT = 430           # a strip widened for a via, 0.09 um2
-REFERENCE_FROM_EDGE = 150    # the reference device's activ from the bitcell pair's right edge
+REFERENCE_FROM_EDGE = sense_amp.REFERENCE_FROM_EDGE
 
 # fourth-metal lines up the column: the supply straps, and DIN down over the sense amplifier
 VDD_STRAP = 650
@@ -52,7 +52,7 @@ def reference_strip(layout, mdr, library, bitcell):
     the row's VVSS and its drain up to REF on third metal, with the row's lines and rails carried across."""
     cell = layout.create_cell("column8_reference")
     outline = prims.boxes(bitcell.cell, "boundary")[0]
-    width = sense_amp.REFERENCE_STRIP
+    width = sense_amp.reference_strip(mdr, library)
     drawn = prims.device(mdr.device, mdr.w_um, mdr.l_um, 1, layout=layout, library=library)
 
     # at MDR's height in the bitcell
@@ -300,7 +300,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     bitcell = pr9t.draw(size_of=bitcell_sizes, library=library)
     pair = pr9t2.draw(size_of=bitcell_sizes, layout=layout, library=library)
     pair_outline = prims.boxes(pair.cell, "boundary")[0]
-    pitch = pair_outline.width() + sense_amp.REFERENCE_STRIP
+    pitch = pair_outline.width() + sense_amp.reference_strip(bitcell_sizes["MDR"], library)
     single = reference_strip(layout, bitcell_sizes["MDR"], library, bitcell)
     strip = prims.mirror(single, "VDD", "column8_reference2", numbered=ROW_LINES)
     amp = sense_amp.draw(layout=layout, library=library, pitch=pitch)

@@ -7,17 +7,16 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import devices, prims, rules, sizes
+from . import pr9t
 from ..prims import GAP, PAD, PAD_RISE, POLY, STRIP_PAD, TAIL_FROM_ACTIV, VIA, VIA_END, rect, square
 
 PORTS = ["RBL", "REF", "ISO", "SAE", "DOUT", "VDD", "VSS"]
 INPUTS = ["RBL", "REF", "ISO", "SAE"]
 OUTPUTS = ["DOUT"]
 
-# A column is the mirrored bitcell pair beside the reference strip, which holds one MDR-sized reference
-# device and the load that doubles REF's capacitance for each row.
-BITCELL_WIDTH = 4600
-REFERENCE_STRIP = 2200
-PITCH = BITCELL_WIDTH + REFERENCE_STRIP
+# A column is the mirrored bitcell pair beside the reference strip, which holds for each row one
+# reference device drawn as MDR is, its activ this far from the pair and its n-well inside the strip.
+REFERENCE_FROM_EDGE = 150
 
 
 @dataclass(frozen=True)
@@ -95,6 +94,7 @@ PSD_TO_NGATE = 300           # pSD.j
 PSD_TO_NTAP = 30             # pSD.d1
 NWELL_TO_NACTIV = 310
 NWELL_AROUND_NTAP = 240
+NWELL_AROUND_PMOS = 310
 # The fourth-metal VSS straps stand in from each side by half the space that V3.b and M4.b need, and
 # their pads run to the side, so that the next column's merge with them.
 STRAP_X = 205
@@ -295,8 +295,21 @@ def _pair(layout, size_of, library, ring, reach):
     return cell, points, ring_ports, netlist
 
 
-def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell", pitch=PITCH):
+def reference_strip(mdr, library=devices.DEVICES_GDS):
+    """Width of the reference strip for a reference device of MDR's size."""
+    drawn = prims.device(mdr.device, mdr.w_um, mdr.l_um, 1, library=library)
+    return REFERENCE_FROM_EDGE + drawn.ports["activ"][0][1].width() + NWELL_AROUND_PMOS
+
+
+def column_pitch(library=devices.DEVICES_GDS):
+    """The mirrored bitcell pair's width and its reference strip's, from the [pr9t] sizes."""
+    bitcell = pr9t.draw(library=library)
+    return prims.boxes(bitcell.cell, "boundary")[0].width() + reference_strip(sizes.load("pr9t")["MDR"], library)
+
+
+def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell", pitch=None):
     """Draw sense_amp one column pitch wide; returns a prims.Drawn with its ports and the drawn netlist."""
+    pitch = pitch or column_pitch(library)
     size_of = size_of or sizes.load("sense_amp")
     _sizes(size_of)
     layout = layout or prims.new_layout()
