@@ -245,7 +245,7 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - high
      - Each row has one reference device identical to MDR, its gate on VSS and its source on the row's VVSS, and REF carries twice RBL's capacitance, so that it rises at half the read-1 rate. RBL and REF start from equal levels when PRE falls.
      - the read window study on the extracted ``column8`` (step 6, REF over RBL at the sample) and ``bitline_swing_read0`` (step 7)
-     - open. This step settles the reference strip at 2.20 um for one reference device and its load a row (``doc/sense_amp_layout.rst``). ``column8`` draws it, ``jabtile:cell:column8``
+     - ``column8`` draws one reference device a row in a strip of 2.20 um, with REF's extra load in the column's foot, clean in DRC and LVS (``doc/column_layout.rst``). The read study on the extracted column measures REF against RBL (``doc/read_study.rst``), and ``bitline_swing_read0`` waits for the read bench of step 7.
    * - 31
      - The drawn column's RBL carries about 16 fF, not the 8.9 fF that sized MDR. With MDR at L 1.06 um the slowest read is at ss 125 °C, and a SEN that falls at tick 2 resets the latch before DOUT settles, so ``pattern`` errs and ``read_access`` finds no edge.
      - high

@@ -6,7 +6,7 @@ Sense amplifier
 Pitch
 ~~~~~
 
-The cell is one column pitch wide, so that eight of them stand under eight columns. A column is the mirrored bitcell pair ``pr9t2``, 4.60 um wide, and beside it a reference strip. For each row the strip holds one reference PMOS identical to MDR (W 0.30 um, L 1.06 um, drawn as MDR is, so 1.74 um of Activ along the row) and its gate pad, with the REF line on third metal as RBL runs in the bitcell. REF must carry twice RBL's capacitance. The extra load is about 2 fF a row, which a PMOS of W 0.30 um and L 0.50 um with its gate on REF and its channel on VDD gives (the kit's PMOS has about 12 fF/um2 of gate capacitance when on, from a slow gate ramp at tt). That device stacks under the reference device inside the row's n-well band, so it adds no width. We settle the strip at 2.20 um and the pitch at 6.80 um. ``draw()`` takes the pitch as a parameter (``PITCH`` by default). A wider pitch spreads the cell, and one that leaves no room for six lanes a side is refused with one line. The next issue draws the strip itself and may size MDR again, which then redraws the amplifier at the new pitch.
+The cell is one column pitch wide, so that eight of them stand under eight columns. A column is the mirrored bitcell pair ``pr9t2``, 4.60 um wide, and beside it a reference strip (``doc/column_layout.rst``). For each row the strip holds one reference PMOS drawn as MDR is, W 0.30 um and L 1.06 um with 1.74 um of Activ along the row, and the REF line on third metal. The strip is that Activ plus 0.15 um towards the bitcell and the n-well's 0.31 um beyond it, 2.20 um, so the pitch is 6.80 um. REF's extra load, which doubles its capacitance, stands in the column's foot and adds no width. ``draw()`` takes the pitch as a parameter and by default draws it from the bitcell's drawn width and MDR's size (``column_pitch()``), so that sizing MDR again redraws the amplifier. A wider pitch spreads the cell, and one that leaves no room for six lanes a side is refused with one line.
 
 Floorplan
 ~~~~~~~~~
@@ -113,7 +113,7 @@ Ports
 Results
 ~~~~~~~
 
-The figures of this drawing come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` on commit 614ca4c. PEX runs with ``parasitics = "rc"``. The capacitances are the wiring's, summed over each net's couplings in the extracted netlist. The first drawing's are from commit d3a5977.
+The figures of this drawing come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` on commit 641d909. PEX runs with ``parasitics = "rc"``. The capacitances are the wiring's, summed over each net's couplings in the extracted netlist. The first drawing's are from commit d3a5977.
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ The figures of this drawing come from ``signoff run signoff/array8x8.toml --only
      - 178.84
      - 276.11
    * - ``sense_amp.wiring_fF``
-     - 51.70, with 205 resistors
+     - 51.71, with 205 resistors
      - 80.54, with 214 resistors
    * - XR and XF (fF)
      - 11.01 and 11.01
