@@ -2,6 +2,7 @@
 
 import os
 import shutil
+import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -107,6 +108,17 @@ def prune(layout, top):
             return
         for cell in others:
             layout.delete_cell(cell.cell_index())
+
+
+def draw_and_write(draw, out):
+    """A cell's command: draw it and write `out`, or print the one line of a refusal; returns the exit code."""
+    try:
+        drawn = draw()
+    except rules.RuleError as error:
+        print(error, file=sys.stderr)
+        return 2
+    print(f"wrote {write_gds(drawn, out)}")
+    return 0
 
 
 def write_gds(drawn, out):

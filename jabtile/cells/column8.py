@@ -425,14 +425,8 @@ def main(argv=None):
     if args not in ([], ["pair"]):
         print(f"column8: takes no argument but pair, not {' '.join(args)}", file=sys.stderr)
         return 2
-    try:
-        drawn = draw_pair() if args else draw()
-    except rules.RuleError as error:
-        print(error, file=sys.stderr)
-        return 2
     name = "column8_pair" if args else "column8"
-    print(f"wrote {prims.write_gds(drawn, Path('build') / f'{name}.gds')}")
-    return 0
+    return prims.draw_and_write(draw_pair if args else draw, Path("build") / f"{name}.gds")
 
 
 if __name__ == "__main__":

@@ -473,13 +473,7 @@ def _netlist(chains, gate_nets):
 
 
 def main(out="build/rowdrv.gds"):
-    try:
-        drawn = draw()
-    except rules.RuleError as error:
-        print(error, file=sys.stderr)
-        return 2
-    print(f"wrote {prims.write_gds(drawn, out)}")
-    return 0
+    return prims.draw_and_write(draw, out)
 
 
 if __name__ == "__main__":

@@ -517,13 +517,7 @@ def main(argv=None):
     if args:
         print(f"sense_amp: takes no arguments, not {' '.join(args)}", file=sys.stderr)
         return 2
-    try:
-        drawn = draw()
-    except rules.RuleError as error:
-        print(error, file=sys.stderr)
-        return 2
-    print(f"wrote {prims.write_gds(drawn, Path('build') / 'sense_amp.gds')}")
-    return 0
+    return prims.draw_and_write(draw, Path("build") / "sense_amp.gds")
 
 
 if __name__ == "__main__":
