@@ -679,7 +679,7 @@ Why the first drawing spread more
 
 The extra spread is the pair's mismatch of length, width and current factor, which the wiring brings out. On the pair alone that part gives 1.64 mV on the extracted devices and 7.10 mV on the whole extraction, while the pair's threshold mismatch gives 4.15 and 4.47 mV. The kit draws a length error of 2 nm on every finger, whatever its area, so wider fingers do not shrink this part. What brings it out is mostly ISO's wiring beside each held gate, 1.45 fF a side, which pulls the held gates to -0.063 V when ISO falls (0.120 V without wiring). The pair then runs with more overdrive, where a current mismatch weighs more. Putting those two couplings to VSS alone brings the extraction from 9.29 to 7.25 mV. The latch nodes' 13.5 fF make up most of the rest, since the schematic with the four extracted totals of XR, XF, INR and INF lumped to VSS gives 7.80 mV.
 
-The drawing at the column pitch keeps ISO off the held gates (0.019 fF a side) and puts 11.0 fF on each latch node. ISO's fall now takes the held gates from 0.2 V to 0.152 to 0.163 V at the five corners. Its extraction spreads by 6.82 mV at ff in the rows' draw (``.ci/run`` on a clean clone of commit 32959cf) and the schematic by 6.42 mV in its own draw (``signoff sim signoff/array8x8.toml offset --corner ff --samples 40 --schematic``, whose schematic is unchanged since commit 141af54), a ratio of 1.06 where the first drawing had 1.43 on the same two draws.
+The drawing at the column pitch keeps ISO off the held gates (0.019 fF a side) and puts 11.0 fF on each latch node. ISO's fall now takes the held gates from 0.2 V to 0.152 to 0.163 V at the five corners. Its extraction spreads by 6.82 mV at ff in the rows' draw (``.ci/run`` on a clean clone of commit 32959cf) and the schematic by 6.42 mV in its own draw, but those are two draws. On one draw the study gives the whole extraction 7.95 mV against 6.79 mV for the schematic on seeds 1 to 40, a ratio of 1.17, and 6.45 against 7.05 mV on seeds 41 to 80, a ratio of 0.91, where the first drawing gave 1.37. Over all 80 samples the ratio is 1.04, and a sigma over 40 samples is known only to about 11 %. The pair's current-factor mismatch is still brought out, now by the latch nodes' load rather than by ISO, to about three times its spread without wiring, but the load's and the isolation devices' shares fall with the wiring and keep the total close. These runs are in ``benches/studies/offset_sigma/README.md``, on commit cb0242b.
 
 The pair of 4.0 um a side has four times the gate area of the planned pair and loads RBL through ISO. The sizing code chose MDR's length for a lighter RBL, so the column step has to take the pair into its RBL load.
 

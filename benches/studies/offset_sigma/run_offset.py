@@ -8,8 +8,9 @@ import statistics
 import subprocess
 from pathlib import Path
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+OSDI = KIT / "libs.tech/ngspice/osdi"
 CORNERS = {"tt": (1.20, 25), "ss": (1.08, 125), "ff": (1.32, -40), "sf": (1.08, 25), "fs": (1.08, 25)}
 FIGURES = ["offset_mv", "kick_iso_rbl_mv", "kick_iso_ref_mv", "kick_sae_rbl_mv", "kick_sae_ref_mv", "hold_rbl_pct", "hold_ref_pct",
            "inr_before", "inf_before"]
@@ -69,6 +70,8 @@ def main():
     parser.add_argument("--bench", default="benches/offset.sp")
     parser.add_argument("--out", default="build/offset_sigma/runs")
     args = parser.parse_args()
+    if not MODELS.is_dir():
+        raise SystemExit(f"run_offset: no ngspice models at {MODELS}, set PDK_ROOT")
     name = args.name or Path(args.netlist).name.removesuffix(".spice")
     folder = (Path(args.out) / f"{name}.{args.corner}.{args.first}").resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,6 @@
 # Offset sigma of the extracted sense amplifier
 
-The mirrored `sense_amp` of commit 141af54, with the pair at two fingers of 2.0 x 0.13 um a side, spreads more on its extraction than on its schematic. At ff over the rows' 40 samples the offset bench gives a sigma of 6.42 mV on the schematic and 9.17 mV on `build/extracted/sense_amp.spice`. We traced that factor by changing one thing at a time with the draw held fixed.
+The mirrored `sense_amp` of commit 141af54, with the pair at two fingers of 2.0 x 0.13 um a side, spreads more on its extraction than on its schematic. At ff over the rows' 40 samples the offset bench gives a sigma of 6.42 mV on the schematic and 9.17 mV on `build/extracted/sense_amp.spice`. We traced that factor by changing one thing at a time with the draw held fixed. The results down to the notes for the redraw are of that drawing. The last section repeats the main runs on the sense amplifier drawn one column pitch wide.
 
 ## Cause
 
@@ -16,7 +16,7 @@ The extraction does not change how the kit scales the mismatch. Each of the 30 e
 
 The kit draws a device's mismatch from its place in the netlist and from the branch of its card that it takes, and a device with its areas given takes a different branch from one without. So signoff's seed 7 gives a schematic device and its extracted twin different draws, since Magic writes the devices in another order with their areas. We write every variant's devices in the schematic's order, and a family shares a draw only if its devices all have their areas given, or all lack them. `draws.py` prints each device's drawn threshold shift for one seed and confirms this. The kit's switch `mm_ok=0` turns a device's mismatch off but also shifts the draws of the devices after it, so the runs with one group only share a draw with each other, not with the full runs.
 
-`split_models.py` writes `pair_split.lib`, the kit's `sg13_lv_pmos` with only its threshold mismatch (`sg13_lv_pmos_vt`) or only its length, width and current-factor mismatch (`sg13_lv_pmos_beta`), and puts one of them on the four pair fingers.
+`split_models.py` writes `build/offset_sigma/pair_split.lib`, the kit's `sg13_lv_pmos` with only its threshold mismatch (`sg13_lv_pmos_vt`) or only its length, width and current-factor mismatch (`sg13_lv_pmos_beta`), and puts one of them on the four pair fingers. It and `run_offset.py` take the kit from `$PDK_ROOT`, or from `/opt/pdk` when that is not set.
 
 The scripts run from the root of the clone after `make layouts netlists extracted`, with `init = ["set num_threads=1"]` under `[spice]` in `signoff/array8x8.toml`.
 
@@ -105,3 +105,54 @@ The held difference after ISO (`held.py`) spreads by 0.41 mV in the extraction's
 2. Keep XR and XF short. The 13.5 fF on each latch node, with no coupling at all, raises the sigma from 6.76 to 7.80 mV and makes any drop of the held level cost more.
 3. The pair's length error does not shrink with wider fingers. A longer pair or more fingers a side would reduce it, which the sizing has to weigh against the load on RBL. We did not simulate that here.
 4. The gate-to-node coupling of 1.13 fF a side lowers the spread (10.70 mV without it), so a redraw that removes it should check the offset again.
+
+## The drawing at the column pitch
+
+The sense amplifier is now drawn one column pitch wide (`doc/sense_amp_layout.rst`). We ran on commit cb0242b, where the cell is as commit 614ca4c drew it. ISO couples 0.019 fF onto each held gate, each held gate couples 0.04 fF onto its latch node, and XR and XF carry 11.0 fF each. These runs are the check that the fourth note for the redraw asks for. `netlists.py` reads this extraction as it read the first one and pairs the 30 devices in the same way. `draws.py` prints one draw for seed 7 on `schematic_areas`, `devices_only` and `extracted_ordered`. Given the first drawing's schematic and extraction, built at commit 141af54, with `--schematic` and `--extracted`, `extracted_ordered` still gives that drawing's 9.29 mV. On commit a2f6579, whose extraction of the cell differs from ours by less than 0.02 fF on any net, `extracted_ordered` gives the same sigma on seeds 1 to 40 and 6.46 mV on seeds 41 to 80.
+
+Signoff's run on the new extraction gives 6.82 mV at ff over seeds 1 to 40, and `run_offset.py` on `build/extracted/sense_amp.spice` gives the same 40 offsets. Set against the schematic's signoff run in the baselines above, that compares two draws, so the tables here keep the draw fixed. The runs on seeds 41 to 80 use `run_offset.py` with `--first 41`.
+
+    benches/studies/offset_sigma/experiments.sh schematic_areas devices_only extracted_ordered r_only c_only no_coupling coupling_grounded lumped_four
+    benches/studies/offset_sigma/experiments.sh devices_only.pair extracted_ordered.pair c_only.pair lumped_four.pair devices_only.load extracted_ordered.load devices_only.iso extracted_ordered.iso devices_only.latch extracted_ordered.latch
+    benches/studies/offset_sigma/split.sh
+    python3 benches/studies/offset_sigma/run_offset.py build/offset_sigma/netlists/VARIANT.spice --first 41
+    python3 benches/studies/offset_sigma/run_offset.py build/extracted/sense_amp.spice --name extracted
+
+### One draw
+
+The devices and their areas are those of the first drawing, so the first two rows on seeds 1 to 40 repeat its figures.
+
+| Experiment | Command | Held level (V) | Sigma, seeds 1 to 40 (mV) | Mean, seeds 1 to 40 (mV) | Sigma, seeds 41 to 80 (mV) | Mean, seeds 41 to 80 (mV) |
+|---|---|---|---|---|---|---|
+| schematic with the kit's areas written out | `experiments.sh schematic_areas` | 0.122 | 6.79 | 0.12 | 7.05 | -0.82 |
+| extracted devices and areas, no wiring | `experiments.sh devices_only` | 0.120 | 6.76 | 0.18 | 7.18 | -0.98 |
+| whole extraction | `experiments.sh extracted_ordered` | 0.153 | 7.95 | -0.04 | 6.45 | -0.08 |
+
+On the same draw the whole extraction spreads 1.17 times as much as the schematic on seeds 1 to 40 and 0.91 times as much on seeds 41 to 80, where the first drawing gave 1.37. Over all 80 samples the three sigmas are 6.89, 6.95 and 7.19 mV, a ratio of 1.04. A sigma over 40 samples is known only to about 11 %, so on this drawing the extraction and the schematic agree as far as these runs can tell.
+
+The held gates no longer fall below VSS. Any capacitance on them takes up part of the charge that ISO pulls off as it falls, so they hold higher with the wiring than without it. The extraction still adds a part of its own. Against the extracted devices alone, `compare.py` gives a correlation of 0.89 and a slope of 1.04 with 3.66 mV left over on seeds 1 to 40, and 0.84 and 0.76 with 3.46 mV on seeds 41 to 80.
+
+### Wiring, seeds 1 to 40
+
+| Experiment | Command | Held level (V) | Sigma (mV) | Mean (mV) |
+|---|---|---|---|---|
+| extracted resistances only | `experiments.sh r_only` | 0.120 | 6.76 | 0.18 |
+| extracted capacitances only, each net joined | `experiments.sh c_only` | 0.153 | 7.85 | -0.14 |
+| couplings between signal nets removed | `experiments.sh no_coupling` | 0.155 | 7.60 | 0.04 |
+| couplings between signal nets put to VSS at both ends | `experiments.sh coupling_grounded` | 0.158 | 7.58 | 0.20 |
+| XR, XF, INR, INF totals lumped to VSS, no other wiring | `experiments.sh lumped_four` | 0.156 | 7.69 | 0.20 |
+
+The resistances change nothing. The capacitance gives nearly all of the rise, with the couplings between signal nets kept, removed or grounded, and the four nets' totals alone give most of it.
+
+### Mismatch on one group only
+
+| Group | Extracted devices, seeds 1 to 40 (mV) | Whole extraction, seeds 1 to 40 (mV) | Extracted devices, seeds 41 to 80 (mV) | Whole extraction, seeds 41 to 80 (mV) |
+|---|---|---|---|---|
+| pair | 4.46 | 6.82 | 6.78 | 8.58 |
+| pair, threshold only | 4.15 | 4.10 | 4.49 | 4.39 |
+| pair, length, width and current factor only | 1.64 | 5.45 | 1.54 | 4.79 |
+| load | 4.95 | 3.99 | 4.57 | 3.77 |
+| isolation | 2.36 | 1.09 | 2.28 | 1.14 |
+| latch | 0.40 | 1.18 | 0.40 | 1.22 |
+
+The pair's threshold mismatch spreads the same with and without the wiring. Its current-factor mismatch is still brought out, 3.3 and 3.1 times its spread on the devices alone, and now by the latch nodes' load rather than by ISO's coupling. With mismatch on the pair only, the capacitances alone give 6.85 mV and the four lumped totals 6.92 mV on seeds 1 to 40, as much as the whole extraction. The load's and the isolation devices' shares fall with the wiring, and that keeps the totals close. We have not separated why they fall. The split cards draw fewer numbers than the kit's own card, so the two parts and the full pair are three different draws and need not add up. On seeds 41 to 80 they do not.
