@@ -112,12 +112,12 @@ These cases came from reading the plan. Each one held for the plan, and each par
      - The swing rows run on ``column8`` with an SAE edge supplied by the bench, while the replica column that times SAE in the product comes in ``array8x8``. At ff RBL rises at about 10 V/ns, so 30 ps of replica or detector error moves it by 300 mV.
      - Once the replica exists, the read bench drives SAE through the extracted replica column, detector and buffer, loaded by eight sense amplifiers, with mismatch drawn in all of them.
      - ``bitline_swing_read0``, ``bitline_swing_read1``
-     - not built yet (step 6)
+     - not built yet (step 7, with the replica column)
    * - 15
      - DOUT holds the last word read through standby. A single-ended output stage leaks through its NMOS when high and through its PMOS when low, so standby current follows the Hamming weight of that word. A buffer of W 1.0 um PMOS and 0.5 um NMOS leaks 25.4 pA holding 1 and 54.0 pA holding 0 at tt, 25 °C, so FF and 00 differ by 229 pA over eight outputs, about 9 % of the 2.5 nA that the 64 cells leak (run below).
      - Each output latch and buffer is balanced by a complementary stage, so that one NMOS and one PMOS of equal size are off in either state. Both array leakage benches hold DOUT at a word read from the stored pattern.
      - ``array_spread``, ``hw_correlation``
-     - not built yet (step 7)
+     - not built yet (step 8, with the array)
 
 The figures of case 15 come from ``benches/studies/dout_leak.sp``, run with ``ngspice -b dout_leak.sp`` in a folder holding the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``. The 64-cell figure is 64 times the 39.3 pA that the extracted ``pr9t`` leaks holding 1 at tt, 25 °C with WBL low, from the leak bench in the CI run of commit 814c24f.
 
