@@ -776,6 +776,7 @@ class Turned:
     bars: list
     psd: list
     gate_y: int              # the gate's lower edge
+    pad_y: int = None        # its gate pad's height, once drawn
 
 
 def turned(cell, size, right, bottom, library=devices.DEVICES_GDS):

@@ -38,13 +38,14 @@ STACK_PAD = 720              # second or third metal under a via, 0.144 um2
 STRAP_HEIGHT = 430           # a strip widened for a via, 0.09 um2
 REFERENCE_FROM_EDGE = sense_amp.REFERENCE_FROM_EDGE
 
-# fourth-metal lines up the column: the supply straps, and DIN down over the sense amplifier
-VDD_STRAP = 650
-VSS_STRAP = 1760
-# the foot's lanes, and the right ends of its devices' activ
-FOOT_LANES = {"DIN": 2200, "WR": 2610, "NAND_M": 3020, "WBL_N": 3430, "WBL": 3840}
-DRIVER_RIGHT = 2600
-CREF_RIGHT = 5900
+# The VDD strap on fourth metal runs this far left of RBL's lane; the VSS strap stands on the
+# amplifier's shield lane.
+VDD_FROM_RBL = 700
+AMP_STRAP_CLEARANCE = sense_amp.STRAP_X + 100 + 210
+# the foot's lanes and the right ends of its devices' activ, from the axis
+FOOT_LANES = {"DIN": -1200, "WR": -790, "NAND_M": -380, "WBL_N": 30, "WBL": 440}
+DRIVER_RIGHT = -800
+CREF_RIGHT = 2500
 
 
 def reference_strip(layout, mdr, library, bitcell):
@@ -161,13 +162,14 @@ class _Foot:
             rect(cell, "metal1", strip.left, top_rail.top, strip.right, strip.bottom)
 
         # write driver: WBL follows DIN while WR is high and rests low otherwise
-        lanes = FOOT_LANES
+        lanes = {net: axis + offset for net, offset in FOOT_LANES.items()}
+        driver, cref_right = axis + DRIVER_RIGHT, axis + CREF_RIGHT
         y = left.activ.top + GAP
-        first = self.device("NAND_N1", "NAND_N", DRIVER_RIGHT, y, (("VSS", None), ("NAND_M", lanes["NAND_M"])),
+        first = self.device("NAND_N1", "NAND_N", driver, y, (("VSS", None), ("NAND_M", lanes["NAND_M"])),
                             "DIN", lanes["DIN"])
-        second = self.device("NAND_N2", "NAND_N", DRIVER_RIGHT, first.activ.top + GAP,
+        second = self.device("NAND_N2", "NAND_N", driver, first.activ.top + GAP,
                              (("NAND_M", lanes["NAND_M"]), ("WBL_N", lanes["WBL_N"])), "WR", lanes["WR"])
-        inverter = self.device("INV_N", "INV_N", DRIVER_RIGHT, second.activ.top + GAP,
+        inverter = self.device("INV_N", "INV_N", driver, second.activ.top + GAP,
                                (("VSS", None), ("WBL", lanes["WBL"])), "WBL_N", lanes["WBL_N"])
         nmos_top = inverter.pad_y + PAD // 2
 
@@ -181,14 +183,14 @@ class _Foot:
 
         # the PMOS half of the driver, and REF's load beside its first device
         y = max(vdd_top + M1_WIDE_SPACE - STRIP_FROM_ACTIV, ntap_top + PSD_TO_NTAP + PSD_PAST_STRIPS)
-        pull_up = self.device("NAND_P1", "NAND_P", DRIVER_RIGHT, y, (("VDD", None), ("WBL_N", lanes["WBL_N"])),
+        pull_up = self.device("NAND_P1", "NAND_P", driver, y, (("VDD", None), ("WBL_N", lanes["WBL_N"])),
                               "DIN", lanes["DIN"])
-        load = self.device("CREF", "CREF", CREF_RIGHT, y, (("VDD", None), ("VDD", None)), "REF", ref_x,
+        load = self.device("CREF", "CREF", cref_right, y, (("VDD", None), ("VDD", None)), "REF", ref_x,
                            supply_side=pitch)
         y = max(pull_up.activ.top, load.activ.top) + GAP
-        second_up = self.device("NAND_P2", "NAND_P", DRIVER_RIGHT, y, (("VDD", None), ("WBL_N", lanes["WBL_N"])),
+        second_up = self.device("NAND_P2", "NAND_P", driver, y, (("VDD", None), ("WBL_N", lanes["WBL_N"])),
                                 "WR", lanes["WR"])
-        inverter_up = self.device("INV_P", "INV_P", DRIVER_RIGHT, second_up.activ.top + GAP,
+        inverter_up = self.device("INV_P", "INV_P", driver, second_up.activ.top + GAP,
                                   (("VDD", None), ("WBL", lanes["WBL"])), "WBL_N", lanes["WBL_N"])
         pmos = (pull_up, load, second_up, inverter_up)
         implant = db.Box()
@@ -243,6 +245,7 @@ class _Foot:
         self.buses = buses
         self.vdd_rail = vdd_rail
         self.din_y = din_y
+        self.din_x = lanes["DIN"]
 
     def _lanes(self):
         by_x = {}
@@ -334,30 +337,32 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
 
     # VSS on fourth metal from the sense amplifier's shield lane at its top rail through every pair's rails
     (_, shield), = amp.places["SHIELD"]
-    if prims.centre(shield) != VSS_STRAP:
-        raise rules.RuleError("column8: the sense amplifier's shield lane is not under the VSS strap")
+    vss_strap = prims.centre(shield)
+    vdd_strap = lines["RBL"] - VDD_FROM_RBL
+    if vdd_strap - 100 < AMP_STRAP_CLEARANCE:
+        raise rules.RuleError(f"column8: at a pitch of {pitch / 1000:g} um the VDD strap meets the amplifier's VSS strap")
     pair_vss = sorted({base + index * STEP + prims.centre_y(box) for index in range(PAIRS)
                        for _, box in pair.ports["VSS"]})
     amp_vss = prims.centre_y(amp_rail)
-    rect(cell, "metal4", VSS_STRAP - 100, amp_vss - VIA_END, VSS_STRAP + 100, pair_vss[-1] + VIA_END)
-    _stack(cell, VSS_STRAP, amp_vss, second=None)
+    rect(cell, "metal4", vss_strap - 100, amp_vss - VIA_END, vss_strap + 100, pair_vss[-1] + VIA_END)
+    _stack(cell, vss_strap, amp_vss, second=None)
     for y in pair_vss:
-        _stack(cell, VSS_STRAP, y)
+        _stack(cell, vss_strap, y)
 
     # VDD on fourth metal from the sense amplifier's ring strap through the foot's rail and every pair's
     (_, ring_strap), = [place for place in amp.places["VDD_STRAP"] if place[1].left == 0]
     pair_vdd = [base + index * STEP + prims.centre_y(pair.ports["VDD"][0][1]) for index in range(PAIRS)]
     foot_vdd = amp_top + prims.centre_y(foot.vdd_rail)
     ring_y = prims.centre_y(ring_strap)
-    rect(cell, "metal4", VDD_STRAP - 100, ring_y - VIA_END, VDD_STRAP + 100, pair_vdd[-1] + VIA_END)
+    rect(cell, "metal4", vdd_strap - 100, ring_y - VIA_END, vdd_strap + 100, pair_vdd[-1] + VIA_END)
     for y in (ring_y, foot_vdd):
-        _stack(cell, VDD_STRAP, y)
+        _stack(cell, vdd_strap, y)
     for y in pair_vdd:
-        _stack(cell, VDD_STRAP, y, third="up")
+        _stack(cell, vdd_strap, y, third="up")
 
     # DIN from the foot's driver down to the bottom edge
     din_top = amp_top + foot.din_y
-    din = rect(cell, "metal4", FOOT_LANES["DIN"] - 100, 0, FOOT_LANES["DIN"] + 100, din_top + VIA_END)
+    din = rect(cell, "metal4", foot.din_x - 100, 0, foot.din_x + 100, din_top + VIA_END)
     rect(cell, "boundary", 0, 0, pitch, top)
 
     port_shapes = {}
