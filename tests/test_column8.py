@@ -36,7 +36,7 @@ def test_the_column_is_one_pitch_wide_and_one_top_cell(drawn):
     pair = pr9t2.draw()
     pair_width = prims.boxes(pair.cell, "boundary")[0].width()
     strip = sense_amp.reference_strip(sizes.load("pr9t")["MDR"])
-    assert outline(drawn).width() == pair_width + strip == sense_amp.column_pitch()
+    assert outline(drawn).width() == max(pair_width + strip, sense_amp.MIN_PITCH) == sense_amp.column_pitch()
     assert [cell.name for cell in drawn.layout.top_cells()] == ["column8"]
 
 

@@ -53,8 +53,9 @@ def test_the_cell_is_one_column_pitch_wide(drawn):
     bitcell = pr9t.draw()
     mdr = sizes.load("pr9t")["MDR"]
     strip = sense_amp.reference_strip(mdr)
-    assert strip == sense_amp.REFERENCE_FROM_EDGE + mdr.l_nm + 680 + sense_amp.NWELL_AROUND_PMOS == 2200
-    assert outline(drawn).width() == sense_amp.column_pitch() == prims.boxes(bitcell.cell, "boundary")[0].width() + strip
+    assert strip == sense_amp.REFERENCE_FROM_EDGE + mdr.l_nm + 680 + sense_amp.NWELL_AROUND_PMOS
+    needed = prims.boxes(bitcell.cell, "boundary")[0].width() + strip
+    assert outline(drawn).width() == sense_amp.column_pitch() == max(needed, sense_amp.MIN_PITCH)
 
 
 def test_a_wider_pitch_draws_a_wider_cell_and_a_narrow_one_is_refused():

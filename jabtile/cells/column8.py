@@ -48,12 +48,11 @@ DRIVER_RIGHT = -800
 CREF_RIGHT = 2500
 
 
-def reference_strip(layout, mdr, library, bitcell):
+def reference_strip(layout, mdr, library, bitcell, width):
     """The strip beside one pr9t row: a reference device drawn as MDR is, its gate on VSS, its source on
     the row's VVSS and its drain up to REF on third metal, with the row's lines and rails carried across."""
     cell = layout.create_cell("column8_reference")
     outline = prims.boxes(bitcell.cell, "boundary")[0]
-    width = sense_amp.reference_strip(mdr, library)
     drawn = prims.device(mdr.device, mdr.w_um, mdr.l_um, 1, layout=layout, library=library)
 
     # at MDR's height in the bitcell
@@ -84,7 +83,7 @@ def reference_strip(layout, mdr, library, bitcell):
     # gate down to a pad under the activ, and on first metal to the VSS rail
     (_, vss), = bitcell.ports["VSS"]
     pad_y = activ.bottom - prims.POLY_TO_ACTIV - PAD // 2
-    gx = prims.centre(gate)
+    gx = prims.centre(gate) // prims.GRID * prims.GRID
     rect(cell, "gatpoly", gx - PAD // 2, pad_y, gx + PAD // 2, gate.bottom)
     prims.poly_pad(cell, gx, pad_y)
     strap = rect(cell, "metal1", gx - PAD // 2, vss.top, gx + PAD // 2, pad_y + PAD // 2)
@@ -303,8 +302,8 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     bitcell = pr9t.draw(size_of=bitcell_sizes, library=library)
     pair = pr9t2.draw(size_of=bitcell_sizes, layout=layout, library=library)
     pair_outline = prims.boxes(pair.cell, "boundary")[0]
-    pitch = pair_outline.width() + sense_amp.reference_strip(bitcell_sizes["MDR"], library)
-    single = reference_strip(layout, bitcell_sizes["MDR"], library, bitcell)
+    pitch = sense_amp.column_pitch(library)
+    single = reference_strip(layout, bitcell_sizes["MDR"], library, bitcell, pitch - pair_outline.width())
     strip = prims.mirror(single, "VDD", "column8_reference2", numbered=ROW_LINES)
     amp = sense_amp.draw(layout=layout, library=library, pitch=pitch)
     for drawn in (pair, strip, amp):

@@ -270,8 +270,9 @@ def draw(name="pr9t", size_of=None, layout=None, library=devices.DEVICES_GDS):
     g = nrow.gates["PD1"]
     cx_left = q.right + SPACE_M1 + CONT // 2
     _poly_pad(cell, g, cx_left, track_a)
+    # on the 5 nm grid, which a gate of odd length in 5 nm steps centres off
     mg = mrow.gates["MDR"]
-    cx_right = _centre(mg)
+    cx_right = _centre(mg) // prims.GRID * prims.GRID
     _poly_pad(cell, mg, cx_right, track_a)
     rect(cell, "metal1", cx_left - CONT // 2, track_a - half_pad, cx_right + CONT // 2 + 50, track_a + half_pad)
 

@@ -16,7 +16,10 @@ OUTPUTS = ["DOUT"]
 
 # A column is the mirrored bitcell pair beside the reference strip, which holds for each row one
 # reference device drawn as MDR is, its activ this far from the pair and its n-well inside the strip.
+# The column is never narrower than the pitch at which the amplifier's lanes and the column's supply
+# straps fit, and a strip wider than its device takes up the rest.
 REFERENCE_FROM_EDGE = 150
+MIN_PITCH = 6800
 
 
 @dataclass(frozen=True)
@@ -302,9 +305,10 @@ def reference_strip(mdr, library=devices.DEVICES_GDS):
 
 
 def column_pitch(library=devices.DEVICES_GDS):
-    """The mirrored bitcell pair's width and its reference strip's, from the [pr9t] sizes."""
+    """The mirrored bitcell pair's width and its reference strip's, from the [pr9t] sizes, or MIN_PITCH."""
     bitcell = pr9t.draw(library=library)
-    return prims.boxes(bitcell.cell, "boundary")[0].width() + reference_strip(sizes.load("pr9t")["MDR"], library)
+    needed = prims.boxes(bitcell.cell, "boundary")[0].width() + reference_strip(sizes.load("pr9t")["MDR"], library)
+    return max(needed, MIN_PITCH)
 
 
 def draw(size_of=None, layout=None, library=devices.DEVICES_GDS, ring="nwell", pitch=None):
