@@ -6,7 +6,7 @@ The sizes of every device live in ``jabtile/sizes.toml``. The layout code and th
 pr9t
 ----
 
-We keep minimum contacted devices, except MDR, whose length comes from the read budget (see Sizing code below), and boost WL to 1.15 times VDD.
+We keep minimum contacted devices, except MDR, whose length comes from the column's read window (see Sizing code below), and boost WL to 1.15 times VDD.
 
 .. list-table:: Device sizes in ``sizes.toml``
    :header-rows: 1
@@ -38,7 +38,7 @@ We keep minimum contacted devices, except MDR, whose length comes from the read 
    * - MDR
      - sg13_lv_pmos
      - 0.30
-     - 1.06
+     - 0.50
 
 W 0.3 um is the narrowest width that the PCell draws with a straight diffusion and a contact at each end. The word-line level is the parameter ``wl_boost`` of ``benches/write.sp``. It stands for the row driver's bootstrap until that driver is drawn.
 
@@ -159,7 +159,7 @@ The write bench follows the planned write cycle, with WL high for two ticks of 1
 Sizing code
 -----------
 
-``jabtile/sizing.py`` sizes ``pr9t``. We run it as ``python3 -m jabtile.sizing pr9t``, and the command line will call it as ``jabtile size pr9t``. It takes the inverters, the power gates and AC1 as they stand in ``sizes.toml``, refuses the file if PU1 and PU2, PD1 and PD2 or AC1 and MAD differ, and chooses MDR. It snaps every size to the size rules and rewrites only the ``[pr9t]`` table, so other tables of the file stay as they were. Every ngspice run has a folder of its own under ``build/sizing/`` and one thread, and three run at a time. The whole run takes about 15 s.
+``jabtile/sizing.py`` sizes ``pr9t``. We run it as ``python3 -m jabtile.sizing pr9t``, and the command line will call it as ``jabtile size pr9t``. It takes the inverters, the power gates and AC1 as they stand in ``sizes.toml``, refuses the file if PU1 and PU2, PD1 and PD2 or AC1 and MAD differ, and chooses MDR. It snaps every size to the size rules and rewrites only the ``[pr9t]`` table, so other tables of the file stay as they were. Every ngspice run has a folder of its own under ``build/sizing/`` and one thread, and three run at a time. The whole run takes about 90 s, or 4 minutes of processor time, most of it the column's reads.
 
 Standby leakage
 ~~~~~~~~~~~~~~~
@@ -355,6 +355,8 @@ The row of all devices sums the parts, while the supply current is the exact fig
 Read device
 ~~~~~~~~~~~
 
+This subsection and the next record the first sizing of MDR, on an assumed 8.9 fF of RBL. MDR on the column's read window, further below, replaces it.
+
 MDR's read current is its current with the selected row's VVSS at VDD, RBL at VSS and the cell holding 1 (QB low). The target comes from the read budget at ss, 1.08 V, -40 °C. RBL must lead the reference by 150 mV within 0.5 ns, which is 40 mV for the sense amplifier's offset at three sigma, the specification's 50 mV, and 60 mV kept for the reference and the replica. The reference conducts half the read-1 current, so RBL itself must swing about 300 mV in 0.5 ns.
 
 The load on RBL is measured by a transient at ss, -40 °C on eight instances of the extracted ``pr9t``, all unselected, four holding 1 and four holding 0, with the sense amplifier's input on RBL. That input is a PMOS of W 1 um, L 0.13 um with its gate on RBL and an isolation NMOS of W 0.3 um, L 0.13 um with its drain on RBL and its gate at VDD. The PMOS's source and drain sit at VDD, where its gate sees the inverted channel, the larger of its two loads. A DC current of 1 uA charges RBL, and C = I Δt / ΔV between 0.05 and 0.25 V.
@@ -441,6 +443,147 @@ The lengthened MDR is drawn clean in DRC and LVS (``signoff run signoff/array8x8
      -
 
 The cell grows by a quarter. The write margin falls by 15 mV where writing 1 is weakest. We read that as MDR's larger gate on QB, which the second inverter must discharge within the word-line pulse. The margin is still three times its limit of 150 mV. The patch of the fault ``wide_balancer_cell`` carries the ``[pr9t]`` table as context, so it was regenerated against the new file, and the fault still fails ``cell_ratio``.
+
+MDR on the column's read window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn column carries 14.94 fF on RBL and 29.19 fF on REF at ss, 125 °C with ISO high, against the 8.9 fF that the first sizing assumed. The code measures that load on ``build/extracted/column8.spice`` with 2 uA into each line from 0.03 to 0.13 V, and sizes MDR on the column itself, between two corners of the read window of ``doc/read_study.rst``. That window is the range of ISO times in which both reads keep 70.6 mV of differential and at most 0.3 V of common mode at ISO's fall. The slow corner is ss, 125 °C, where ``read_access`` wants DOUT within 2 ns of the selected VVSS at 50 %. The fast corner is ff, -40 °C, where the bitlines move fastest and the window is shortest.
+
+The code finds both windows with the drawn MDR. Transients with ISO held high place a grid of ISO times 50 ps apart around each window's edges, and each ISO time then has a read of its own with ISO's real edge, as in the study. At ss, 125 °C SAE follows ISO by 170 ps and the run lasts until DOUT settles, which gives the time from ISO's fall to a valid DOUT. The replica is to fire ISO at about the same fraction of the read at every corner, so we ask the slow corner for the room that the fast window gives. The latest ISO time that still meets 2 ns, over the slow window's opening, must be at least the fast window's closing over its opening. The bitlines' times follow C / I, so MDR's current at ss, 125 °C must grow by the ratio of the two. We take the weakest MDR that reaches it, because a stronger one only shortens the fast window, into which the replica's detector delay and ISO's 40 ps edge must fit. If no candidate reaches it, the code takes the strongest and says so.
+
+.. list-table:: MDR from the read window, ``python3 -m jabtile.cli size pr9t`` on the working tree over commit aa2b60f
+   :header-rows: 1
+
+   * - Figure
+     - Drawn at L 1.06 um
+     - Drawn at L 0.50 um
+   * - RBL and REF load, ss, 125 °C, ISO high
+     - 14.94 and 29.19 fF
+     - 15.01 and 28.95 fF
+   * - MDR's current at ss, 125 °C, RBL at 0.15 V
+     - 5.334 uA
+     - 10.691 uA
+   * - window at ss, 125 °C, opens
+     - 586 ps
+     - 256 ps
+   * - ISO's fall to a valid DOUT there
+     - 1410 ps
+     - 1432 ps
+   * - DOUT with ISO at the opening
+     - 1996 ps
+     - 1688 ps
+   * - latest ISO for DOUT within 2 ns, over the opening
+     - 590 ps, 1.007
+     - 568 ps, 2.218
+   * - window at ff, -40 °C, and its closing over its opening
+     - 214 to 450 ps, 2.098
+     - 92 to 213 ps, 2.309
+   * - current required at ss, 125 °C
+     - 11.120 uA
+     - 11.130 uA
+   * - chosen MDR
+     - W 0.30 um, L 0.50 um
+     - W 0.30 um, L 0.50 um
+
+At L 1.06 um the latch needs 1.41 ns from ISO's fall to a valid DOUT at ss, 125 °C, so ISO must fall by 590 ps, 4 ps after the window opens, and the replica has no room. The code asked for 11.12 uA, which L 0.475 um gives. The column generator draws the reference device clean only from L 0.5 um. At 0.475 and 0.48 um ``signoff run signoff/array8x8.toml --only drc,lvs`` on copies of commit aa2b60f fails M1.b 16 times in the reference strip, and at 0.5, 0.55, 0.6 and 0.7 um it passes. So the candidates start at L 0.5 um, and the code took that strongest one, 4 % short of the target. On the column drawn at L 0.50 um the slow corner keeps a ratio of 2.22 against the fast window's 2.31, and a second run there chose L 0.50 um again.
+
+``tests/test_sizing.py`` holds the measured load to a second figure. While the column reads 1 at tt, 25 °C, RBL rises from 0.1 to 0.3 V at MDR's current over that load within 10 %. The study at L 0.50 um gives 1.307 and 1.296 V/ns, with the seven other cells at 0 and at 1, against 1.281 V/ns from 19.216 uA over 15.00 fF.
+
+The column stays 6.8 um wide, since the generator keeps that pitch and gives the reference strip what a shorter MDR frees. The bitcell narrows, and ``pr9t.area_um2`` falls from 23.46 to 20.604 um2 and ``pr9t2.area_um2`` from 42.32 to 37.168 um2. The windows at all four corners of the study follow, from ``python3 benches/studies/read_study.py -j 3`` at each size. DOUT is the latest of the four reads with ISO at the window's opening.
+
+.. list-table:: Read window in ps after the selected VVSS at 50 %
+   :header-rows: 1
+
+   * - Corner
+     - L 1.06 um
+     - DOUT
+     - L 0.50 um
+     - DOUT
+   * - ss, -40 °C
+     - 408 to 898
+     - 2082
+     - 188 to 446
+     - 1877
+   * - ss, 125 °C
+     - 586 to beyond 1200
+     - 1996
+     - 256 to 600
+     - 1688
+   * - ff, -40 °C
+     - 214 to 450
+     - 764
+     - 92 to 213
+     - 659
+   * - tt, 25 °C
+     - 336 to 724
+     - 1201
+     - 147 to 345
+     - 1027
+
+The latch, not MDR, now sets the access. At ss, -40 °C DOUT comes 1.88 ns after the selected VVSS with ISO at the window's opening and after 2 ns once ISO falls later than about 240 ps. From ISO at 400 ps, where the sampled common mode passes 0.26 V, read 1 gives no valid DOUT within 2 ns of SAE at all. When SAE turns the tail on, it lifts the held gates to about 0.5 V and the pair nearly stops conducting, as the sense amplifier section below describes for the first drawing. ``read_access`` also holds ss, -40 °C, so the sense amplifier has to decide faster there.
+
+The cell rows at the new size hold. The L 1.06 um column is from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec -j 3`` on a copy of commit aa2b60f after ``make layouts netlists extracted``, and the L 0.50 um column from the same command on the working tree over that commit after ``make``. DRC, LVS and extraction pass on all seven cells in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - MDR L 1.06 um
+     - MDR L 0.50 um
+     - Worst point at L 0.50 um
+   * - ``cell_ratio``
+     - 0.8 to 1.25
+     - 0.96763 to 0.99986
+     - 0.96763 to 0.99986
+     - sf, -40 °C
+   * - ``cell_ratio_tran``
+     - 0.8 to 1.25
+     - 0.99096 to 0.99107
+     - 0.99096 to 0.99107
+     - tt
+   * - ``hold_snm``
+     - at least 250 mV
+     - 435.86 mV
+     - 435.85 mV
+     - fs
+   * - ``read_snm``
+     - at least 250 mV
+     - 403.78 mV
+     - 403.78 mV
+     - fs, 125 °C
+   * - ``write_trip``
+     - at least 150 mV
+     - 303.75 mV
+     - 447.19 mV
+     - ss, -40 °C
+   * - ``write_gate_voltage``
+     - at most 1.65 V
+     - 1.6083 V
+     - 1.6159 V
+     - ff, -40 °C
+   * - ``wl_boost``
+     - at least 1.10
+     - 1.1187
+     - 1.1195
+     - ff, 125 °C
+   * - ``pair_spread``
+     - at most 10 %
+     - 3.294 %
+     - 3.286 %
+     - sf, -40 °C
+   * - ``sense_offset``, ``sense_offset_negated``
+     - at most 40 mV
+     - 20.353, 20.588 mV
+     - 20.353, 20.588 mV
+     - ff
+   * - ``sense_offset_cold``, ``sense_offset_cold_negated``
+     - at most 40 mV
+     - 15.095, 14.782 mV
+     - 15.095, 14.782 mV
+     - ss, -40 °C, 0.2 V
+
+The write margin at ss, -40 °C grows by 143 mV, and the boost and the gate voltage rise by a few millivolts. We read both as QB's lighter load, since MDR's gate on QB is less than half its former area. The largest gate voltage keeps 34 mV below its limit, against 42 mV before. The sense amplifier is drawn the same at both sizes, so its offset rows do not move.
 
 Read butterfly
 ~~~~~~~~~~~~~~

@@ -52,6 +52,15 @@ def test_no_passing_candidate_fails():
 
 
 @pytest.mark.parametrize("reverse", [False, True])
+def test_a_target_beyond_every_candidate_takes_the_strongest_in_either_order(reverse):
+    currents = [(mdr(0.5), 10.6e-6), (mdr(0.9), 6.3e-6), (mdr(1.06), 5.3e-6)]
+    found = dict(currents[::-1] if reverse else currents)
+    assert sizing.pick(found, 10.6e-6 * 1.001) == (mdr(0.5), None, False)
+    assert sizing.pick(found, 10.6e-6) == (mdr(0.5), mdr(0.9), True)
+    assert sizing.pick(found, 6.0e-6) == (mdr(0.9), mdr(1.06), True)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
 def test_the_worst_ratio_in_either_order(reverse):
     for ratios, worst in (([("a", 0.97), ("b", 1.04), ("c", 0.99)], "b"),
                           ([("a", 0.95), ("b", 1.04), ("c", 0.99)], "a")):
@@ -147,14 +156,93 @@ def test_the_read_current_agrees_with_c_dv_dt():
     assert current == pytest.approx(by_hand, rel=0.10)
 
 
-def test_the_extracted_cell_takes_the_candidate_length(tmp_path):
+def test_the_column_takes_the_candidate_length_on_every_read_and_reference_device(tmp_path):
     given = sizing.as_given(sizes.load("pr9t"))
-    text = sizing.extracted_cell(mdr(1.02), given)
-    assert sum(" l=1.02u" in line for line in text.splitlines()) == 1
-    stale = tmp_path / "pr9t.spice"
-    stale.write_text(sizing.EXTRACTED.read_text().replace("w=0.3u l=0.13u", "w=0.4u l=0.13u", 1))
+    text = sizing.column_netlist(mdr(1.02), given)
+    assert sum(" l=1.02u" in line for line in text.splitlines()) == 2 * sizing.ROWS
+    drawn = f"w={given['MDR'].w_um:g}u l={given['MDR'].l_um:g}u"
+    stale = tmp_path / "column8.spice"
+    stale.write_text(sizing.COLUMN.read_text().replace(drawn, "w=0.3u l=0.9u", 1))
     with pytest.raises(sizing.SizingError, match="run `make`"):
-        sizing.extracted_cell(mdr(1.02), given, stale)
+        sizing.column_netlist(mdr(1.02), given, stale)
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.column_netlist(mdr(1.02), given, tmp_path / "none.spice")
+
+
+def test_the_columns_rbl_rises_at_mdrs_current_over_its_load():
+    """A second figure for the load: RBL's slope while reading 1 against I / C, tt at 25 C."""
+    given = sizing.as_given(sizes.load("pr9t"))
+    where = tt_25()
+    column = sizing.column_netlist(given["MDR"], given)
+    rbl, _ = sizing.column_load(where, column)
+    folder = sizing.RUNS / "test" / "column_slope"
+    columns, _ = sizing.column_run(folder, sizing.column_deck(where, column, "read", 0, 1),
+                                   sizing.READ_PROBES.values())
+    slope = sizing.slope(columns, 0.1, 0.3, str(folder))
+    current = sizing.read_current(where, given, [given["MDR"]], "slope", 0.2)[0]
+    assert slope == pytest.approx(current / rbl, rel=0.10)
+
+
+def window(start, end):
+    return sizing.Window(start, end, "read 1, others at 1, differential", "read 1, others at 0, common mode")
+
+
+def test_the_access_target_scales_the_current_by_the_two_ratios():
+    """ff opens at 200 ps and closes at 450; ss opens at 600 ps and ISO may fall until 2 - 1.4 = 0.6 ns."""
+    target = sizing.access_target(5e-6, 600e-12, 1.4e-9, window(200e-12, 450e-12), 2e-9)
+    assert target == pytest.approx(5e-6 * 2.25 / 1.0)
+    assert sizing.access_target(5e-6, 300e-12, 1.4e-9, window(200e-12, 450e-12)) == pytest.approx(5e-6 * 1.125)
+
+
+@pytest.mark.parametrize("sense, fast", [(2.0e-9, (200e-12, 450e-12)), (2.1e-9, (200e-12, 450e-12)),
+                                         (1.4e-9, (450e-12, 200e-12)), (1.4e-9, (0.0, 450e-12))])
+def test_an_access_target_without_room_or_with_a_backward_window_fails(sense, fast):
+    with pytest.raises(sizing.SizingError):
+        sizing.access_target(5e-6, 600e-12, sense, window(*fast))
+
+
+def reads_at(moment, douts):
+    return [sizing.Read(value, others, 0.0, 0.0, 0.0, 0.0, moment, 0.1, 0.05, 0.1, 0.05, dout)
+            for (value, others), dout in zip(sizing.CASES, douts)]
+
+
+def test_dout_is_interpolated_between_iso_times_and_takes_the_latest_read():
+    reads = reads_at(500e-12, [1.90e-9, 2.00e-9, 1.70e-9, 1.80e-9]) + \
+        reads_at(600e-12, [2.04e-9, 1.95e-9, 1.80e-9, 1.85e-9])
+    assert sizing.dout_at(reads, 550e-12) == pytest.approx(2.02e-9)
+    assert sizing.dout_at(reads, 600e-12) == pytest.approx(2.04e-9)
+    with pytest.raises(sizing.SizingError, match="outside"):
+        sizing.dout_at(reads, 650e-12)
+    failed = reads_at(500e-12, [1.9e-9, None, 1.7e-9, 1.8e-9]) + reads_at(600e-12, [2.0e-9] * 4)
+    with pytest.raises(sizing.SizingError, match="did not give"):
+        sizing.dout_at(failed, 550e-12)
+
+
+def test_the_iso_grid_reaches_past_both_edges():
+    assert sizing.iso_grid(214e-12, 450e-12) == pytest.approx([150e-12 + 50e-12 * k for k in range(9)])
+    assert sizing.iso_grid(586e-12, 586e-12) == pytest.approx([500e-12, 550e-12, 600e-12, 650e-12])
+    with pytest.raises(sizing.SizingError):
+        sizing.iso_grid(5e-9, 5e-9)
+
+
+def test_a_window_at_the_end_of_its_samples_is_refused():
+    assert sizing.inside(window(1e-10, 2e-10), "ff") == window(1e-10, 2e-10)
+    for found in (None, sizing.Window(1e-10, 2e-10, "the first ISO time sampled", "x"),
+                  sizing.Window(1e-10, 2e-10, "x", "the last ISO time sampled")):
+        with pytest.raises(sizing.SizingError):
+            sizing.inside(found, "ff")
+
+
+def test_the_need_is_the_offset_and_the_swing_rows_minimum(tmp_path):
+    assert sizing.need() == pytest.approx(0.0706)
+    limits = tmp_path / "limits.toml"
+    limits.write_text(sizing.LIMITS.read_text().replace("min = 50\nunit = \"mV\"\nsamples = 40", "min = 60\nunit = \"mV\"\nsamples = 40", 1))
+    with pytest.raises(sizing.SizingError, match="minimums"):
+        sizing.need(limits)
+    limits.write_text("[[spec]]\nname = \"read_access\"\n")
+    with pytest.raises(sizing.SizingError, match="not one"):
+        sizing.access_s(limits)
+    assert sizing.access_s() == pytest.approx(2e-9)
 
 
 def test_sizes_snap_to_the_rules():
@@ -208,7 +296,7 @@ def test_another_cell_gets_one_line_and_writes_nothing(capsys):
 def second_checkout(tmp_path):
     """A checkout holding what the sizing reads and none of the package, which stays the installed one."""
     copy = tmp_path / "second"
-    for part in ("pyproject.toml", "jabtile/sizes.toml", "signoff/array8x8.limits.toml", "build/extracted/pr9t.spice"):
+    for part in ("pyproject.toml", "jabtile/sizes.toml", "signoff/array8x8.limits.toml", "build/extracted/column8.spice"):
         (copy / part).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(part, copy / part)
     return copy.resolve()
