@@ -1,7 +1,7 @@
 Column
 ------
 
-``jabtile/cells/column8.py`` draws ``column8``, the column as it stands in the array, and ``jabtile/templates/column8.spice.j2`` renders its schematic. ``python3 -m jabtile.cells.column8`` writes ``build/column8.gds``, ``jabtile cell column8 -o FILE`` does the same, and ``make`` draws it with the other cells. The column is one pitch wide, the mirrored bitcell pair ``pr9t2`` and its reference strip, 6.80 um at today's MDR, and 71.90 um tall.
+``jabtile/cells/column8.py`` draws ``column8``, the column as it stands in the array, and ``jabtile/templates/column8.spice.j2`` renders its schematic. ``python3 -m jabtile.cells.column8`` writes ``build/column8.gds``, ``jabtile cell column8 -o FILE`` does the same, and ``make`` draws it with the other cells. The column is one pitch wide, the mirrored bitcell pair ``pr9t2`` and its reference strip, 6.80 um, and 71.90 um tall.
 
 Floorplan
 ~~~~~~~~~
@@ -27,7 +27,7 @@ The foot's devices are turned across the cell and wired on second-metal lanes, a
 Reference strip
 ~~~~~~~~~~~~~~~
 
-The strip stands right of each bitcell row. It holds one reference PMOS drawn as MDR is and at MDR's height, its gate on a pad under its activ with a first-metal strap to the VSS rail, its source up to the row's VVSS line and its drain up to REF on third metal, as MDR's drain goes up to RBL. One implant joins it to MDR's, since the gap between them is narrower than pSD.b allows. The row's four lines, both rails and the n-well band run through the strip, so that columns abut on them. The strip is the reference device's activ plus 0.15 um towards the bitcell and the n-well's 0.31 um beyond it, 2.20 um for MDR at L 1.06 um, and the pitch follows it when MDR is sized again.
+The strip stands right of each bitcell row. It holds one reference PMOS drawn as MDR is and at MDR's height, its gate on a pad under its activ with a first-metal strap to the VSS rail, its source up to the row's VVSS line and its drain up to REF on third metal, as MDR's drain goes up to RBL. One implant joins it to MDR's, since the gap between them is narrower than pSD.b allows. The row's four lines, both rails and the n-well band run through the strip, so that columns abut on them. The strip needs the reference device's activ plus 0.15 um towards the bitcell and the n-well's 0.31 um beyond it, 1.64 um for MDR at L 0.50 um. The column is never narrower than 6.80 um, where the amplifier's lanes and the column's supply straps fit, so beside the 4.04 um bitcell pair the strip is 2.76 um wide. A longer MDR widens the bitcell and the strip, and the pitch follows once it passes 6.80 um.
 
 REF must carry twice RBL's capacitance. Its lines, drains and amplifier input match RBL's, and CREF adds the rest as one PMOS in the foot with its gate on REF and its channel and body on VDD, W 2.00 um and L 0.735 um. A PMOS with its gate near VSS and its channel at VDD is inverted, so its capacitance holds while REF stays low. The first plan put a smaller load beside each reference device, but a lumped load in the foot leaves the strip as narrow as the reference device alone. The read study (``doc/read_study.rst``) measures REF against RBL on the extracted column.
 

@@ -245,13 +245,13 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - high
      - Each row has one reference device identical to MDR, its gate on VSS and its source on the row's VVSS, and REF carries twice RBL's capacitance, so that it rises at half the read-1 rate. RBL and REF start from equal levels when PRE falls.
      - the read window study on the extracted ``column8`` (step 6, REF over RBL at the sample) and ``bitline_swing_read0`` (step 7)
-     - ``column8`` draws one reference device a row in a strip of 2.20 um, with REF's extra load in the column's foot, clean in DRC and LVS (``doc/column_layout.rst``). The read study on the extracted column measures REF against RBL (``doc/read_study.rst``), and ``bitline_swing_read0`` waits for the read bench of step 7.
+     - ``column8`` draws one reference device a row in its strip, with REF's extra load in the column's foot, clean in DRC and LVS (``doc/column_layout.rst``). REF carries 28.95 fF against RBL's 15.01 fF at ss, 125 °C with ISO high, and the read study on the extracted column finds a window at every corner it ran (``doc/read_study.rst``). ``bitline_swing_read0`` waits for the read bench of step 7.
    * - 31
      - The drawn column's RBL carries about 16 fF, not the 8.9 fF that sized MDR. With MDR at L 1.06 um the slowest read is at ss 125 °C, and a SEN that falls at tick 2 resets the latch before DOUT settles, so ``pattern`` errs and ``read_access`` finds no edge.
      - high
      - SEN falls at tick 3. MDR is sized again on the extracted column's load, between the access time at ss 125 °C and the window at ff -40 °C.
      - the read window study and ``jabtile size pr9t`` on the column's load (step 6); the read bench at ss 125 °C and -40 °C, ``read_access`` and ``pattern`` (steps 7 to 9)
-     - open, ``jabtile:cell:column8`` and the swing, access and pattern rows
+     - MDR is sized again on the extracted column's load, to W 0.30 um and L 0.50 um (``doc/sizing.rst``), where the window at ss, 125 °C opens at 256 ps and DOUT follows at 1688 ps. The swing, access and pattern rows stay open for steps 7 to 9, and at ss, -40 °C the latch itself nears 2 ns once ISO falls after about 240 ps (``doc/read_study.rst``).
    * - 32
      - One offset sample costs 6 to 9 core-seconds and a read sample 13 to 18, so the offset rows, the read rows and their four faults with the rest came to about 300 core-minutes against 180.
      - high

@@ -6,7 +6,7 @@ Sense amplifier
 Pitch
 ~~~~~
 
-The cell is one column pitch wide, so that eight of them stand under eight columns. A column is the mirrored bitcell pair ``pr9t2``, 4.60 um wide, and beside it a reference strip (``doc/column_layout.rst``). For each row the strip holds one reference PMOS drawn as MDR is, W 0.30 um and L 1.06 um with 1.74 um of Activ along the row, and the REF line on third metal. The strip is that Activ plus 0.15 um towards the bitcell and the n-well's 0.31 um beyond it, 2.20 um, so the pitch is 6.80 um. REF's extra load, which doubles its capacitance, stands in the column's foot and adds no width. ``draw()`` takes the pitch as a parameter and by default draws it from the bitcell's drawn width and MDR's size (``column_pitch()``), so that sizing MDR again redraws the amplifier. A wider pitch spreads the cell, and one that leaves no room for six lanes a side is refused with one line.
+The cell is one column pitch wide, so that eight of them stand under eight columns. A column is the mirrored bitcell pair ``pr9t2`` and beside it a reference strip (``doc/column_layout.rst``), which holds for each row one reference PMOS drawn as MDR is, and the REF line on third metal. The amplifier needs six lanes a side, and the column's supply straps must clear its own, so the pitch is never below 6.80 um. With MDR at L 0.50 um the pair is 4.04 um wide and the strip takes the remaining 2.76 um. REF's extra load, which doubles its capacitance, stands in the column's foot and adds no width. ``draw()`` takes the pitch as a parameter and by default draws it from the bitcell's drawn width and MDR's size (``column_pitch()``), so that a longer MDR redraws the amplifier wider. A wider pitch spreads the cell, and one that leaves no room for six lanes a side is refused with one line. The drawing was first made and measured with MDR at L 1.06 um, 4.60 um of bitcell pair and a strip of 2.20 um, at the same 6.80 um.
 
 Floorplan
 ~~~~~~~~~
