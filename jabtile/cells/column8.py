@@ -305,7 +305,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     pitch = sense_amp.column_pitch(library)
     single = reference_strip(layout, bitcell_sizes["MDR"], library, bitcell, pitch - pair_outline.width())
     strip = prims.mirror(single, "VDD", "column8_reference2", numbered=ROW_LINES)
-    amp = sense_amp.draw(layout=layout, library=library, pitch=pitch)
+    amp = sense_amp.draw(layout=layout, library=library, ring="nwell", pitch=pitch)
     for drawn in (pair, strip, amp):
         prims.unlabel(drawn.cell)
     cell = layout.create_cell("column8")
@@ -349,7 +349,10 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
         _stack(cell, vss_strap, y)
 
     # VDD on fourth metal from the sense amplifier's ring strap through the foot's rail and every pair's
-    (_, ring_strap), = [place for place in amp.places["VDD_STRAP"] if place[1].left == 0]
+    straps = [box for _, box in amp.places["VDD_STRAP"] if box.left == 0]
+    if len(straps) != 1:
+        raise rules.RuleError("column8: the sense amplifier has no ring strap on its left side to take VDD from")
+    ring_strap = straps[0]
     pair_vdd = [base + index * STEP + prims.centre_y(pair.ports["VDD"][0][1]) for index in range(PAIRS)]
     foot_vdd = amp_top + prims.centre_y(foot.vdd_rail)
     ring_y = prims.centre_y(ring_strap)
