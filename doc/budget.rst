@@ -89,6 +89,29 @@ Stage times
 
 The whole run took 14 min 18 s. Against the run of commit 4ca523e the faults stage fell from 788 to 390 s, since the two offset faults now run the ss -40 °C rows, 40 samples at one corner each, instead of 200 at five corners.
 
+The column
+----------
+
+The column adds ``column8`` and ``column8_pair`` to the layout checks, the read butterfly at 15 points to the spec stage, and the fault ``vvss_short_lvs``, which rebuilds the layouts in a copy and runs LVS. ``tests/test_sizing.py`` now runs the whole sizing command once, with the column's reads, in a temporary copy.
+
+.. list-table:: ``.ci/run`` on a clean clone of commit 1916976, 8-core machine
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+     - What runs
+   * - ci-install, install, make
+     - 5, 4, 18
+     - seven layouts now
+   * - pytest
+     - 167
+     - 354 tests and two expected failures
+   * - signoff
+     - 623
+     - DRC, LVS and extraction of seven cells (12 s), spec (260 s), faults (362 s)
+
+The whole run took 13 min 32 s and 54.7 core-minutes of processor time (53.8 of user time and 0.9 of system time, from ``time bash .ci/run``). ``/usr/bin/time`` round ``python3 -m pytest -q`` in a clean clone of commit ab263f7, with that run beside it, gave 5.8 core-minutes for pytest, where the plan holds 3 for make and pytest together. The sizing command's test takes most of the difference. The total stays well inside 180 core-minutes.
+
 Earlier steps
 -------------
 

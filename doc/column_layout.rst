@@ -77,7 +77,7 @@ Fault
 Results
 ~~~~~~~
 
-The figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` on commit 641d909. The column's pex runs with ``parasitics = "rc"``, the pair's with ``"c"``.
+The figures come from ``.ci/run`` on a clean clone of commit 1916976, with MDR at L 0.50 um. The column's pex runs with ``parasitics = "rc"``, the pair's with ``"c"``.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +92,8 @@ The figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` o
      - 488.89
      - 977.77
    * - wiring (fF)
-     - 151.41, with 630 resistors
-     - 300.75
+     - 150.21, with 630 resistors
+     - 295.92
    * - drc
      - no violation
      - no violation
