@@ -58,7 +58,7 @@ The plan is the table of the architecture's section "Budgets". The measured colu
    * - total
      -
      - 169 once the read bench prints the offset
-     - 51.6 today
+     - 51.6 at commit 32959cf, 54.7 at commit 1916976
 
 The whole ``.ci/run`` of commit 32959cf took 51.6 core-minutes (50.8 of user time and 0.8 of system time, from ``time bash .ci/run``). On 2 cores that is about 26 minutes of signoff. The offset bench leaves CI in step 7, which frees its 22.7 core-minutes for the read rows.
 
