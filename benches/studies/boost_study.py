@@ -8,7 +8,6 @@ between `.. begin boost study` and `.. end boost study`. `--report` rewrites tha
 results without simulating.
 """
 
-import argparse
 import json
 import math
 import os
@@ -24,7 +23,7 @@ from pathlib import Path
 import numpy as np
 
 import rst_section
-from checkout import checkout, one_thread
+from checkout import arguments as study_arguments, checkout, one_thread
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "build" / "boost_study"
@@ -514,16 +513,7 @@ def report():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="boost study of the row driver")
-    parser.add_argument("parts", nargs="*", help=f"parts to run, of {', '.join(PARTS)} (default all of them)")
-    parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS, help=f"parallel runs, 1 to {MAX_JOBS}")
-    parser.add_argument("--report", action="store_true", help="only rewrite the section from the kept results")
-    arguments = parser.parse_args()
-    if not 1 <= arguments.jobs <= MAX_JOBS:
-        parser.error(f"-j {arguments.jobs}: from 1 to {MAX_JOBS}")
-    unknown = [part for part in arguments.parts if part not in PARTS]
-    if unknown:
-        parser.error(f"no part {', '.join(unknown)}")
+    _, arguments = study_arguments("boost study of the row driver", PARTS, MAX_JOBS, "the section")
 
     try:
         if not arguments.report:

@@ -7,7 +7,6 @@ build/read_study/results/, and doc/read_study.rst is written from them. `--repor
 the kept results without simulating.
 """
 
-import argparse
 import csv
 import hashlib
 import json
@@ -24,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from jabtile import sizes, sizing  # noqa: E402
+from checkout import arguments as study_arguments  # noqa: E402
 from jabtile.sizing import CASES, CM_MAX_V, ISO_TIMES_S, Corner, Read, SizingError  # noqa: E402
 
 STUDY = Path("build") / "read_study"
@@ -469,16 +469,7 @@ def write_csv(sweep_reads, c_reads, c_where):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="read window of the extracted column")
-    parser.add_argument("parts", nargs="*", help=f"parts to run, of {', '.join(PARTS)} (default all of them)")
-    parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS, help=f"ngspice runs at a time, 1 to {MAX_JOBS}")
-    parser.add_argument("--report", action="store_true", help="only rewrite the document from the kept results")
-    arguments = parser.parse_args()
-    if not 1 <= arguments.jobs <= MAX_JOBS:
-        parser.error(f"-j {arguments.jobs}: from 1 to {MAX_JOBS}")
-    unknown = [part for part in arguments.parts if part not in PARTS]
-    if unknown:
-        parser.error(f"no part {', '.join(unknown)}")
+    parser, arguments = study_arguments("read window of the extracted column", PARTS, MAX_JOBS, "the document")
     if Path.cwd().resolve() != ROOT:
         parser.error(f"run it from the project's root, {ROOT}")
     try:
