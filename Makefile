@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := pr9t pr9t_wide pr9t2 rowdrv sense_amp column8 column8_pair
+CELLS := pr9t pr9t_wide pr9t2 rowdrv sense_amp column8 column8_pair replica
 LAYOUTS := build/devices.gds $(CELLS:%=build/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SOURCES := $(wildcard jabtile/*.py jabtile/cells/*.py) jabtile/sizes.toml
@@ -47,6 +47,9 @@ build/column8.gds: build/devices.gds $(SOURCES)
 
 build/column8_pair.gds: build/devices.gds $(SOURCES)
 	$(PYTHON) -m jabtile.cells.column8 pair
+
+build/replica.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.cells.replica
 
 # one run renders every schematic; pr9t_wide shares the pr9t template
 $(NETLISTS) &: $(wildcard jabtile/templates/*.spice.j2) $(SOURCES)

@@ -30,19 +30,19 @@ The plan is the table of the architecture's section "Budgets". The measured colu
    * - offset rows on their own bench, 200 samples at five corners and 80 at ss -40 °C
      - 280
      - 28 until step 7
-     - 22.7, 4.9 s a sample
+     - 22.7, 4.9 s a sample, left CI in step 7
    * - faults: wide balancer, half boost, the two offset halves on the ss -40 °C rows, no guard ring
      - 5
      - 15
      - about 12.8
-   * - read rows with the offset rows, 200 samples at five corners and 40 at ss -40 °C
-     - 240
+   * - read rows with the offset rows, 200 samples at five corners, 40 at ss -40 °C and five without mismatch
+     - 245
      - 32
-     - not built (step 7)
-   * - faults half_sense_read0 and half_sense_read1
-     - 400
+     - about 47, 9.8 to 13.8 s a sample
+   * - faults half_sense_read0 and half_sense_read1, and the two offset faults now on the read bench
+     - 480
      - 53
-     - not built (step 7)
+     - about 95
    * - array standby, correlation, column access
      - 10
      - 8
@@ -116,3 +116,11 @@ Earlier steps
 -------------
 
 ``.ci/run`` on a clean clone of commit 814c24f took 75 s in all and 4 core-minutes, with ``pr9t`` alone. Steps 3 to 5 added three cells, the pair's spread row, the write through the extracted row driver and the offset rows. The write search through the driver costs about 70 s a run, 11 core-minutes for its 9 runs, and the write at the rails about 8 s a run for the boost and gate-voltage rows. ``.ci/run`` on a clean clone of commit 0ba273f took 17 min 11 s and 51 core-minutes, and on a clean clone of commit 4ca523e 18 min 21 s, with pytest 70 s, spec 224 s and faults 788 s.
+
+The read bench
+--------------
+
+A read sample runs four reads, ten decisions of the offset search and two short runs for the dynamic range in one ngspice process. Copies of one run folder of each kind from ``signoff run``, run alone with ``/usr/bin/time``, took 9.8 s of processor time at ff, 10.9 s at tt and 13.8 s at ss -40 °C. That is above the 8 s planned. What brought it down from the first deck's 12.4 s at tt with the schematic replica was ngspice's KLU solver (2.4 times faster on the extracted column) and first guesses for the drivers' inner nodes, which spare each operating point dynamic gmin stepping and cut its iterations from 181 to 43. A decision runs only to the time at which the slowest read's winning latch node had driven its buffer through half the supply, with SEN 1.35 ns earlier than in the reads, and each read after the first stops 0.6 ns after the latest valid DOUT. Judging the decisions there rather than at DOUT, and stopping the first read at 2.6 ns rather than 4 ns past tick 1, took a tt sample from 15.1 to 11.6 s with both runs side by side on a loaded machine, with the same figures. The per-sample costs above are of the deck before that change.
+
+The rows run 245 samples and the four faults that use the read bench 480, about 142 core-minutes at the measured costs. The two offset faults plant the same halved sides as the two read faults, on the ss -40 °C offset rows.
+

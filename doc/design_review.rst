@@ -251,23 +251,41 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - high
      - SEN falls at tick 3. MDR is sized again on the extracted column's load, between the access time at ss 125 °C and the window at ff -40 °C.
      - the read window study and ``jabtile size pr9t`` on the column's load (step 6); the read bench at ss 125 °C and -40 °C, ``read_access`` and ``pattern`` (steps 7 to 9)
-     - MDR is sized again on the extracted column's load, to W 0.30 um and L 0.50 um (``doc/sizing.rst``), where the window at ss, 125 °C opens at 256 ps and DOUT follows at 1688 ps. The swing, access and pattern rows stay open for steps 7 to 9, and at ss, -40 °C the latch itself nears 2 ns once ISO falls after about 240 ps (``doc/read_study.rst``).
+     - MDR is sized again on the extracted column's load, to W 0.30 um and L 0.50 um (``doc/sizing.rst``), where the window at ss, 125 °C opens at 256 ps and DOUT follows at 1688 ps. The swing, access and pattern rows stay open for steps 7 to 9, and at ss, -40 °C the latch itself nears 2 ns once ISO falls after about 240 ps (``doc/read_study.rst``). The read bench now runs with ISO and SAE from the extracted replica. ``column_access`` holds at ss 125 °C (at most 1.94 ns over 40 samples) and ``column_access_cold`` misses at ss -40 °C (2.03 to 2.38 ns), so ``array8x8:spec:column_access_cold`` stays open (row 36).
    * - 32
      - One offset sample costs 6 to 9 core-seconds and a read sample 13 to 18, so the offset rows, the read rows and their four faults with the rest came to about 300 core-minutes against 180.
      - high
      - Every ngspice run takes one thread. The two offset faults fail the ss -40 °C rows, 40 samples at one corner. The read bench prints the offset, so the offset rows move into it and the offset bench leaves CI. Reads end after their decision, and measured one-thread figures go into ``doc/budget.rst`` before each step lands.
      - the stage times of ``.ci/run`` and ``doc/budget.rst``; ``tests/test_threads.py`` for the thread setting
-     - partly met in this step: one thread a run, and the offset faults on the ss -40 °C rows, which halves the faults stage (``doc/budget.rst``). The offset rows move into the read bench in step 7.
+     - partly met. The read bench prints the offset and the offset bench has left CI. Reads end 0.6 ns after the latest valid DOUT and the offset search uses ten decisions on shortened transients. A read sample costs 9.8 to 13.8 core-seconds at one thread, above the 8 planned (``doc/budget.rst``).
    * - 33
      - Only about 11 % of the bitline's move after ISO falls reaches the held gates, so a swing taken between the bitlines at SAE counts a divergence that the latch never sees, 10 to 35 mV too lenient against a 50 mV guard.
      - high
      - The swing and the sampled common mode are taken at ISO's fall, and the offset is found with the bitlines held through the same ISO and SAE edges. The drawing at the column pitch also brings the share down to about 0.5 % (row 29).
      - a test of the read analysis with bitlines that diverge after ISO, which must return the value at ISO, and both ``bitline_swing`` rows (step 7)
-     - open, ``array8x8:spec:bitline_swing_read0`` and ``_read1``
+     - met. ``tests/test_read_analysis.py`` holds the value at ISO's fall, and ``bitline_swing_read0`` and ``_read1`` hold at 91.1 and 70.8 mV, both at fs (``doc/read_bench.rst``).
    * - 34
      - The array's standby current is mostly the periphery's (a row driver 0.91 nA and a sense amplifier 0.23 nA at tt 25 °C, against 37 pA a cell), so MAD at twice AC1 moves the array by about 2.5 %, inside the 10 % of ``array_spread``, and the planted fault would go uncaught.
      - medium
      - The array bench prints the cells' and the periphery's current apart. The array fault first runs with the cell fault's own patch and stays a listed miss with its figure if uncaught. The periphery's standby current is cut toward the cells' own.
      - ``wide_balancer_array`` and the array bench's two currents (step 8)
      - open, ``jabtile:fault:wide_balancer_array``. The amplifier at the pitch draws 205.8 pA from VDD at tt 25 °C in standby with DOUT at 0 and 205.9 pA with DOUT at 1, and the first mirrored drawing 206.6 pA (``benches/studies/sense_amp_leak.sp`` on the extractions of commits 32959cf and 141af54).
+   * - 35
+     - The replica sized on its schematic put ISO inside the read window at every corner, but the drawn replica dropped ISO about 200 ps later at tt. RSEL carries 12 fF of wiring behind 0.4 kohm on SEN_N, and the replica line 8.7 fF, which the schematic lacks.
+     - high
+     - The replica is sized again on its own extraction, with wider select inverters, replica devices and detector, and CLINE at its least size.
+     - the read bench's rows with ISO and SAE from the extracted replica, at five corners and at ss -40 °C
+     - met. ISO falls 396, 422, 177 and 268 ps after the selected VVSS at ss -40 °C, ss 125 °C, ff -40 °C and tt without mismatch, inside the windows of ``doc/read_study.rst`` (``doc/sizing.rst``)
+   * - 36
+     - At ss -40 °C the column's access passes 2 ns. Both latch nodes rise together to the NMOS load's threshold, about 0.5 V when cold, before the latch regenerates, and XF_N falls 690 ps after XF passes half the supply.
+     - high
+     - The tail is doubled to 2.0 um a side, which gains about 230 ps without mismatch. The latch's regeneration when cold still needs a faster design.
+     - ``column_access_cold`` over 40 samples
+     - open, ``array8x8:spec:column_access_cold``, 2.03 to 2.38 ns
+   * - 37
+     - The read bench stands in the array's other seven columns on the selected VVSS with their capacitance only. Their read and reference devices, two a column, also draw current from VVSS through the row driver, and one column's two already cost about 9 % of the read current against an ideal VVSS at tt (``tests/test_read_analysis.py``, 17.4 against 19.2 uA before the row driver was put into its ``.op``).
+     - medium
+     - The array's read bench, with all eight columns on one row driver, measures the droop.
+     - ``read_access`` and ``pattern`` on ``array8x8`` (steps 8 and 9)
+     - open, ``array8x8:spec:read_access``
 

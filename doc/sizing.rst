@@ -750,8 +750,8 @@ The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The fi
      - 1.0 x 0.50
      - long, for its mismatch
    * - tail TAIL
-     - 1.0 x 0.13 a side
-     - one device in each half of the layout
+     - 2.0 x 0.13 a side
+     - one device in each half of the layout, 1.0 um until the read bench
    * - SAE inverter SAE_P, SAE_N
      - 0.5 x 0.13 and 0.3 x 0.13 a side
      - drives SAE_N to the tail and the resets
@@ -930,3 +930,77 @@ On the schematic the kick at SAE and the hold share are zero, so on that drawing
 The kick at SAE comes after the sample and does not disturb the decision in progress. The hold share matters to the column. RBL keeps charging for one buffer delay after ISO falls, by up to 0.7 V at ff according to the sense timing of the architecture. On the first mirrored drawing about 11 % of that reached the held gate, and on the drawing at the pitch about 0.5 % does, so the latch decides on what the bitlines held at ISO's fall. The column's read bench, which moves the bitlines after ISO, is where what is left shows.
 
 When SAE turns the tail on, TAIL rises to about 1 V and lifts the held gates through the pair's gate capacitance, both by about the same amount. The figures of this paragraph are of the first mirrored drawing. At ss, -40 °C with the inputs sampled at 0.3 V and equal, the gates start at 0.07 V after ISO and reach 0.36 V 0.4 ns after SAE and 0.40 V after 0.7 ns, while the balanced latch is still deciding. That is close to where the pair stops conducting, and the latch decides more slowly there. These levels are from the deck of ``signoff sim signoff/array8x8.toml offset --corner ss --at temp=-40 --at cm=0.3 --samples 0`` on commit 3c2ca52, run once to 2 ns with ``v(xdut.inr)`` printed. The bench accepts a slow decision inside the search but requires a clear one at both ends of the range. The sampled levels of the column should stay at or below 0.3 V for this reason.
+
+Replica column
+--------------
+
+``replica`` gives the eight columns ISO and SAE. SEN raises the replica's own read select RSEL through two inverters, ARM and SELECT, and releases RESET, which held the replica line RBLR at VSS. Two always-on replica devices with their gates on VSS and their sources on RSEL charge RBLR. The line runs the column's full height on RBL's lane and carries eight read devices that stay off at the rows' MDR places, so it has RBL's wire and drains (8.7 fF of wiring against RBL's 7.8 fF on the extractions). The detector inverter DETECT drops ISO once RBLR passes its threshold, and three inverters raise SAE for the eight tails. CLINE is a trim capacitor on the line, left at its least size.
+
+.. list-table:: Devices of ``replica`` (W x L in um)
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Note
+   * - REPLICA_A, REPLICA_B
+     - 1.40 x 0.50
+     - MDR's length, so that the line follows the read device over corners
+   * - LOAD0 to LOAD7
+     - MDR, 0.30 x 0.50
+     - gates on VDD, sources on VSS
+   * - ARM, SELECT
+     - N 0.5 / P 1.0, N 1.0 / P 2.0 in 2 fingers
+     - RSEL carries 12 fF of wiring
+   * - DETECT
+     - N 3.0 in 2 fingers / P 0.5
+     - a strong pull-down and a weak pull-up put the threshold low
+   * - DRIVE1, DRIVE2, DRIVE3
+     - P 1.5 / N 0.3, N 2.0 / P 1.0, P 8.0 in 4 fingers / N 1.0
+     - skewed toward SAE's rising edge
+   * - CLINE, RESET
+     - 0.15 x 0.13, N 0.3 x 0.13
+     -
+
+We sized it in two passes. The first used the replica's schematic beside the extracted column, row driver and amplifier, with the other seven columns' load on ISO, SAE and VVSS (``benches/studies/column_load.sp``). A line of two MDR-sized devices and a CLINE of 0.6 x 0.5 um put ISO inside the read study's window at all four corners (variant E of ``doc/replica_sweep.rst``). The first extraction of the drawn replica then dropped ISO about 200 ps later at tt. RSEL rose 160 ps after the schematic's, behind 12 fF of wiring and 0.4 kohm on SEN_N, and the line's own wire slowed RBLR. The second pass sized the cell on its own extraction, with ``signoff extract`` after each change. We widened the select inverters and the buffer, cut CLINE to its least size and widened the replica devices from 0.65 to 0.9 and then 1.4 um with DETECT_N at 3.0 um. The table gives ISO's fall after the selected VVSS at 50 % on the last of these, without mismatch, against the window of ``doc/read_study.rst``. The figures are the read bench's (``doc/read_bench.rst``) in the runs without mismatch of ``signoff run signoff/array8x8.toml --only spec``, which the stretch row ``read_dynamic_range`` makes, and of ``signoff sim signoff/array8x8.toml read --corner ss --at temp=-40 --samples 0``, on the sizes of this table.
+
+.. list-table:: ISO's fall with the extracted replica, without mismatch
+   :header-rows: 1
+
+   * - Corner
+     - ISO (ps)
+     - Window (ps)
+     - Least differential (mV)
+     - Highest common mode (mV)
+     - Access (ns)
+   * - ss, -40 °C
+     - 396
+     - 188 to 446
+     - 132.0
+     - 189.2
+     - 2.164
+   * - ss, 125 °C
+     - 422
+     - 256 to 600
+     - 103.4
+     - 149.7
+     - 1.871
+   * - ff, -40 °C
+     - 177
+     - 92 to 213
+     - 135.0
+     - 187.2
+     - 0.738
+   * - tt
+     - 268
+     - 147 to 345
+     - 118.7
+     - 167.0
+     - 1.147
+
+The replica tracks the read over temperature at ss, where ISO moves by 26 ps between -40 and 125 °C, and the window's middle by 111 ps. It lands late in the cold window and early in the hot one, which leaves the least differential at ss 125 °C. ``doc/replica_sweep.rst`` keeps the first pass, on the replica's schematic, and its last variant ``chosen`` shows the present sizes there, where ISO falls far earlier than on the extraction.
+
+Tail at 2 um
+------------
+
+With the replica's timing the latch set the column's access at ss, -40 °C. XF took 250 ps to pass half the supply after the tail turned on and XF_N another 690 ps, since both latch nodes rise together until the NMOS load's threshold, about 0.5 V when cold, before the latch regenerates. Doubling both tail devices to 2.0 um brought DOUT at ss, -40 °C from 2.17 to 1.94 ns after the selected VVSS without mismatch and from 2.34 to 1.99 ns on mismatch sample 3, with the schematic replica of the first pass. The pair, the load and the mirror are unchanged, and ``sense_amp`` and ``column8`` stay clean in DRC and LVS at the wider tail.
+

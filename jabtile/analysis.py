@@ -1,4 +1,4 @@
-"""Figures that the benches leave to Python, starting with the largest-square hold SNM."""
+"""Figures that the benches leave to Python: the largest-square SNM and the read bench's margins."""
 
 import argparse
 import math
@@ -119,13 +119,166 @@ def butterflies(path):
     return results
 
 
+# read bench
+
+READS = ("11", "10", "01", "00")
+READ_COLUMNS = {"iso": "v(iso)", "rbl": "v(xcol.rbl)", "ref": "v(xcol.ref)", "select": "v(vvss7)",
+                "dout": "v(dout)", "sae": "v(sae)"}
+# DOUT must end this close to the rail of the value read
+DOUT_RAIL_FRACTION = 0.1
+
+
+def _keyed(path, keys):
+    """The lines of a small `key value ...` file written by the read bench's echo, as (key, fields)."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    for fields in lines:
+        if fields[0] not in keys:
+            raise ValueError(f"{path}: unknown line {' '.join(fields)!r}")
+    return lines
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def crossing(time, values, level, rising, last=False, after=None, what="the waveform"):
+    """Time at which `values` crosses `level` going up (rising) or down, interpolated; the first or the last."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    above = values >= level
+    steps = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    if after is not None:
+        steps = steps[time[steps + 1] > after]
+    if not len(steps):
+        raise ValueError(f"{what} never {'rises' if rising else 'falls'} through {level:g} V")
+    i = steps[-1] if last else steps[0]
+    return float(time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i]))
+
+
+def at_time(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def sampled_read(columns, supply, value):
+    """One read's levels at ISO's fall and its access time from the selected VVSS at 50 % to valid DOUT."""
+    missing = [name for name in READ_COLUMNS.values() if name not in columns]
+    if missing:
+        raise ValueError(f"the read has no column {', '.join(missing)}")
+    time = next(iter(columns.values()))
+    wave = {key: columns[name] for key, name in READ_COLUMNS.items()}
+    half = 0.5 * supply
+    iso = crossing(time, wave["iso"], half, rising=False, what="ISO")
+    rbl, ref = at_time(time, wave["rbl"], iso), at_time(time, wave["ref"], iso)
+    end = float(wave["dout"][-1])
+    if (value == 1 and end < (1 - DOUT_RAIL_FRACTION) * supply) or (value == 0 and end > DOUT_RAIL_FRACTION * supply):
+        raise ValueError(f"reading {value} left DOUT at {end:.3f} V")
+    select = crossing(time, wave["select"], half, rising=True, what="the selected VVSS")
+    valid = crossing(time, wave["dout"], half, rising=bool(value), last=True, what="DOUT")
+    return {"iso_s": iso - select, "rbl": rbl, "ref": ref, "differential": rbl - ref if value else ref - rbl,
+            "common_mode": 0.5 * (rbl + ref), "access_s": valid - select}
+
+
+def search_offset(lines, where="the search"):
+    """The offset RBL - REF from the bench's search: both ends decided and opposite, then a bisection."""
+    steps = []
+    for fields in lines:
+        if fields[0] != "step":
+            continue
+        if len(fields) != 4 or fields[2] not in ("0", "1") or fields[3] not in ("0", "1"):
+            raise ValueError(f"{where}: garbled step {' '.join(fields)!r}")
+        steps.append((_number(fields[1], where), fields[2] == "1", fields[3] == "1"))
+    if len(steps) < 3:
+        raise ValueError(f"{where} holds {len(steps)} steps; it needs both ends and a bisection")
+    (low, low_decided, low_above), (high, high_decided, high_above) = steps[:2]
+    if not (low_decided and high_decided):
+        raise ValueError(f"{where}: the latch did not decide at an end of the search")
+    if low >= high or low_above or not high_above:
+        raise ValueError(f"{where}: the ends do not bracket the offset")
+    for diff, _, above in steps[2:]:
+        if not math.isclose(diff, 0.5 * (low + high), rel_tol=1e-4, abs_tol=1e-7):
+            raise ValueError(f"{where}: step at {diff:g} V is not the middle of {low:g} to {high:g} V")
+        if above:
+            high = diff
+        else:
+            low = diff
+    return 0.5 * (low + high)
+
+
+def read_currents(lines, where="the currents"):
+    found = {}
+    for fields in lines:
+        if fields[0] == "current":
+            if len(fields) != 3 or fields[1] not in ("10", "01"):
+                raise ValueError(f"{where}: garbled line {' '.join(fields)!r}")
+            found[fields[1]] = _number(fields[2], where)
+    if set(found) != {"10", "01"}:
+        raise ValueError(f"{where} lacks the read current or the leakage")
+    read, leakage = found["10"], -found["01"]
+    if read <= 0:
+        raise ValueError(f"{where}: the read current {read:g} A does not flow from the selected cell into RBL")
+    return read, leakage
+
+
+def read_figures(folder):
+    """Every figure of one run of benches/read.sp, from the files it wrote in `folder`."""
+    folder = Path(folder)
+    meta = dict((fields[0], fields[1:]) for fields in _keyed(folder / "read_meta.txt", ("supply", "read_start")))
+    if "supply" not in meta or len(meta["supply"]) != 1:
+        raise ValueError(f"{folder / 'read_meta.txt'} gives no supply")
+    supply = _number(meta["supply"][0], "the supply")
+    reads = {case: sampled_read(read_columns(folder / f"read_{case}.txt"), supply, int(case[0])) for case in READS}
+    offset = search_offset(_keyed(folder / "search.txt", ("level", "observe", "step")), str(folder / "search.txt"))
+    read, leakage = read_currents(_keyed(folder / "currents.txt", ("level", "current")), str(folder / "currents.txt"))
+    figures = {
+        "margin0_mv": 1000 * min(reads[c]["differential"] + offset for c in ("01", "00")),
+        "margin1_mv": 1000 * min(reads[c]["differential"] - offset for c in ("11", "10")),
+        "offset_mv": 1000 * offset,
+        "offset_neg_mv": -1000 * offset,
+        "common_mode_mv": 1000 * max(r["common_mode"] for r in reads.values()),
+        "access_ns": 1e9 * max(r["access_s"] for r in reads.values()),
+        "read_current_ua": 1e6 * read,
+    }
+    # When cold, the seven cells' leakage can be smaller than what else flows onto RBL, and RBL then
+    # gains current with them at 1. The ratio has no meaning there, so neither figure is given.
+    if leakage > 0:
+        figures["dynamic_range"] = read / leakage
+        figures["leakage_pa"] = 1e12 * leakage
+    for case, found in reads.items():
+        figures[f"differential_{case}_mv"] = 1000 * found["differential"]
+        figures[f"common_mode_{case}_mv"] = 1000 * found["common_mode"]
+        figures[f"access_{case}_ns"] = 1e9 * found["access_s"]
+        figures[f"iso_{case}_ps"] = 1e12 * found["iso_s"]
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jabtile.analysis")
     commands = parser.add_subparsers(dest="command", required=True)
     square = commands.add_parser("snm", help="print the largest square in mV for each butterfly in wrdata files")
     square.add_argument("--figure", default="hold_mv", help="name the values are printed under (default hold_mv)")
     square.add_argument("files", nargs="+")
+    margins = commands.add_parser("read", help="print the read bench's figures from the files of one run")
+    margins.add_argument("folder")
     args = parser.parse_args(argv)
+
+    if args.command == "read":
+        try:
+            figures = read_figures(args.folder)
+        except ValueError as error:
+            print(f"error: {error}")
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
 
     try:
         if not re.fullmatch(r"[a-z][a-z0-9_]*", args.figure):

@@ -58,7 +58,7 @@ def _pair(args):
     print(f"wrote {prims.write_gds(drawn, args.o)}")
 
 
-CELLS = ("pr9t", "sense_amp", "column8")
+CELLS = ("pr9t", "sense_amp", "column8", "replica")
 
 
 def _cell(args):
@@ -71,6 +71,9 @@ def _cell(args):
     if args.name == "column8":
         from .cells import column8
         drawn = column8.draw()
+    elif args.name == "replica":
+        from .cells import replica
+        drawn = replica.draw()
     elif args.name == "sense_amp":
         from .cells import sense_amp
         drawn = sense_amp.draw()

@@ -8,14 +8,14 @@ from . import sizes
 
 TEMPLATES = Path(__file__).with_name("templates")
 OUT = Path("build") / "netlists"
-CELLS = ("pr9t", "pr9t_wide", "pr9t2", "rowdrv", "sense_amp", "column8", "column8_pair")
+CELLS = ("pr9t", "pr9t_wide", "pr9t2", "rowdrv", "sense_amp", "column8", "column8_pair", "replica")
 
 # cells drawn from another cell's template with sizes of their own
 TEMPLATE_OF = {"pr9t_wide": "pr9t"}
 # cells drawn from another cell's sizes table
 SIZES_OF = {"pr9t2": "pr9t", "column8_pair": "column8"}
 # devices that a cell takes from another cell's table
-BORROWED = {"column8": ("pr9t", ("MDR",))}
+BORROWED = {"column8": ("pr9t", ("MDR",)), "replica": ("pr9t", ("MDR",))}
 
 
 def render(cell, size_of=None):

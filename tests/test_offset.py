@@ -42,37 +42,12 @@ def test_both_signs_are_found(shifted):
     assert minus == pytest.approx(50, abs=2)
 
 
-def test_each_row_takes_the_worse_sign_in_either_order():
-    """With RBL 50 mV high or low and two mismatch samples, each row's worst is at the opposite shift."""
-    result = subprocess.run(["signoff", "sim", "signoff/array8x8.toml", "offset", "--corner", "tt", "--schematic",
-                             "--samples", "2", "--at", "shift=0.05,-0.05", "--out", "build/test_offset/signs"],
-                            capture_output=True, text=True, timeout=600)
-    rows = {line.split(",")[0]: line for line in result.stdout.splitlines() if line.startswith("row ")}
-    assert "shift=-0.05" in rows["row sense_offset"], result.stdout
-    assert "shift=0.05" in rows["row sense_offset_negated"], result.stdout
-
-
 def test_an_offset_past_the_search_is_an_error():
     text, folder = sim("--at", "shift=0.25", out="build/test_offset/past")
     assert "outside the search" in text
     log = next(folder.glob("spec/offset/*/run.log")).read_text()
     assert "outside the search" in log
     assert "offset_mv =" not in log
-
-
-@pytest.mark.parametrize("printed", ["", "echo offset_mv = 1.5.5\n"])
-def test_a_missing_or_garbled_offset_fails(tmp_path, printed):
-    for part in ("benches", "signoff", "build/netlists"):
-        shutil.copytree(part, tmp_path / part)
-    deck = tmp_path / "benches" / "offset.sp"
-    text = deck.read_text()
-    assert "echo offset_mv = $&offset\n" in text
-    deck.write_text(text.replace("echo offset_mv = $&offset\n", printed))
-    result = subprocess.run(["signoff", "sim", "signoff/array8x8.toml", "offset", "--corner", "tt", "--schematic",
-                             "--samples", "2", "--out", "build/test_offset"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=600)
-    line = next(line for line in result.stdout.splitlines() if line.startswith("row sense_offset,"))
-    assert "not measured" in line, result.stdout
 
 
 # sg13_lv_pmos oxide, from the kit's toxo of 1.9704 nm

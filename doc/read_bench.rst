@@ -1,0 +1,111 @@
+Read bench
+==========
+
+``benches/read.sp`` reads the extracted ``column8`` as the array will. Row 7, the farthest from the sense amplifier, is selected through the extracted ``rowdrv``, and ISO and SAE come from the extracted ``replica``. signoff runs it with the kit's mismatch models on every device, one sample a run, and ``python3 -m jabtile.analysis read`` turns the files that it writes into figures.
+
+Timing
+------
+
+The deck follows the read cycle of the architecture. PRE falls at tick 0 (0.3 ns) and RD and SEN rise together at tick 1 (1.55 ns), with edges of 40 ps. RD raises the selected VVSS through the row driver. SEN raises the replica's own read select, the replica line charges, and its detector drops ISO for the eight columns and then raises SAE through the buffer. SEN would fall at tick 3, after every read has ended, so the deck never reaches it.
+
+The other seven columns of the array load ISO, SAE and the selected VVSS. The deck stands them in with capacitors of 16.8 fF, 62.4 fF and 19.2 fF, seven times what ``benches/studies/column_load.sp`` measures on one extracted column at tt. Their read currents do not load VVSS in the bench.
+
+One run
+-------
+
+A run makes four reads, then finds the sample's offset, then takes two currents for the dynamic range.
+
+1. Reads of 1 and of 0 with the seven other cells at 1 and at 0. Each read sets the cells through ``.ic`` and starts with DOUT at the other value, so that the read gives it an edge. The first read runs 2.6 ns past tick 1, and each later one stops 0.6 ns after the latest valid DOUT so far. A read whose DOUT has not reached its rail by then runs again to 4 ns past tick 1, and one that still leaves DOUT away from the value read stops the run with an error.
+2. The offset. RBL and REF are held through switches of 1 ohm from sources at the mean sampled common mode of the four reads, symmetric about it. No row is selected, and SEN rises 1.35 ns earlier, so that the replica fires the same ISO and SAE edges on a shorter transient. Both ends of plus and minus 0.2 V must give clear and opposite decisions, with the latch nodes a quarter of the supply apart, or the run stops. Eight bisection steps follow, each judged by which latch node is higher, and the offset is the middle of the last bracket, to 0.8 mV. The latch is judged at the time at which the slowest read's winning latch node had driven its buffer through half the supply.
+3. The currents. RBL is held at its level at ISO's fall in the first read, PRE is low and the selected VVSS is at VDD from the start. The current into RBL with the selected cell at 1 and the others at 0 is the read current, and the current out of RBL with the selected cell at 0 and the others at 1 is the leakage of the seven unselected cells, with everything else that leaks off RBL. When cold, what else flows onto RBL can outweigh the seven cells' leakage, and RBL then gains current with them at 1. A run gives no dynamic range there, which happened in 5 of 40 samples at fs -40 °C in a trial run, a corner that no row uses.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``read.margin0_mv``
+     - REF less RBL at ISO's fall plus the offset, the worse of the two patterns
+   * - ``read.margin1_mv``
+     - RBL less REF at ISO's fall less the offset, the worse of the two patterns
+   * - ``read.offset_mv``, ``read.offset_neg_mv``
+     - RBL less REF at which the latch turns, and its negation
+   * - ``read.common_mode_mv``
+     - the highest mean of RBL and REF at ISO's fall over the four reads
+   * - ``read.access_ns``
+     - the selected VVSS at 50 % to the last crossing of DOUT through half the supply toward the value read, the latest of the four reads
+   * - ``read.dynamic_range``
+     - the read current over the leakage
+   * - ``read.differential_CASE_mv``, ``read.common_mode_CASE_mv``, ``read.access_CASE_ns``
+     - each read's own figures, CASE being the value read and the others' value
+
+An offset above zero means that RBL must stand that far above REF to read 1. It therefore counts against read 1 and for read 0, and a negative offset the other way round. The swing and the common mode are taken at ISO's fall, where the latch samples. About 0.5 % of the bitlines' later motion reaches the held gates on this drawing (``doc/sizing.rst``).
+
+Solver settings
+---------------
+
+The deck uses ngspice's KLU solver. On a tt read with the replica's first schematic it gave the same iterations and the same levels to the last printed digit as the default solver, in 1.08 s of processor time against 2.56 s. The kit's start-up file leaves KLU off, with a note that it does not yet work for every simulation, so ``tests/test_read_analysis.py`` holds one run of the bench to ngspice's own measures and to a separate ``.op``. The deck also gives the row driver's, the replica's and the amplifier's inner nodes their standby levels as ``.nodeset``. Without them every operating point needed dynamic gmin stepping and about four times the iterations.
+
+Results
+-------
+
+The rows below come from ``signoff run signoff/array8x8.toml --only lock,drc,lvs,pex,spec`` on the tree of this step, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+   * - ``bitline_swing_read0``
+     - at least 50 mV
+     - 91.1 mV
+     - fs
+   * - ``bitline_swing_read1``
+     - at least 50 mV
+     - 70.8 mV
+     - fs
+   * - ``bitline_swing_read0_cold``, ``_read1_cold``
+     - at least 50 mV
+     - 116.1 and 101.8 mV
+     - ss -40 °C
+   * - ``sampled_common_mode_cold``, ``_fast``
+     - at most 300 mV
+     - 207.4 and 199.6 mV
+     - ss -40 °C, ff
+   * - ``column_access``
+     - at most 2 ns
+     - 1.94 ns
+     - ss
+   * - ``column_access_cold``
+     - at most 2 ns
+     - 2.38 ns, missed
+     - ss -40 °C
+   * - ``sense_offset``, ``_negated``
+     - at most 40 mV
+     - 24.6 and 17.4 mV
+     - ff
+   * - ``sense_offset_cold``, ``_cold_negated``
+     - at most 40 mV
+     - 16.0 and 11.9 mV
+     - ss -40 °C
+   * - ``read_dynamic_range`` (stretch, without mismatch)
+     - at least 1000
+     - 20672
+     - sf
+
+Every sample at ss -40 °C gives DOUT later than 2 ns, from 2.03 to 2.38 ns, and ``column_access_cold`` stays open in ``signoff/pending``. The latch sets that time (``doc/sizing.rst``, section "Tail at 2 um"). The dynamic range is least at sf, where the unselected cells' leakage at RBL's level is largest.
+
+Faults
+------
+
+``half_sense_read0`` and ``half_sense_read1`` halve the REF side and the RBL side of the input pair, in layout and schematic, and must fail their own swing rows. Neither does. In a run of the faults that was stopped before it ended, the halved side moved the mean offset by about 10 to 16 mV at tt and at ss 125 °C, against the 80 mV that the architecture expected, and the swing rows kept 67 to 93 mV at those corners. The same halves moved it by about 36 to 40 mV at ss -40 °C, which the locked rows do not run, and there ``half_sense_offset_left`` and ``_right`` are caught by the offset rows at 58.6 and 59.2 mV against 40. Both read faults stay in ``signoff/pending`` as listed misses.
+
+Checks of the figures
+---------------------
+
+``tests/test_read_analysis.py`` checks the analysis on drawn waveforms, with bitlines that keep diverging after ISO falls, worse patterns in both orders, DOUT ending just inside and just outside 10 % of a rail, searches that do not hold and missing or garbled files. It also runs the deck once at tt on the extracted cells. The differential of each read must agree with ngspice's own ``meas`` at ISO's fall within 0.5 mV, the margins with the differential and the offset read off the search by hand, and the read current and the leakage with a separate ``.op`` of the extracted column with RBL held at the same level.
