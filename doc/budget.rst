@@ -124,3 +124,5 @@ A read sample runs four reads, ten decisions of the offset search and two short 
 
 The rows run 245 samples and the four faults that use the read bench 480, about 142 core-minutes at the measured costs. The two offset faults plant the same halved sides as the two read faults, on the ss -40 °C offset rows.
 
+The ``.ci/run`` of commit e1c04cb on a clean clone of an 8-core machine took 45 min 50 s and 158.9 core-minutes (9370 s of user time and 161 s of system time, from ``/usr/bin/time``), with pytest 152 s, spec 474 s and faults 2096 s of wall time. It stays under 180 core-minutes, with little to spare.
+

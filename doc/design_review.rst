@@ -263,7 +263,7 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - high
      - The swing and the sampled common mode are taken at ISO's fall, and the offset is found with the bitlines held through the same ISO and SAE edges. The drawing at the column pitch also brings the share down to about 0.5 % (row 29).
      - a test of the read analysis with bitlines that diverge after ISO, which must return the value at ISO, and both ``bitline_swing`` rows (step 7)
-     - met. ``tests/test_read_analysis.py`` holds the value at ISO's fall, and ``bitline_swing_read0`` and ``_read1`` hold at 91.1 and 70.8 mV, both at fs (``doc/read_bench.rst``).
+     - met. ``tests/test_read_analysis.py`` holds the value at ISO's fall, and ``bitline_swing_read0`` and ``_read1`` hold at 91.0 and 71.1 mV, both at fs, in the ``.ci/run`` of commit e1c04cb (``doc/read_bench.rst``).
    * - 34
      - The array's standby current is mostly the periphery's (a row driver 0.91 nA and a sense amplifier 0.23 nA at tt 25 °C, against 37 pA a cell), so MAD at twice AC1 moves the array by about 2.5 %, inside the 10 % of ``array_spread``, and the planted fault would go uncaught.
      - medium

@@ -52,7 +52,7 @@ The deck uses ngspice's KLU solver. On a tt read with the replica's first schema
 Results
 -------
 
-The rows below come from ``signoff run signoff/array8x8.toml --only lock,drc,lvs,pex,spec`` on the tree of this step, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
+The rows below come from the ``.ci/run`` of commit e1c04cb on a clean clone, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
 
 .. list-table::
    :header-rows: 1
@@ -63,19 +63,19 @@ The rows below come from ``signoff run signoff/array8x8.toml --only lock,drc,lvs
      - Worst at
    * - ``bitline_swing_read0``
      - at least 50 mV
-     - 91.1 mV
+     - 91.0 mV
      - fs
    * - ``bitline_swing_read1``
      - at least 50 mV
-     - 70.8 mV
+     - 71.1 mV
      - fs
    * - ``bitline_swing_read0_cold``, ``_read1_cold``
      - at least 50 mV
-     - 116.1 and 101.8 mV
+     - 115.8 and 101.9 mV
      - ss -40 °C
    * - ``sampled_common_mode_cold``, ``_fast``
      - at most 300 mV
-     - 207.4 and 199.6 mV
+     - 207.3 and 199.5 mV
      - ss -40 °C, ff
    * - ``column_access``
      - at most 2 ns
@@ -87,15 +87,15 @@ The rows below come from ``signoff run signoff/array8x8.toml --only lock,drc,lvs
      - ss -40 °C
    * - ``sense_offset``, ``_negated``
      - at most 40 mV
-     - 24.6 and 17.4 mV
+     - 24.5 and 19.1 mV
      - ff
    * - ``sense_offset_cold``, ``_cold_negated``
      - at most 40 mV
-     - 16.0 and 11.9 mV
+     - 15.9 and 11.9 mV
      - ss -40 °C
    * - ``read_dynamic_range`` (stretch, without mismatch)
      - at least 1000
-     - 20672
+     - 20765
      - sf
 
 Every sample at ss -40 °C gives DOUT later than 2 ns, from 2.03 to 2.38 ns, and ``column_access_cold`` stays open in ``signoff/pending``. The latch sets that time (``doc/sizing.rst``, section "Tail at 2 um"). The dynamic range is least at sf, where the unselected cells' leakage at RBL's level is largest.
