@@ -121,6 +121,15 @@ def draw_and_write(draw, out):
     return 0
 
 
+def cell_main(name, draw, argv=None):
+    """`python3 -m jabtile.cells.NAME` for a cell that takes no arguments: writes build/NAME.gds."""
+    args = sys.argv[1:] if argv is None else argv
+    if args:
+        print(f"{name}: takes no arguments, not {' '.join(args)}", file=sys.stderr)
+        return 2
+    return draw_and_write(draw, Path("build") / f"{name}.gds")
+
+
 def write_gds(drawn, out):
     """Write to a temporary file first, so that a failure leaves nothing at `out`."""
     out = Path(out)

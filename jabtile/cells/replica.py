@@ -2,7 +2,6 @@
 
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -496,11 +495,7 @@ def _netlist(foot, mdr):
 
 def main(argv=None):
     """`python3 -m jabtile.cells.replica` writes build/replica.gds."""
-    args = sys.argv[1:] if argv is None else argv
-    if args:
-        print(f"replica: takes no arguments, not {' '.join(args)}", file=sys.stderr)
-        return 2
-    return prims.draw_and_write(draw, Path("build") / "replica.gds")
+    return prims.cell_main("replica", draw, argv)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -517,11 +516,7 @@ def _netlist(placed, pair_netlist):
 
 def main(argv=None):
     """`python3 -m jabtile.cells.sense_amp` writes build/sense_amp.gds."""
-    args = sys.argv[1:] if argv is None else argv
-    if args:
-        print(f"sense_amp: takes no arguments, not {' '.join(args)}", file=sys.stderr)
-        return 2
-    return prims.draw_and_write(draw, Path("build") / "sense_amp.gds")
+    return prims.cell_main("sense_amp", draw, argv)
 
 
 if __name__ == "__main__":
