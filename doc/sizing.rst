@@ -670,7 +670,7 @@ Row driver
      - supply
      - 
 
-The word line is bootstrapped. When SEL and WR are both high, MP pulls WL to VDD. Three long-channel inverters later, MP is released, and one gate after that the kick inverter lifts the bottom plate of CB from VSS to VDD, which carries WL above VDD. When WR falls, KICK falls first and the NOR then turns MN on, so WL is never pulled low while it is kicked. CB is an NMOS capacitor, gate on WL, source and drain on KICK, chosen over the kit's MIM capacitor because it fits the row pitch on the lower metals. A MOS capacitor is not linear. It ends the kick with only the boost across it and is partly depleted, so we sized it from the simulated boost through the extracted driver and row, not from Cb/(Cb+CL).
+The word line is bootstrapped. When SEL and WR are both high, MP pulls WL to VDD. After the delay of three stacked stages (see Standby current below), MP is released, and one gate after that the kick inverter lifts the bottom plate of CB from VSS to VDD, which carries WL above VDD. When WR falls, KICK falls first and the NOR then turns MN on, so WL is never pulled low while it is kicked. CB is an NMOS capacitor, gate on WL, source and drain on KICK, chosen over the kit's MIM capacitor because it fits the row pitch on the lower metals. A MOS capacitor is not linear. It ends the kick with only the boost across it and is partly depleted, so we sized it from the simulated boost through the extracted driver and row, not from Cb/(Cb+CL).
 
 The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/write_study.rst``) swept CB at W 1.0 um from L 0.25 to 0.50 um at ss and ff, -40 °C, with both row patterns. Only L 0.40 and 0.45 um meet the boost, the write trip and the gate voltage together. L 0.35 um holds 1.122 at ss but only 101 mV of trip margin, shorter ones do not write a 1 at ss, -40 °C at all, and L 0.50 um puts 1.651 V on a gate at ff. We chose L 0.40 um, the middle of the two that pass.
 
@@ -703,6 +703,335 @@ The boost droops during the pulse, by 28 to 46 mV at -40 °C and by 101 to 114 m
 A longer MP does not help. With MP at L 0.20 um the droop at ff, 125 °C with the row at 0 fell only from 100.6 to 93.0 mV on the extracted row and from 318 to 309 mV on the schematic (``signoff sim signoff/array8x8.toml write --corner ff --at temp=125 --at search=0``, with and without ``--schematic``, on copies of commit b5faaa9 with the MP line of ``sizes.toml`` changed). WL falls until MP's subthreshold current has died out, about 0.16 V above VDD at ff, 125 °C, where MP's threshold is lowest. A smaller W/L moves that level only by the logarithm of the ratio. Setting MP's drain junction areas on WL to zero in the extracted netlist of the same run left the droop at 100.8 mV, so the junction plays no part. A gate that follows WL would remove the droop, since MP's gate-source voltage would then be zero.
 
 A word line of sixteen cells, as the next release's tile needs, settles at only 1.045 at ss, -40 °C with this CB (1.079 at the peak), and the cell is not written. The next release starts from that figure and needs a larger CB, checked against 1.65 V at ff (the same CB gives 1.626 V there).
+
+Standby current
+~~~~~~~~~~~~~~~
+
+In standby SEL, WR, PG and RD are low, so every node of the driver rests at a rail or inside an off stack. The supply current is then the channel current of the off devices and the gate tunnelling of the on ones. ``benches/studies/rowdrv_leak.py`` runs ``.op`` on the extracted ``rowdrv`` and on its rendered schematic at the tt, ss and ff corners of the limits file, that is tt at 1.20 V and 25 °C, ss at 1.08 V and 125 °C and ff at 1.32 V and -40 °C. On the schematic it reads every device's PSP currents and gives each device its part of the supply current, the current into those of its terminals that sit on nets above half the supply. The parts must add up to the source's current within 0.1 %, or the study fails.
+
+The first driver drew 854 pA at tt on the extraction. The table gives the largest parts on the schematic, from the study on a copy of commit d2cd502.
+
+.. list-table:: Standby current of the first driver by device, schematic (pA)
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - State
+     - tt
+     - ss, 125 °C
+     - ff, -40 °C
+   * - D2_N
+     - 0.3 / 0.5
+     - on
+     - 94.18
+     - 24.32
+     - 342.86
+   * - MP, KICK_P, VVSS_P, each
+     - 2.0 / 0.13
+     - off
+     - 84.08
+     - 780.37
+     - 45.54
+   * - D1_N, D3_N, each
+     - 0.3 / 0.5
+     - off
+     - 58.25
+     - 650.42
+     - 14.15
+   * - WLPU_P
+     - 1.0 / 0.13
+     - off
+     - 42.04
+     - 390.19
+     - 22.77
+   * - EN_P, D4_P, each
+     - 0.8 / 0.13
+     - off
+     - 35.16
+     - 312.0
+     - 20.04
+   * - MN, KICK_N, VVSS_N, each
+     - 1.0 / 0.13
+     - on
+     - 29.36
+     - 5.59
+     - 135.68
+   * - D1_P, D3_P, each
+     - 0.5 / 0.5
+     - on
+     - 20.13
+     - 6.31
+     - 53.42
+   * - NOR_PA, NOR_PB, each
+     - 1.0 / 0.13
+     - on
+     - 15.59
+     - 5.08
+     - 45.31
+   * - the other 27 devices
+     -
+     -
+     - 143.4
+     - 348.1
+     - 410.9
+   * - all, schematic
+     -
+     -
+     - 878.2
+     - 5068
+     - 1586
+   * - all, extraction
+     -
+     -
+     - 853.8
+     - 5059
+     - 1520
+
+At tt the off devices carry 514 pA and the gates of the on devices 364 pA. Hot at ss the off channels carry 98 % of the current, and cold at ff the gates carry 85 %. An on device's part is almost all gate current, and an off device's almost all channel current. The three long-channel delay inverters took 253 pA at tt, 29 % of the whole, because a long NMOS is a poor choice in this kit both ways. Off, D1_N at L 0.5 um leaks 58 pA where NOR_NA, as wide at L 0.13 um, leaks 4.8 pA, and on, D2_N's large gate tunnels 94 pA. The off PMOS of 2 um width each took 84 pA.
+
+The extraction draws 2.8 % less than the schematic at tt, 0.2 % less at ss and 4.1 % less at ff. That is the kit's ``pre_layout`` switch. The schematic leaves it at 1, where the kit's model gives every gate an overlap about 9 nm longer than at 0, which the extraction sets, and with it more overlap tunnelling, which weighs most at ff. The same study on the schematic with ``pre_layout=0`` added to every device gave 854.9, 5059 and 1520 pA.
+
+The driver now builds its delay from stacks at L 0.13 um. D1 and D3 pull down through three NMOS in series and D2 pulls up through two PMOS, each against one device on the other side, and every device of the chain is W 0.3 um, L 0.13 um. An off stack leaks a small part of one device's current, 1.0 pA for D1's three NMOS at tt against 58 pA for the long D1_N. A switching stack is slow, so the chain keeps its delay without long channels. The other changes only narrow devices whose edges have room, and all of them are in the table. The NAND gates keep their sizes, because RSL shares them and drives the inverter that sets the read's VVSS edge. VVSS_N, VVSS_P, NOR_N and CB are unchanged too.
+
+.. list-table:: Sizes changed in the ``[rowdrv]`` table (W / L in um)
+   :header-rows: 1
+
+   * - Key
+     - Before
+     - After
+     - Devices
+   * - DELAY_N
+     - 0.30 / 0.50
+     - 0.30 / 0.13
+     - stacks of three in D1 and D3, single in D2
+   * - DELAY_P
+     - 0.50 / 0.50
+     - 0.30 / 0.13
+     - stack of two in D2, single in D1 and D3
+   * - EN_N, EN_P
+     - 0.50, 0.80
+     - 0.30, 0.50
+     - EN and D4
+   * - KICK_N, KICK_P
+     - 1.00, 2.00 in two fingers
+     - 0.30, 1.00 in one
+     - KICK
+   * - MP
+     - 2.00 in two fingers
+     - 1.60 in two fingers
+     - MP
+   * - MN
+     - 1.00
+     - 0.30
+     - MN
+   * - NOR_P
+     - 1.00
+     - 0.30
+     - NOR_PA, NOR_PB
+   * - WLPU_N, WLPU_P
+     - 0.50, 1.00
+     - 0.30, 0.30
+     - WLPU
+
+The delay from EN to C3 has two bounds. MP must bring WL to VDD before it is released, which is tightest at ff, and the kick must settle before the last nanosecond of WR, where ``wl_boost`` is measured from 3.25 ns, which is tightest at ss, -40 °C. A stack slows down more than a long inverter when cold at ss. At ff, -40 °C WL now reaches 99 % of VDD 62 ps before MP is released, against 134 ps before, and at ss, -40 °C KICK crosses half the supply at 2.96 ns, against 2.73 ns before. These times are from the decks of the write runs below at ``search = 0``, run again with ``meas`` lines on EN, PU_N, C3, KICK and WL. An earlier attempt, which also had three PMOS in D2 and EN_P at 0.30 um and KICK_P at 0.60 um, kicked at 3.33 ns there, after the window opens, and gave ``wl_boost`` 1.040 at ss, -40 °C (``signoff sim signoff/array8x8.toml write -j 3`` on a copy of commit d2cd502 with those sizes). The stacks and the new links add columns, and ``rowdrv.area_um2`` grows from 115.34 to 120.08 um2.
+
+.. list-table:: Standby current before and after (pA), by stage, schematic, and in all on both netlists
+   :header-rows: 1
+
+   * - Stage
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - delay, D1 to D3
+     - 253.5
+     - 18.2
+     - 1447
+     - 68.7
+     - 479.4
+     - 46.5
+   * - read select, RSL and VVSS
+     - 130.0
+     - 130.0
+     - 808.5
+     - 808.5
+     - 223.3
+     - 223.3
+   * - kick, KCK and KICK
+     - 130.0
+     - 63.8
+     - 808.5
+     - 413.8
+     - 223.3
+     - 86.4
+   * - word line, MP and MN
+     - 113.4
+     - 75.6
+     - 786.0
+     - 625.0
+     - 181.2
+     - 61.7
+   * - EN and D4
+     - 94.2
+     - 57.8
+     - 628.6
+     - 380.0
+     - 146.5
+     - 74.4
+   * - power gates, PGT and WLPU
+     - 70.5
+     - 35.1
+     - 415.0
+     - 122.0
+     - 118.0
+     - 74.6
+   * - NOR, REL and WEN
+     - 86.6
+     - 62.5
+     - 174.8
+     - 166.9
+     - 214.3
+     - 143.2
+   * - all, schematic
+     - 878.2
+     - 443.0
+     - 5068
+     - 2585
+     - 1586
+     - 710.1
+   * - all, extraction
+     - 853.8
+     - 425.2
+     - 5059
+     - 2577
+     - 1520
+     - 661.6
+
+On the extraction at tt the driver now draws 425.2 pA against 853.8 pA, half as much. The "before" figures are from ``python3 benches/studies/rowdrv_leak.py`` on a copy of commit d2cd502 and the "after" figures from the same command on the working tree over that commit, after ``make build/rowdrv.gds build/netlists/rowdrv.spice`` and ``signoff extract signoff/array8x8.toml rowdrv``. The read select is now the largest stage, 130 pA of 443 pA at tt, of which VVSS_P takes 84 pA and VVSS_N 29 pA. It is left as it was, since it sets the read's VVSS edge.
+
+The write rows hold at every point where they run, with about the same margins as before. The "after" figures are from ``signoff sim signoff/array8x8.toml write -j 3`` on the working tree over commit d2cd502 with the change, and the "before" figures from the same command on a copy of that commit. ``benches/write.sp`` was written again by ``benches/write_deck.py``, so that ``write.max_gate_v`` covers the new devices. Each figure is the worse of the row at 0 and the row at 1. The trip margin moves in steps of 8.4 mV, the last bisection step at 1.08 V.
+
+.. list-table:: Write rows before and after the change, through the extracted driver and row
+   :header-rows: 1
+
+   * - Corner
+     - ``wl_boost`` before
+     - after
+     - ``write_gate_voltage`` before (V)
+     - after (V)
+     - ``write_trip`` before (mV)
+     - after (mV)
+   * - tt, -40 °C
+     - 1.1691
+     - 1.1688
+     - 1.4456
+     - 1.4416
+     -
+     -
+   * - tt, 25 °C
+     - 1.1720
+     - 1.1677
+     - 1.4510
+     - 1.4412
+     -
+     -
+   * - tt, 125 °C
+     - 1.1579
+     - 1.1542
+     - 1.4514
+     - 1.4392
+     -
+     -
+   * - ss, -40 °C
+     - 1.1495
+     - 1.1582
+     - 1.2784
+     - 1.2822
+     - 447.19
+     - 447.19
+   * - ss, 25 °C
+     - 1.1557
+     - 1.1579
+     - 1.2849
+     - 1.2823
+     - 497.81
+     - 497.81
+   * - ss, 125 °C
+     - 1.1602
+     - 1.1577
+     - 1.2907
+     - 1.2840
+     - 514.69
+     - 514.69
+   * - ff, -40 °C
+     - 1.1807
+     - 1.1743
+     - 1.6159
+     - 1.5993
+     -
+     -
+   * - ff, 25 °C
+     - 1.1672
+     - 1.1626
+     - 1.6156
+     - 1.5989
+     -
+     -
+   * - ff, 125 °C
+     - 1.1195
+     - 1.1206
+     - 1.6018
+     - 1.5918
+     -
+     -
+   * - sf, -40 °C
+     - 1.1534
+     - 1.1580
+     - 1.2855
+     - 1.2865
+     - 472.50
+     - 472.50
+   * - sf, 25 °C
+     - 1.1587
+     - 1.1572
+     - 1.2917
+     - 1.2871
+     - 480.94
+     - 480.94
+   * - sf, 125 °C
+     - 1.1468
+     - 1.1435
+     - 1.2958
+     - 1.2871
+     - 489.38
+     - 489.38
+   * - fs, -40 °C
+     - 1.1662
+     - 1.1715
+     - 1.2986
+     - 1.2985
+     - 506.25
+     - 506.25
+   * - fs, 25 °C
+     - 1.1723
+     - 1.1716
+     - 1.3041
+     - 1.2979
+     - 506.25
+     - 506.25
+   * - fs, 125 °C
+     - 1.1717
+     - 1.1674
+     - 1.3082
+     - 1.2980
+     - 514.69
+     - 506.25
+
+The lowest ``wl_boost`` is still at ff, 125 °C, now 1.1206. A narrower MP conducts less once WL is above VDD, and the droop there falls from 124.1 to 111.7 mV with the row at 1. The highest gate voltage, at ff, -40 °C with the row at 1, falls from 1.6159 to 1.5993 V, and WL's peak there from 1.615 to 1.598 V. We read that as KICK_P at half its width raising CB's plate more slowly, so that the kick overshoots less. The fault ``half_boost`` still fails ``wl_boost`` on the new driver, at 1.0858 at ff, 125 °C (``signoff sim signoff/array8x8.toml write --at search=0 --at temp=-40,25,125 -j 3`` on a copy with CB at W 0.5 um).
+
+The read bench drives the selected row's VVSS through the extracted driver, and the redrawn cell puts 6.76 fF on VVSS against 6.49 fF, summed from the capacitors on VVSS in ``build/extracted/rowdrv.spice``. Without mismatch the read margins move by less than 0.7 mV and the access time by at most 3 ps. At tt ``read.margin0_mv`` and ``read.margin1_mv`` go from 124.37 and 116.26 mV to 123.90 and 115.71 mV, and at ss, -40 °C from 132.68 and 134.01 mV to 132.12 and 133.35 mV (``signoff sim signoff/array8x8.toml read --corner tt --samples 0``, and ``--corner ss --at temp=-40``, on copies of commit d2cd502 without and with the change). The read rows with mismatch were not run again.
 
 Sense amplifier
 ---------------

@@ -57,7 +57,7 @@ def test_drawn_netlist_equals_the_rendered_schematic(drawn):
     schematic = netlists.render("rowdrv").splitlines()
     assert device_lines(drawn.netlist) == device_lines(schematic)
     assert [line for line in schematic if line.startswith(".subckt")] == [drawn.netlist[0]]
-    assert len(device_lines(drawn.netlist)) == 43
+    assert len(device_lines(drawn.netlist)) == 48
 
 
 def test_the_boost_capacitor_is_an_nmos_with_both_channel_ends_on_kick(drawn):
@@ -138,7 +138,7 @@ def test_the_mirrored_pair_keeps_each_rows_lines_apart():
         touching = metal2.interacting(db.Region(first))
         assert not touching.interacting(db.Region(second)), name
     assert len(pair.ports["VDD"]) == 1
-    assert len(device_lines(pair.netlist)) == 86
+    assert len(device_lines(pair.netlist)) == 96
 
 
 def test_a_size_table_without_the_boost_capacitor_is_refused():
@@ -169,13 +169,15 @@ def test_a_single_finger_word_line_pull_up_is_refused(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="a single 2.0 um KICK_P finger stops the generator with an empty gate-poly box "
-                          "instead of a drawing or a one-line refusal")
+                   reason="a single 2.0 um KICK_P finger over a 1.0 um KICK_N stops the generator with an empty "
+                          "gate-poly box instead of a drawing or a one-line refusal")
 def test_a_single_finger_kick_pull_up_is_drawn_or_refused_in_one_line(tmp_path):
     size_of = sizes.load("rowdrv")
+    # the two devices overlap only when both are this wide, whatever the sizes file holds
     size_of["KICK_P"] = rules.check("sg13_lv_pmos", 2.0, 0.13, 1)
+    size_of["KICK_N"] = rules.check("sg13_lv_nmos", 1.0, 0.13, 1)
     library = tmp_path / "devices.gds"
-    devices.build(devices.design_items() + [size_of["KICK_P"]], library)
+    devices.build(devices.design_items() + [size_of["KICK_P"], size_of["KICK_N"]], library)
     try:
         rowdrv.draw(size_of, library=library)
     except rules.RuleError as error:

@@ -73,6 +73,17 @@ def _inv(name, a, y, key, fingers=1):
                   {f"{name}_N": a, f"{name}_P": a})
 
 
+def _stacked(name, a, y, kind, depth, key):
+    """An inverter whose NMOS (kind "N") or PMOS (kind "P") is a stack of `depth`, output on the stack's last column."""
+    rail, single, single_rail = ("VSS", "P", "VDD") if kind == "N" else ("VDD", "N", "VSS")
+    letters = "ABC"[:depth][::-1]
+    stack = _Chain([f"{name}_{kind}{letter}" for letter in letters], [f"{key}_{kind}"] * depth,
+                   [rail] + [f"{name}_M{index}" for index in range(depth - 1, 0, -1)] + [y])
+    other = _Chain([f"{name}_{single}"], [f"{key}_{single}"], [single_rail, y])
+    nmos, pmos = (stack, other) if kind == "N" else (other, stack)
+    return _Stage(name, nmos, pmos, {device: a for device in stack.names + other.names})
+
+
 def _nor():
     return _Stage("NOR",
                   _Chain(["NOR_NA", "NOR_NB"], ["NOR_N", "NOR_N"], ["VSS", "PD", "VSS"]),
@@ -89,9 +100,9 @@ def _stages(size_of):
         _inv("VVSS", "VVSS_N", "VVSS", "VVSS", size_of["VVSS_P"].fingers),
         _nand("WEN", "SEL", "WR", "EN_N"),
         _inv("EN", "EN_N", "EN", "EN"),
-        _inv("D1", "EN", "C1", "DELAY"),
-        _inv("D2", "C1", "C2", "DELAY"),
-        _inv("D3", "C2", "C3", "DELAY"),
+        _stacked("D1", "EN", "C1", "N", 3, "DELAY"),
+        _stacked("D2", "C1", "C2", "P", 2, "DELAY"),
+        _stacked("D3", "C2", "C3", "N", 3, "DELAY"),
         _inv("D4", "C3", "C4", "EN"),
         _nand("REL", "EN", "C3", "PU_N"),
         _nand("KCK", "EN", "C4", "KICK_N"),
@@ -263,6 +274,11 @@ class _Driver:
         first, second = chain.gates[0], chain.gates[-1]
         rect(self.cell, "gatpoly", first.left, first.bottom - POLY_BAR, second.right, first.bottom)
 
+    def tie_nmos(self, chain):
+        """Tie an NMOS stack's gates by a poly bar over the NMOS row."""
+        first, last = chain.gates[0], chain.gates[-1]
+        rect(self.cell, "gatpoly", first.left, first.top, last.right, first.top + POLY_BAR)
+
     def link(self, from_box, chain, y):
         _bar(self.cell, from_box.left, self.pad_span(chain)[0], y)
 
@@ -313,11 +329,40 @@ class _Driver:
                 rect(self.cell, "metal1", out.left, low, out.left + BAR, high)
         return out
 
+    def stacked(self, stage, pad_y, vias=()):
+        """Output from the stack's last column through a jog at pad_y to the single device's output column."""
+        n, p = stage.nmos, stage.pmos
+        stack_n = len(n.columns) > 2
+        # series nodes reach the first-metal minimum area, and one poly bar joins the stack's gates
+        if stack_n:
+            low, high = n.columns[-1], p.columns[1]
+            for series in n.columns[1:-1]:
+                rect(self.cell, "metal1", series.left, series.bottom, series.right, series.bottom + SERIES_STRIP)
+            self.tie_nmos(n)
+        else:
+            low, high = n.columns[1], p.columns[-1]
+            for series in p.columns[1:-1]:
+                rect(self.cell, "metal1", series.left, series.top - SERIES_STRIP, series.right, series.top)
+            self.second_finger(p)
+        rect(self.cell, "metal1", low.left, low.top, low.right, pad_y + BAR // 2)
+        _bar(self.cell, min(low.left, high.left), max(low.right, high.right), pad_y)
+        rect(self.cell, "metal1", high.left, pad_y - BAR // 2, high.right, high.bottom)
+        self.left_pad(n, n.gates[0], pad_y)
+        out = low if stack_n else high
+        cx = out.left + BAR // 2
+        for y in vias:
+            _via_pad(self.cell, cx, y)
+            self.router.add(n.nets[-1], cx, y)
+        return out
+
     def nor(self, stage, a, b, out_y):
         """Output from the NMOS middle column up to the PMOS third column."""
         n, p = stage.nmos, stage.pmos
         rect(self.cell, "metal1", n.columns[1].left, n.columns[1].top, n.columns[1].right, out_y + BAR // 2)
         rect(self.cell, "metal1", p.columns[2].left, out_y, p.columns[2].right, p.columns[2].bottom)
+        # the series node reaches the first-metal minimum area
+        series = p.columns[1]
+        rect(self.cell, "metal1", series.left, min(series.bottom, series.top - SERIES_STRIP), series.right, series.top)
         self.left_pad(n, n.gates[0], a, stage.gate_nets[n.names[0]])
         self.right_pad(p.columns[1], n.gates[1], b, stage.gate_nets[n.names[1]])
         return n.columns[1]
@@ -376,9 +421,11 @@ class _Driver:
             previous = self.inverter(s[inverter], link, vias)
 
         # delay chain
-        for name, vias in (("D1", []), ("D2", []), ("D3", [t0]), ("D4", [t3])):
+        for name, vias in (("D1", []), ("D2", []), ("D3", [t0])):
             self.link(previous, s[name].nmos, link)
-            previous = self.inverter(s[name], link, vias)
+            previous = self.stacked(s[name], link, vias)
+        self.link(previous, s["D4"].nmos, link)
+        self.inverter(s["D4"], link, [t3])
 
         # release, kick and the pull-down gate
         self.nand(s["REL"], t2, t0, t1, out_via=t1)

@@ -13,14 +13,23 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ "VSS" if size.pcell == "nmos" else "VDD" 
 {{- mos(name ~ "_NA", y, a, name ~ "_M", "NAND_N") }}
 {{- mos(name ~ "_NB", name ~ "_M", b, "VSS", "NAND_N") }}
 {%- endmacro %}
+{%- macro stacked(name, a, y, kind, depth, size) %}
+{%- set rail, single, single_rail = ("VSS", "P", "VDD") if kind == "N" else ("VDD", "N", "VSS") %}
+{{- mos(name ~ "_" ~ single, y, a, single_rail, size ~ "_" ~ single) }}
+{%- for index in range(depth) %}
+{%- set drain = y if loop.first else name ~ "_M" ~ index %}
+{%- set source = rail if loop.last else name ~ "_M" ~ (index + 1) %}
+{{- mos(name ~ "_" ~ kind ~ "ABC"[index], drain, a, source, size ~ "_" ~ kind) }}
+{%- endfor %}
+{%- endmacro %}
 
 .subckt rowdrv SEL WR PG RD WL WLPU WLPD VVSS VDD VSS
-* write enable and its delay
+* write enable and its delay, made by stacks that switch slowly and leak little when off
 {{- nand2("WEN", "SEL", "WR", "EN_N") }}
 {{- inv("EN", "EN_N", "EN", "EN") }}
-{{- inv("D1", "EN", "C1", "DELAY") }}
-{{- inv("D2", "C1", "C2", "DELAY") }}
-{{- inv("D3", "C2", "C3", "DELAY") }}
+{{- stacked("D1", "EN", "C1", "N", 3, "DELAY") }}
+{{- stacked("D2", "C1", "C2", "P", 2, "DELAY") }}
+{{- stacked("D3", "C2", "C3", "N", 3, "DELAY") }}
 {{- inv("D4", "C3", "C4", "EN") }}
 * word line pulled to VDD until C3 falls, then kicked through CB once C4 rises
 {{- nand2("REL", "EN", "C3", "PU_N") }}
