@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-CELLS := pr9t pr9t_wide pr9t2 rowdrv sense_amp column8 column8_pair replica
+CELLS := pr9t pr9t_wide pr9t2 rowdrv sense_amp column8 column8_pair replica decoder array8x8
 LAYOUTS := build/devices.gds $(CELLS:%=build/%.gds)
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 SOURCES := $(wildcard jabtile/*.py jabtile/cells/*.py) jabtile/sizes.toml
@@ -50,6 +50,12 @@ build/column8_pair.gds: build/devices.gds $(SOURCES)
 
 build/replica.gds: build/devices.gds $(SOURCES)
 	$(PYTHON) -m jabtile.cells.replica
+
+build/decoder.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.cells.decoder
+
+build/array8x8.gds: build/devices.gds $(SOURCES)
+	$(PYTHON) -m jabtile.tiler
 
 # one run renders every schematic; pr9t_wide shares the pr9t template
 $(NETLISTS) &: $(wildcard jabtile/templates/*.spice.j2) $(SOURCES)

@@ -58,10 +58,12 @@ def _pair(args):
     print(f"wrote {prims.write_gds(drawn, args.o)}")
 
 
-CELLS = ("pr9t", "sense_amp", "column8", "replica")
+CELLS = ("pr9t", "sense_amp", "column8", "replica", "decoder")
 
 
 def _cell(args):
+    if args.name == "array8x8":
+        raise rules.RuleError("array8x8 is drawn by `jabtile array`, not `jabtile cell`")
     if args.name not in CELLS:
         raise rules.RuleError(f"cell {args.name!r} is not drawn by jabtile yet ({', '.join(CELLS)} are)")
     if args.mirror and args.name != "pr9t":
@@ -77,12 +79,33 @@ def _cell(args):
     elif args.name == "sense_amp":
         from .cells import sense_amp
         drawn = sense_amp.draw()
+    elif args.name == "decoder":
+        from .cells import decoder
+        drawn = decoder.draw()
     elif args.mirror:
         from .cells import pr9t2
         drawn = pr9t2.draw()
     else:
         from .cells import pr9t
         drawn = pr9t.draw()
+    print(f"wrote {prims.write_gds(drawn, args.o)}")
+
+
+def _whole(option, text):
+    try:
+        return int(text)
+    except ValueError:
+        raise rules.RuleError(f"{option} {text!r} is not a whole number") from None
+
+
+def _array(args):
+    from . import tiler
+
+    rows, cols = _whole("--rows", args.rows), _whole("--cols", args.cols)
+    tiler.check(args.cell, rows, cols, args.sense)
+    if args.o.suffix != ".gds":
+        raise rules.RuleError(f"-o {args.o} does not end in .gds")
+    drawn = tiler.array(args.cell, rows, cols, args.sense)
     print(f"wrote {prims.write_gds(drawn, args.o)}")
 
 
@@ -162,6 +185,14 @@ def parser():
     cell.add_argument("--mirror", action="store_true", help="draw the mirrored pair, pr9t2 for pr9t")
     cell.add_argument("-o", type=Path, required=True)
     cell.set_defaults(run=_cell)
+
+    tile = commands.add_parser("array", help="draw the array with its decoder, drivers and dummy columns")
+    tile.add_argument("--cell", default="pr9t", help="the bitcell, pr9t")
+    tile.add_argument("--rows", default="8")
+    tile.add_argument("--cols", default="8")
+    tile.add_argument("--sense", default="pulsed-pmos", help="the sense scheme, pulsed-pmos")
+    tile.add_argument("-o", type=Path, default=Path("build") / "array8x8.gds")
+    tile.set_defaults(run=_array)
 
     run = commands.add_parser("bench", help="hand a bench over to signoff sim")
     run.add_argument("name", help="a bench of signoff/array8x8.toml, such as leak")

@@ -13,7 +13,7 @@ from . import rules, sizes
 BUILD = Path("build")
 DEVICES_GDS = BUILD / "devices.gds"
 SCRIPT = Path(__file__).with_name("klayout_pcells.py")
-CELLS = ("pr9t", "pr9t_wide", "rowdrv", "sense_amp", "column8", "replica")
+CELLS = ("pr9t", "pr9t_wide", "rowdrv", "sense_amp", "column8", "replica", "decoder")
 
 
 @dataclass(frozen=True)

@@ -124,8 +124,12 @@ def test_mirrored_pair_is_drawn(tmp_path):
     assert layout.top_cell().name == "pr9t2"
 
 
-def test_cell_not_drawn_yet(tmp_path):
-    refused(jabtile(["cell", "array8x8", "-o", "array8x8.gds"], tmp_path), tmp_path, "array8x8")
+def test_the_array_is_not_a_cell_command(tmp_path):
+    refused(jabtile(["cell", "array8x8", "-o", "array8x8.gds"], tmp_path), tmp_path, "jabtile array")
+
+
+def test_cell_not_drawn(tmp_path):
+    refused(jabtile(["cell", "nocell", "-o", "nocell.gds"], tmp_path), tmp_path, "nocell")
 
 
 def test_the_column_is_drawn(tmp_path):

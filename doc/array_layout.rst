@@ -1,0 +1,71 @@
+Array layout
+------------
+
+``jabtile/tiler.py`` places ``array8x8``, the signed-off block, and ``jabtile/templates/array8x8.spice.j2`` renders its schematic. ``jabtile array --cell pr9t --rows 8 --cols 8 --sense pulsed-pmos`` writes ``build/array8x8.gds``, as does ``python3 -m jabtile.tiler``, and ``make`` draws it after the other cells. Other sizes, bitcells and sense schemes are refused with one line. The tiler draws every part afresh from ``sizes.toml``, copies it into the array's layout without its labels, and returns the placed cell with a netlist of what it placed. A test compares that netlist with the rendered schematic, and LVS compares the layout with the rendered schematic only.
+
+Floorplan
+~~~~~~~~~
+
+The parts stand side by side from left to right. The columns, the replica and the dummy columns share the column's rows, and every part at the row pitch uses the rails and row lines of ``pr9t``. Row 2p is placed as drawn and row 2p+1 is mirrored about its VDD rail, and each pair stands 8.42 um above the one below it, so that neighbouring pairs share a VSS rail and its ties, as in ``column8``.
+
+.. list-table:: The array from left to right
+   :header-rows: 1
+
+   * - Part
+     - Contents
+   * - ``decoder``
+     - the address inverters below the rows and one NAND3 and inverter a row, driving SEL on the row driver's SEL track
+   * - strobe straps
+     - third-metal straps for PG, RD and WR across the rows, with a second-via on each row driver's input line, and WR's strap on down to the columns' WR bus
+   * - ``rowdrv`` ×8
+     - one row driver a row, mirrored as the cells are
+   * - bridge and ties
+     - the drivers' row lines stepping up to fourth metal, and the left dummy's row lines tied to the rails
+   * - left dummy column
+     - four ``pr9t2`` whose word lines are tied off
+   * - bridge
+     - the row lines stepping down to second metal and on into column 0
+   * - ``column8`` ×8
+     - abutting at the column pitch, sharing the row lines, rails, PRE, WR, ISO and SAE
+   * - ``replica``
+     - abutting column 7, driving ISO and SAE for all eight columns
+   * - right dummy column and ties
+     - four ``pr9t2`` whose word lines are tied off, and their ties
+
+The drivers' row lines cross the left dummy column on fourth metal, since the dummy's own row lines would otherwise join them. Each line steps up through a second-via, a third-metal pad and a third-via beside the drivers, and down the same way beside column 0. The vias of neighbouring tracks are staggered by 1 um, because Magic reads two second-vias 0.22 um apart as one contact. The kit's deck allows them, but Magic's extraction shorted WL to WLPD and VVSS to WLPU of every row when they stood side by side.
+
+A dummy row holds as a cell in standby. WL, WLPU and VVSS are tied to VSS and WLPD to VDD, on first-metal ties beside the dummy column. WLPU and VVSS meet on second metal and share one tie. The dummy columns' bitlines are left to their own cells.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Where it is labelled
+   * - ADDR0 to ADDR2
+     - input
+     - the decoder's input pins below the rows
+   * - DIN0 to DIN7
+     - input
+     - each column's DIN on fourth metal
+   * - DOUT0 to DOUT7
+     - output
+     - each column's output latch node on second metal
+   * - PRE
+     - input
+     - the columns' PRE bus, carried out to the left on third metal
+   * - RD, PG
+     - input
+     - their straps
+   * - WR
+     - input
+     - its strap, which also feeds the columns' WR bus
+   * - SEN
+     - input
+     - the replica's SEN
+   * - VDD, VSS
+     - supply
+     - column 0's rails

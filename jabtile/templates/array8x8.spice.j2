@@ -1,0 +1,17 @@
+* array8x8: decoder, row drivers, eight columns, the replica column and two dummy columns, rendered by jabtile.netlists
+.subckt array8x8 ADDR0 ADDR1 ADDR2 {% for bit in range(8) %}DIN{{ bit }} {% endfor %}{% for bit in range(8) %}DOUT{{ bit }} {% endfor %}PRE RD WR PG SEN VDD VSS
+XDECODER ADDR0 ADDR1 ADDR2{% for row in range(8) %} SEL{{ row }}{% endfor %} VDD VSS decoder
+{%- for row in range(8) %}
+XROW{{ row }} SEL{{ row }} WR PG RD WL{{ row }} WLPU{{ row }} WLPD{{ row }} VVSS{{ row }} VDD VSS rowdrv
+{%- endfor %}
+{%- for column in range(8) %}
+XCOLUMN{{ column }} {% for row in range(8) %}WL{{ row }} WLPU{{ row }} WLPD{{ row }} VVSS{{ row }} {% endfor %}PRE WR DIN{{ column }} ISO SAE DOUT{{ column }} VDD VSS column8
+{%- endfor %}
+XREPLICA SEN ISO SAE VDD VSS replica
+* dummy columns: word line, WLPU and VVSS on VSS and WLPD on VDD, so that each cell holds as in standby
+{%- for side in ("LEFT", "RIGHT") %}
+{%- for pair in range(4) %}
+XDUMMY_{{ side }}{{ pair }} DUMMY_{{ side }}_WBL DUMMY_{{ side }}_RBL VSS VSS VDD VSS VSS VSS VDD VSS VDD VSS pr9t2
+{%- endfor %}
+{%- endfor %}
+.ends array8x8

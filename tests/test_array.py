@@ -1,0 +1,92 @@
+"""The tiler and `jabtile array`: refusals, the drawn array's netlist and its edges."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from jabtile import netlists, prims, rules, tiler
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def jabtile(args, cwd):
+    return subprocess.run([sys.executable, "-m", "jabtile.cli", *args], cwd=cwd, capture_output=True, text=True,
+                          timeout=300)
+
+
+@pytest.mark.parametrize("args, words", [
+    (["--rows", "16"], "only the 8x8 array"),
+    (["--cols", "4"], "only the 8x8 array"),
+    (["--rows", "8.5"], "--rows '8.5' is not a whole number"),
+    (["--cols", "eight"], "--cols 'eight' is not a whole number"),
+    (["--cell", "nocell"], "--cell 'nocell'"),
+    (["--cell", "pr9t_wide"], "--cell 'pr9t_wide'"),
+    (["--sense", "latch"], "--sense 'latch'"),
+    (["-o", "array.oas"], "does not end in .gds"),
+])
+def test_refusals_write_nothing(tmp_path, args, words):
+    result = jabtile(["array", *args, "-o", "out/array8x8.gds"] if "-o" not in args else ["array", *args],
+                     tmp_path)
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and words in lines[0], result.stderr
+    assert result.stdout == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cell, rows, cols, sense", [
+    ("pr9t", 8, 16, "pulsed-pmos"), ("pr9t", 16, 8, "pulsed-pmos"), ("nocell", 8, 8, "pulsed-pmos"),
+    ("pr9t", 8, 8, "nosense"),
+])
+def test_check_refuses(cell, rows, cols, sense):
+    with pytest.raises(rules.RuleError):
+        tiler.check(cell, rows, cols, sense)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return tiler.array()
+
+
+def _devices(lines):
+    return sorted(line.split()[0] + " " + " ".join(line.split()[1:]) for line in lines
+                  if line.startswith("X"))
+
+
+def test_placed_netlist_equals_the_schematic(drawn):
+    rendered = [line for line in netlists.render("array8x8").splitlines()
+                if line and not line.startswith("*")]
+    assert rendered[0] == drawn.netlist[0]
+    assert _devices(rendered) == _devices(drawn.netlist)
+
+
+def test_every_port_is_labelled_once(drawn):
+    labels = {}
+    for name in prims.LAYERS:
+        if name.endswith(".text"):
+            for shape in drawn.cell.shapes(prims.layer(drawn.layout, name)).each():
+                labels.setdefault(shape.text.string, 0)
+                labels[shape.text.string] += 1
+    assert sorted(labels) == sorted(tiler.PORTS)
+    assert set(labels.values()) == {1}
+
+
+def test_parts_are_placed(drawn):
+    counts = {}
+    for instance in drawn.cell.each_inst():
+        counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
+    assert counts == {"array8x8_column8": 8, "array8x8_replica": 1, "array8x8_rowdrv": 8,
+                      "array8x8_pr9t2": 8, "array8x8_decoder": 1}
+
+
+def test_the_array_is_written(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "jabtile.cli", "array", "--cell", "pr9t", "--rows", "8",
+                             "--cols", "8", "--sense", "pulsed-pmos", "-o", str(tmp_path / "array8x8.gds")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(tmp_path / "array8x8.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["array8x8"]
