@@ -117,7 +117,7 @@ These cases came from reading the plan. Each one held for the plan, and each par
      - DOUT holds the last word read through standby. A single-ended output stage leaks through its NMOS when high and through its PMOS when low, so standby current follows the Hamming weight of that word. A buffer of W 1.0 um PMOS and 0.5 um NMOS leaks 25.4 pA holding 1 and 54.0 pA holding 0 at tt, 25 °C, so FF and 00 differ by 229 pA over eight outputs, about 9 % of the 2.5 nA that the 64 cells leak (run below).
      - Each output latch and buffer is balanced by a complementary stage, so that one NMOS and one PMOS of equal size are off in either state. Both array leakage benches hold DOUT at a word read from the stored pattern.
      - ``array_spread``, ``hw_correlation``
-     - not built yet (step 8, with the array)
+     - met for ``array_spread``. The amplifier's output latch is two identical halves, and DOUT moves the array's standby current by at most 0.035 pA at 25 °C and below and 12.3 pA at ff, 125 °C, where the array draws 2.7 uA (``doc/array_leak.rst``).
 
 The figures of case 15 come from ``benches/studies/dout_leak.sp``, run with ``ngspice -b dout_leak.sp`` in a folder holding the kit's ``.spiceinit`` with ``PDK=ihp-sg13g2``. The 64-cell figure is 64 times the 39.3 pA that the extracted ``pr9t`` leaks holding 1 at tt, 25 °C with WBL low, from the leak bench in the CI run of commit 814c24f.
 
@@ -269,7 +269,7 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - medium
      - The array bench prints the cells' and the periphery's current apart. The array fault first runs with the cell fault's own patch and stays a listed miss with its figure if uncaught. The periphery's standby current is cut toward the cells' own.
      - ``wide_balancer_array`` and the array bench's two currents (step 8)
-     - open, ``jabtile:fault:wide_balancer_array``. The amplifier at the pitch draws 205.8 pA from VDD at tt 25 °C in standby with DOUT at 0 and 205.9 pA with DOUT at 1, and the first mirrored drawing 206.6 pA (``benches/studies/sense_amp_leak.sp`` on the extractions of commits 32959cf and 141af54).
+     - open, ``array8x8:faults:wide_balancer_array``. The array bench prints the two parts, 2.5 nA of cells and 9.1 nA of periphery at tt 25 °C, after the row driver was cut from 854 to 425 pA and the decoder drawn at 354 pA (``doc/array_leak.rst``). Under the cell fault's widening the rendered schematic gives a spread of 3.1 to 4.1 % at tt, so the fault goes uncaught, and the patched layout does not build yet because the array's pitches follow the present cell height.
    * - 35
      - The replica sized on its schematic put ISO inside the read window at every corner, but the drawn replica dropped ISO about 200 ps later at tt. RSEL carries 12 fF of wiring behind 0.4 kohm on SEN_N, and the replica line 8.7 fF, which the schematic lacks.
      - high
@@ -289,3 +289,9 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - ``read_access`` and ``pattern`` on ``array8x8`` (steps 8 and 9)
      - open, ``array8x8:spec:read_access``
 
+   * - 38
+     - A write raises PG at tick 0, when ADDR is also sampled, and the decoder takes up to 0.70 ns at ss, 125 °C to move SEL to the new row (``doc/decoder_layout.rst``). For that time the row driver of the previously addressed row sees SEL and PG both high and turns that row's power gates off.
+     - medium
+     - The controller raises PG once SEL has settled, or gates PG with a decoded strobe, so that only the addressed row loses its gates. A row whose gates are off for 0.7 ns keeps its word on its gate capacitance, but the margin has not been simulated.
+     - ``pattern`` through the controller (step 9)
+     - open, for the controller

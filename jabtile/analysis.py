@@ -1,4 +1,4 @@
-"""Figures that the benches leave to Python: the largest-square SNM and the read bench's margins."""
+"""Figures that the benches leave to Python: the largest-square SNM, the read bench's margins and the standby spread."""
 
 import argparse
 import math
@@ -260,6 +260,66 @@ def read_figures(folder):
     return figures
 
 
+# the array standby bench's cases: pattern pairs for the spread, and the DOUT pair
+STANDBY_CASES = ("ones_low", "zeros_low", "ones_high", "zeros_high", "ones_dout0")
+STANDBY_SPREADS = (("ones_low", "zeros_low"), ("ones_high", "zeros_high"))
+STANDBY_HOLDS = ("ones_high", "zeros_high")
+
+
+def spread_pct(first, second):
+    """Difference of two supply currents over their mean, in percent, whichever is larger."""
+    for value in (first, second):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"a supply current of {value:g} A does not flow into the array")
+    return 200 * abs(first - second) / (first + second)
+
+
+def standby_currents(path):
+    """{(kind, case): amperes} from the `KIND_CASE = value` lines that benches/array_leak.sp prints."""
+    path = Path(path)
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"(array|cells|hold)_(\w+?)\s*=\s*(\S+)", line)
+        if not match or match[2] not in STANDBY_CASES:
+            raise ValueError(f"{path}: garbled line {line!r}")
+        key = (match[1], match[2])
+        if key in found:
+            raise ValueError(f"{path}: {match[1]}_{match[2]} is given twice")
+        found[key] = _number(match[3], str(path))
+    needed = [(kind, case) for case in STANDBY_CASES for kind in ("array", "cells")]
+    needed += [("hold", case) for case in STANDBY_HOLDS]
+    missing = [f"{kind}_{case}" for kind, case in needed if (kind, case) not in found]
+    if missing:
+        raise ValueError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def standby_figures(folder):
+    """The array standby bench's figures as (name, value) pairs, in the order printed."""
+    currents = standby_currents(Path(folder) / "standby.txt")
+    figures = []
+    for case in STANDBY_CASES[:4]:
+        array, cells = currents["array", case], currents["cells", case]
+        if array <= 0 or cells <= 0:
+            raise ValueError(f"{case}: a supply current does not flow into the array ({array:g} A, cells {cells:g} A)")
+        if cells >= array:
+            raise ValueError(f"{case}: the cells' part {cells:g} A is not below the array's {array:g} A")
+        figures += [(f"array_{case}_pa", 1e12 * array), (f"cells_{case}_pa", 1e12 * cells),
+                    (f"periphery_{case}_pa", 1e12 * (array - cells))]
+    for first, second in STANDBY_SPREADS:
+        figures.append(("spread_pct", spread_pct(currents["array", first], currents["array", second])))
+    for first, second in STANDBY_SPREADS:
+        figures.append(("cells_spread_pct", spread_pct(currents["cells", first], currents["cells", second])))
+    # DOUT at all-1 less DOUT at all-0, the cells at 1 in both
+    figures.append(("dout_diff_pa", 1e12 * (currents["array", "ones_low"] - currents["array", "ones_dout0"])))
+    figures += [(f"hold_{case}_ua", 1e6 * currents["hold", case]) for case in STANDBY_HOLDS]
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jabtile.analysis")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -268,7 +328,19 @@ def main(argv=None):
     square.add_argument("files", nargs="+")
     margins = commands.add_parser("read", help="print the read bench's figures from the files of one run")
     margins.add_argument("folder")
+    standby = commands.add_parser("standby", help="print the array standby bench's figures from the files of one run")
+    standby.add_argument("folder")
     args = parser.parse_args(argv)
+
+    if args.command == "standby":
+        try:
+            figures = standby_figures(args.folder)
+        except ValueError as error:
+            print(f"error: {error}")
+            return 1
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        return 0
 
     if args.command == "read":
         try:

@@ -28,10 +28,13 @@ STAGGER = 1000
 GAP = 300                      # metal of the strips to a neighbour's edge
 M1_WIDTH = 210                 # first-metal tie of a dummy row line, 10 nm around the via
 TIE_PITCH = 500
+M2_PAD = 720                   # second-metal pad of LINE height, 0.144 um2
 STRAP_PITCH = 600
 
-# Dummy rows hold as in standby: WL, WLPU and VVSS low, WLPD high.
-DUMMY_LEVEL = {"WL": "VSS", "WLPU": "VSS", "WLPD": "VDD", "VVSS": "VSS"}
+# Dummy rows keep their gates on, WLPU and VVSS low and WLPD high, with WL high on a write bitline tied
+# to VSS. Left to itself, a dummy cell of the operating point sat at its metastable point with both
+# inverters half on, 18 uA a cell at ff; with WL high it can only hold 0.
+DUMMY_LEVEL = {"WL": "VDD", "WLPU": "VSS", "WLPD": "VDD", "VVSS": "VSS"}
 
 
 def check(cell, rows, cols, sense):
@@ -112,7 +115,7 @@ def _bridge_width():
 def _ties(cell, frame, edge, direction):
     """A dummy column's row lines tied to the rails, in a strip that starts at the column's `edge`.
 
-    WLPU and VVSS meet on second metal and share one tie to VSS; WL goes to VSS and WLPD to VDD.
+    WLPU and VVSS meet on second metal and share one tie to VSS; WL and WLPD go to VDD.
     """
     x_shared, x_wlpd, x_wl = (edge + direction * (GAP + M1_WIDTH // 2 + index * TIE_PITCH) for index in range(3))
     for row in range(ROWS):
@@ -123,11 +126,20 @@ def _ties(cell, frame, edge, direction):
             rect(cell, "metal2", min(edge, reach), y[name] - LINE // 2, max(edge, reach), y[name] + LINE // 2)
         low, high = sorted((y["WLPU"], y["VVSS"]))
         rect(cell, "metal2", x_shared - LINE // 2, low, x_shared + LINE // 2, high)
-        for name, x, rail in (("VVSS", x_shared, vss), ("WLPD", x_wlpd, vdd), ("WL", x_wl, vss)):
+        for name, x, rail in (("VVSS", x_shared, vss), ("WLPD", x_wlpd, vdd), ("WL", x_wl, vdd)):
             square(cell, "via1", x, y[name], VIA)
             rail_y = rail.center().y
             bottom, top = sorted((y[name], rail_y))
             rect(cell, "metal1", x - M1_WIDTH // 2, bottom - VIA_END, x + M1_WIDTH // 2, top + VIA_END)
+
+
+def _bitline_tie(cell, frame, wbl, x):
+    """A dummy column's WBL down to row 0's VSS rail: a second-via, a second-metal pad and a first-via."""
+    vss = frame.vss.transformed(frame.row(0))
+    centre_x, y = x + wbl.center().x, vss.center().y
+    square(cell, "via2", centre_x, y, VIA)
+    rect(cell, "metal2", centre_x - VIA_END, y - LINE // 2, centre_x - VIA_END + M2_PAD, y + LINE // 2)
+    square(cell, "via1", centre_x, y, VIA)
 
 
 def _tie_width():
@@ -148,7 +160,7 @@ def _netlist():
     tied = " ".join(DUMMY_LEVEL[name] for _ in range(2) for name in ROW_LINES)
     for side in ("LEFT", "RIGHT"):
         for pair in range(PAIRS):
-            lines.append(f"XDUMMY_{side}{pair} DUMMY_{side}_WBL DUMMY_{side}_RBL {tied} VDD VSS pr9t2")
+            lines.append(f"XDUMMY_{side}{pair} VSS DUMMY_{side}_RBL {tied} VDD VSS pr9t2")
     lines.append(".ends array8x8")
     return lines
 
@@ -212,6 +224,8 @@ def array(cell="pr9t", rows=ROWS, cols=COLUMNS, sense="pulsed-pmos", library=dev
     _bridge(top, frame, bridge_x, columns_x)
     _ties(top, frame, dummy_left_x, -1)
     _ties(top, frame, dummy_right_x + dummy_width, 1)
+    for side_x in (dummy_left_x, dummy_right_x):
+        _bitline_tie(top, frame, parts["pr9t2"].ports["WBL"][0][1], side_x)
 
     # driver strobes: one third-metal strap each across the rows, and WR on to the columns' bus
     port_shapes = {}

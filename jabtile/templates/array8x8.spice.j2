@@ -8,10 +8,10 @@ XROW{{ row }} SEL{{ row }} WR PG RD WL{{ row }} WLPU{{ row }} WLPD{{ row }} VVSS
 XCOLUMN{{ column }} {% for row in range(8) %}WL{{ row }} WLPU{{ row }} WLPD{{ row }} VVSS{{ row }} {% endfor %}PRE WR DIN{{ column }} ISO SAE DOUT{{ column }} VDD VSS column8
 {%- endfor %}
 XREPLICA SEN ISO SAE VDD VSS replica
-* dummy columns: word line, WLPU and VVSS on VSS and WLPD on VDD, so that each cell holds as in standby
+* dummy columns: gates on, and the word line high on a write bitline at VSS, so that each cell holds 0
 {%- for side in ("LEFT", "RIGHT") %}
 {%- for pair in range(4) %}
-XDUMMY_{{ side }}{{ pair }} DUMMY_{{ side }}_WBL DUMMY_{{ side }}_RBL VSS VSS VDD VSS VSS VSS VDD VSS VDD VSS pr9t2
+XDUMMY_{{ side }}{{ pair }} VSS DUMMY_{{ side }}_RBL VDD VSS VDD VSS VDD VSS VDD VSS VDD VSS pr9t2
 {%- endfor %}
 {%- endfor %}
 .ends array8x8

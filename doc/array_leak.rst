@@ -1,0 +1,88 @@
+Array standby current
+---------------------
+
+``benches/array_leak.sp``, written by ``benches/array_leak_deck.py``, measures the standby supply current of the extracted ``array8x8`` with all 64 cells at 1 and at 0. ``python3 -m jabtile.analysis standby`` reads the currents that the deck writes and prints the figures. The locked row ``array_spread`` judges the spread at tt, and the project row ``array_spread_corners`` holds it to the same 10 % at all five corners at -40, 25 and 125 °C.
+
+Method
+~~~~~~
+
+The array stands in standby with PRE high, RD, WR, PG and SEN low and the address at 0. Every cell's Q and every DOUT is held by a source at its rail, and the deck checks after each operating point that QB and DOUT_N followed, that no held source carries more than 1 uA, and that every row and bitline rests at its standby level. A source at VDD carries the leakage of the node that it holds in place of the pull-up, so its current counts as supply. With ``.nodeset`` alone the operating point lost stored words at five of the sixteen corners and temperatures.
+
+The write drivers hold WBL low while WR is low, so WBL high is no state of its own in standby. For the WBL-high cases the deck raises WR and DIN, so that the drivers take every WBL to VDD, and a source on row 0's EN_N keeps that row's write enable off. That source's current, about 100 uA through the enable's NAND, is no supply current and is printed apart.
+
+The cells' part comes from 32 extracted ``pr9t2`` beside the array, holding the same words at the array's standby levels on sources of their own. The periphery's part is the array's current less the cells' part.
+
+.. list-table:: Cases of one run
+   :header-rows: 1
+
+   * - Case
+     - Cells
+     - DOUT
+     - WBL
+   * - ones_low, zeros_low
+     - 1, 0
+     - 1, 0
+     - low
+   * - ones_high, zeros_high
+     - 1, 0
+     - 1, 0
+     - high
+   * - ones_dout0
+     - 1
+     - 0
+     - low
+
+The spread is the difference between the all-1 and all-0 currents over their mean, printed for WBL low and for WBL high. ``dout_diff_pa`` is the array's current with the cells at 1 and DOUT at 1 less the same with DOUT at 0, the figure of case ``dout_balance``.
+
+The array is extracted with capacitance only (``signoff/array8x8.toml``). Wiring resistance carries picoamperes in standby, and one run on the resistive extraction took 23 minutes at tt and lost a stored word.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/array8x8.toml array_leak`` on the working tree of commit 37c20ac with the dummy columns tied as now, one thread a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (°C)
+     - Spread, WBL low and high (%)
+     - Cells, all 1 (pA)
+     - Periphery, all 1 (pA)
+     - DOUT 1 less DOUT 0 (pA)
+   * - tt
+     - -40, 25, 125
+     - 0.37, 0.20, 0.015
+     - 713, 2512, 102540
+     - 2554, 9095, 383430
+     - 0.0006, -0.005, 0.40
+   * - ss
+     - -40, 25, 125
+     - 0.47, 0.41, 0.014
+     - 112, 221, 14511
+     - 451, 914, 68177
+     - 0.004, 0.002, 0.002
+   * - ff
+     - -40, 25, 125
+     - 0.28, 0.10, 0.014
+     - 4663, 24186, 623610
+     - 15165, 79476, 2105000
+     - -0.007, -0.035, 12.3
+   * - sf
+     - -40, 25, 125
+     - 0.59, 0.15, 0.005
+     - 512, 3601, 136230
+     - 2366, 16784, 683270
+     - 0.009, -0.0002, -1.37
+   * - fs
+     - -40, 25, 125
+     - 0.23, 0.11, 0.008
+     - 533, 2677, 125000
+     - 1574, 5515, 256080
+     - 0.005, -0.004, 0.61
+
+The worst spread is 0.59 % at sf, -40 °C. The spread listed is the larger of the two WBL levels. The output latch in ``sense_amp`` is two identical halves, DOUT and DOUT_N, so one NMOS and one PMOS of each size are off whichever value it holds. DOUT moves the array's current by at most 12.3 pA, at ff 125 °C where the array draws 2.7 uA, against 229 pA before the latch was balanced.
+
+The periphery draws 9.1 nA at tt 25 °C against the cells' 2.5 nA, even after the row driver was cut from 854 to 425 pA (``doc/sizing.rst``) and the decoder from 1397 to 354 pA (``doc/decoder_layout.rst``). The other 5.5 nA is in the columns' feet and amplifiers and the replica, which we have not split further.
+
+``tests/test_array_leak.py`` checks the deck against its generator, the spread's arithmetic, a case just past 10 %, both orders of the patterns, and missing or garbled files. It also runs the cells' copies on the extracted ``pr9t2`` at tt 25 °C and compares their supply with 64 times the current of one extracted ``pr9t`` from the leak bench's operating point, within 10 %.
