@@ -34,12 +34,14 @@ The cells' part comes from 32 extracted ``pr9t2`` beside the array, holding the 
 
 The spread is the difference between the all-1 and all-0 currents over their mean, printed for WBL low and for WBL high. ``dout_diff_pa`` is the array's current with the cells at 1 and DOUT at 1 less the same with DOUT at 0, the figure of case ``dout_balance``.
 
+``jabtile.analysis`` refuses a run in which the periphery draws more than 50 times the cells' part. Over the fifteen corners and temperatures below it draws 2.0 to 5.0 times, while a latch left at its metastable point draws microamperes. Before the dummy columns were tied, their floating cells sat there at ff and the array drew 0.30 to 0.45 mA, which diluted the spread below 0.0001 % without any error (the same command on the working tree before commit 71009e3, on the resistive extraction).
+
 The array is extracted with capacitance only (``signoff/array8x8.toml``). Wiring resistance carries picoamperes in standby, and one run on the resistive extraction took 23 minutes at tt and lost a stored word.
 
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/array8x8.toml array_leak`` on the working tree of commit 37c20ac with the dummy columns tied as now, one thread a run.
+From ``signoff sim signoff/array8x8.toml array_leak`` on the working tree of commit 37c20ac with the dummy columns tied as now, one thread a run. The same command on commit 71009e3 after ``make layouts netlists extracted`` gave the same figures to the digits shown. Its sixteen runs took 768 s of processor time. One run at tt takes 43 s, of which the five operating points take 2.8 to 4.2 s each and the rest is ngspice reading the netlist again after each reset.
 
 .. list-table::
    :header-rows: 1
@@ -85,4 +87,4 @@ The worst spread is 0.59 % at sf, -40 °C. The spread listed is the larger of th
 
 The periphery draws 9.1 nA at tt 25 °C against the cells' 2.5 nA, even after the row driver was cut from 854 to 425 pA (``doc/sizing.rst``) and the decoder from 1397 to 354 pA (``doc/decoder_layout.rst``). The other 5.5 nA is in the columns' feet and amplifiers and the replica, which we have not split further.
 
-``tests/test_array_leak.py`` checks the deck against its generator, the spread's arithmetic, a case just past 10 %, both orders of the patterns, and missing or garbled files. It also runs the cells' copies on the extracted ``pr9t2`` at tt 25 °C and compares their supply with 64 times the current of one extracted ``pr9t`` from the leak bench's operating point, within 10 %.
+``tests/test_array_leak.py`` checks the deck against its generator, the spread's arithmetic, a case just past 10 %, both orders of the patterns, missing or garbled files, and a periphery just past 50 times the cells. It also runs the cells' copies on the extracted ``pr9t2`` at tt 25 °C and compares their supply with 64 times the current of one extracted ``pr9t`` from the leak bench's operating point, within 10 %.

@@ -264,6 +264,10 @@ def read_figures(folder):
 STANDBY_CASES = ("ones_low", "zeros_low", "ones_high", "zeros_high", "ones_dout0")
 STANDBY_SPREADS = (("ones_low", "zeros_low"), ("ones_high", "zeros_high"))
 STANDBY_HOLDS = ("ones_high", "zeros_high")
+# On the extracted array the periphery leaks 2.0 to 5.0 times what the 64 cells leak at every
+# corner and temperature of array_spread_corners. A latch that the operating point leaves at its
+# metastable point draws microamperes, as the floating dummy cells once did at ff.
+CROWBAR_RATIO = 50
 
 
 def spread_pct(first, second):
@@ -308,6 +312,9 @@ def standby_figures(folder):
             raise ValueError(f"{case}: a supply current does not flow into the array ({array:g} A, cells {cells:g} A)")
         if cells >= array:
             raise ValueError(f"{case}: the cells' part {cells:g} A is not below the array's {array:g} A")
+        if array - cells > CROWBAR_RATIO * cells:
+            raise ValueError(f"{case}: the periphery draws {(array - cells) / cells:.3g} times the cells' "
+                             f"{cells:g} A, so a latch sits between its states")
         figures += [(f"array_{case}_pa", 1e12 * array), (f"cells_{case}_pa", 1e12 * cells),
                     (f"periphery_{case}_pa", 1e12 * (array - cells))]
     for first, second in STANDBY_SPREADS:

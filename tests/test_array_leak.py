@@ -141,6 +141,16 @@ def test_a_missing_or_wrong_current_fails(tmp_path, change, words):
         analysis.standby_figures(write_run(tmp_path, currents))
 
 
+@pytest.mark.parametrize("periphery, settled", [(49.9, True), (50.1, False)])
+def test_a_periphery_past_fifty_times_the_cells_is_a_latch_between_its_states(tmp_path, periphery, settled):
+    currents = dict(CURRENTS, array_zeros_high=(1 + periphery) * CURRENTS["cells_zeros_high"])
+    if settled:
+        assert figures(write_run(tmp_path, currents))["periphery_zeros_high_pa"] == pytest.approx([periphery * 2500])
+    else:
+        with pytest.raises(ValueError, match="zeros_high: the periphery draws 50.1 times"):
+            analysis.standby_figures(write_run(tmp_path, currents))
+
+
 @pytest.mark.parametrize("change, words", [
     (lambda text: text + "array_ones_low = 1.2e-08\n", "given twice"),
     (lambda text: text + "cells_all_low = 1e-9\n", "garbled line"),
