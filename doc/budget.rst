@@ -126,3 +126,26 @@ The rows run 245 samples and the four faults that use the read bench 480, about 
 
 The ``.ci/run`` of commit e1c04cb on a clean clone of an 8-core machine took 45 min 50 s and 158.9 core-minutes (9370 s of user time and 161 s of system time, from ``/usr/bin/time``), with pytest 152 s, spec 474 s and faults 2096 s of wall time. It stays under 180 core-minutes, with little to spare.
 
+
+The array
+---------
+
+The array adds ``decoder`` and ``array8x8`` to the layout checks, the ``array_leak`` bench at tt and at fifteen corners and temperatures, and the fault ``wide_balancer_array``. The array is extracted with capacitance only. The ten cells' DRC, LVS and extraction took 44 s of wall time together. One ``array_leak`` run takes 43 s of processor time at one thread, of which the five operating points take 2.8 to 4.2 s each and the rest is ngspice reading the netlist again after each ``reset``. Its sixteen runs took 768 s of processor time (``signoff sim signoff/array8x8.toml array_leak`` on commit 71009e3).
+
+.. list-table:: ``.ci/run`` on a clean clone of commit 71009e3, 8-core machine
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+     - What runs
+   * - ci-install, install, make
+     - 6, 6, 32
+     - ten layouts now
+   * - pytest
+     - 199
+     - 496 tests and two expected failures
+   * - signoff
+     - about 3420
+     - DRC, LVS and extraction of ten cells (44 s), spec (698 s), faults (2697 s)
+
+The whole run took 60 min 34 s and 205.7 core-minutes (12152 s of user time and 190 s of system time, from ``/usr/bin/time``), against 158.9 at commit e1c04cb. That is over the 180 planned. The array's standby runs account for about 13 of the 47 added core-minutes. We have not split the rest, but every fault's copy now draws and extracts the decoder and the array as well as the cells that its row needs. Two ways to win the time back are open. The standby deck can set its held sources with ``alter`` in place of ``alterparam`` and ``reset``, which would spare the four re-reads of the netlist in each run. The faults can build only the cells that their rows use, as ``wide_balancer_cell`` now does. The run failed on ``wide_balancer_cell``, whose build drew the decoder, which refuses the taller cell that the fault's MAD makes. That fault now builds ``pr9t`` and the netlists only.
