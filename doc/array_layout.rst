@@ -34,7 +34,7 @@ The parts stand side by side from left to right. The columns, the replica and th
 
 The drivers' row lines cross the left dummy column on fourth metal, since the dummy's own row lines would otherwise join them. Each line steps up through a second-via, a third-metal pad and a third-via beside the drivers, and down the same way beside column 0. The vias of neighbouring tracks are staggered by 1 um, because Magic reads two second-vias 0.22 um apart as one contact. The kit's deck allows them, but Magic's extraction shorted WL to WLPD and VVSS to WLPU of every row when they stood side by side.
 
-A dummy row holds as a cell in standby. WL, WLPU and VVSS are tied to VSS and WLPD to VDD, on first-metal ties beside the dummy column. WLPU and VVSS meet on second metal and share one tie. The dummy columns' bitlines are left to their own cells.
+A dummy cell keeps its power gates on, with WLPU and VVSS tied to VSS and WLPD to VDD, and holds 0, with WL tied to VDD and its write bitline to VSS through a via stack on row 0's VSS rail. The row ties are first-metal ties beside the dummy column, and WLPU and VVSS meet on second metal and share one tie. With WL low the dummy cells floated, and at ff the array's operating point left them halfway between their states, drawing 0.3 mA (``doc/array_leak.rst``). The dummy columns' read bitlines are left to their own cells.
 
 Ports
 ~~~~~

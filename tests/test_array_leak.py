@@ -2,14 +2,14 @@
 
 import importlib.util
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from jabtile import analysis, rules
+
+import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -177,15 +177,7 @@ def test_the_command_prints_the_figures_or_one_error(tmp_path, capsys):
 # the cells' part against 64 cells of the cell bench, on the extracted cells at tt, 25 C
 
 def _ngspice(folder, deck):
-    kit_init = (rules.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(kit_init + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK=rules.KIT, PDK_ROOT=str(rules.pdk_root().parent))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    return log
+    return spice.run(folder, deck)
 
 
 def _header(cell):

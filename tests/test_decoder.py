@@ -9,6 +9,8 @@ import pytest
 
 from jabtile import devices, netlists, prims, rules, sizes
 from jabtile.cells import decoder, pr9t, rowdrv
+
+import spice
 from test_pr9t import device_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -279,15 +281,7 @@ def _ngspice(folder, deck):
     if not os.path.isfile(EXTRACTED):
         pytest.fail(f"{EXTRACTED} is missing; run `make extracted` first")
     folder.mkdir(parents=True, exist_ok=True)
-    kit_init = (rules.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(kit_init + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK=rules.KIT, PDK_ROOT=str(rules.pdk_root().parent))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    return log
+    return spice.run(folder, deck)
 
 
 def _header(corner):

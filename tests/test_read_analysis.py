@@ -1,16 +1,16 @@
 """The read bench's analysis on drawn waveforms, and once against ngspice on the extracted column."""
 
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jabtile import analysis, rules
+
+import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SUPPLY = 1.2
@@ -213,15 +213,7 @@ CELLS = ("column8", "rowdrv", "replica")
 
 
 def _ngspice(folder, deck):
-    kit_init = (rules.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(kit_init + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK=rules.KIT, PDK_ROOT=str(rules.pdk_root().parent))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=300)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    return log
+    return spice.run(folder, deck)
 
 
 def _header():
