@@ -66,8 +66,13 @@ def test_each_case_counts_the_sources_at_vdd_and_no_others():
     for case, block in zip(cases, blocks[1::2]):
         stored, dout, wbl = generator.CASES[case]
         if case != cases[0]:
-            assert f"alterparam stored={stored}\nalterparam dout={dout}\nalterparam wbl={wbl}\n" in block
-            assert f"alterparam hold_ohms={1 if wbl else generator.OPEN_OHMS}\nreset\nop\n" in block
+            level = {1: "$&supply", 0: "0"}
+            assert len(re.findall(rf"^alter vq\w+ dc = {re.escape(level[stored])}$", block, re.M)) == 128
+            assert len(re.findall(rf"^alter vdout\d dc = {re.escape(level[dout])}$", block, re.M)) == 8
+            assert len(re.findall(rf"^alter vwbl\d dc = {re.escape(level[wbl])}$", block, re.M)) == 8
+            assert f"alter vwrite dc = {level[wbl]}\n" in block
+            assert f"alter rhold = {1 if wbl else generator.OPEN_OHMS}\nop\n" in block
+            assert "reset" not in block and "alterparam" not in block
         array = re.search(rf"^let array_{case} = (.*)$", block, re.M)[1]
         cells = re.search(rf"^let cells_{case} = (.*)$", block, re.M)[1]
         assert array.count("i(vqcell") == 64 * stored and cells.count("i(vqcopy") == 64 * stored
