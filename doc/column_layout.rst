@@ -20,7 +20,7 @@ Floorplan
      - the pre-discharge devices of RBL and REF, REF's load CREF, the write driver, a VDD rail with its n-well tie
    * - four ``pr9t2`` and their strips
      - 34.46
-     - rows 0 to 7, each pair 8.42 um above the last, so that neighbours share a VSS rail and its ties
+     - rows 0 to 7, each pair one pair step (``pr9t2.step()``, 8.42 um) above the last, so that neighbours share a VSS rail and its ties
 
 The foot's devices are turned across the cell and wired on second-metal lanes, as in the amplifier. PRE_R and PRE_F stand on RBL's and REF's lanes as they leave the amplifier, and their gates meet PRE at the axis. The write driver is a NAND of DIN and WR and an inverter, so WBL follows DIN while WR is high and rests low otherwise. Above the driver, RBL, REF and WBL step onto third metal and rise to the bitcells' lines.
 

@@ -8,9 +8,9 @@ Three inverters make the complements ADDR0_N to ADDR2_N. Each row has a NAND3 of
 Floorplan
 ~~~~~~~~~
 
-Every row is drawn in the frame of ``pr9t``, between its VSS rail at y = -1.36 um and its VDD rail at 2.85 um, as ``rowdrv`` is. One body cell, ``decoder_row``, holds the NAND3 and the SEL inverter, and each row adds the three second-metal stubs that take its gates to its address lines. Row 0 stands in the frame as drawn. Row 2p+1 is row 2p mirrored about the VDD rail's centre, and rows 2p and 2p+1 stand p times 8.42 um higher, as the ``pr9t2`` pairs of ``column8`` do. Neighbouring pairs overlap by 0.78 um and share a VSS rail. Every row places its devices at the same x, so what meets across a shared rail is the same drawing mirrored onto itself.
+Every row is drawn in the frame of ``pr9t``, between its VSS rail at y = -1.36 um and its VDD rail at 2.85 um, as ``rowdrv`` is. One body cell, ``decoder_row``, holds the NAND3 and the SEL inverter, and each row adds the three second-metal stubs that take its gates to its address lines. Row 0 stands in the frame as drawn. Row 2p+1 is row 2p mirrored about the VDD rail's centre, and rows 2p and 2p+1 stand p pair steps higher, as the ``pr9t2`` pairs of ``column8`` do. The step comes from ``pr9t2.step()`` and is 8.42 um at the present sizes. Neighbouring pairs overlap by 0.78 um and share a VSS rail. Every row places its devices at the same x, so what meets across a shared rail is the same drawing mirrored onto itself.
 
-The NMOS devices stand over the VSS rail and the PMOS devices under the VDD rail, at the heights that ``rowdrv`` uses. The NAND3's NMOS devices are in series from its output Y at the left to VSS at the right, and its PMOS devices share contact columns above them. Y leaves the NMOS row by a short jog to the left, so that its spine keeps clear of the first input pad, and joins the PMOS drains on a bar under the PMOS row. The three gate pads stand in the gap between the rows. B's pad is the higher one, and A's and C's share a height one second-metal pitch lower, because their stubs run to lines on either side of the NAND. The SEL inverter stands right of the NAND, and its input comes down from Y between the stages. Its PMOS of 0.5 um stops above SEL's track, so the via up to the track stands on the first-metal spine that joins the two drains. A PMOS wide enough to cross the track carries the via on its own output column instead, and two PMOS fingers are joined by poly under the PMOS row.
+The NMOS devices stand over the VSS rail and the PMOS devices under the VDD rail, at the heights that ``rowdrv`` uses. The NAND3's NMOS devices are in series from its output Y at the left to VSS at the right, and its PMOS devices share contact columns above them. Y leaves the NMOS row by a short jog to the left, so that its spine keeps clear of the first input pad, and joins the PMOS drains on a bar under the PMOS row. The three gate pads stand in the gap between the rows. B's pad is the higher one, and A's and C's share a height one second-metal pitch lower, because their stubs run to lines on either side of the NAND. The pads follow the PMOS row up, but never so far that C's stub comes closer to SEL than M2.b. That holds them down in a taller bitcell, where the VDD rail rises further than SEL's track. The SEL inverter stands right of the NAND, and its input comes down from Y between the stages. Its PMOS of 0.5 um stops above SEL's track, so the via up to the track stands on the first-metal spine that joins the two drains. A PMOS wide enough to cross the track carries the via on its own output column instead, and two PMOS fingers are joined by poly under the PMOS row.
 
 The three address inverters stand below row 0, mirrored about row 0's VSS rail, so they share that rail and its tie. Each inverter stands under its two address lines. The true line passes over the inverter's input pad and the complement line over its output column, so that each reaches its line through one via1 and one via2 a minimum second-metal piece apart. The output's via stands higher than the input's, because Magic reads two vias whose gap is exactly V1.b as one contact, and the two risers are only one line pitch apart. That short joined ADDR to ADDR_N in the first extraction.
 

@@ -18,7 +18,6 @@ DRIVER_INPUTS = ("PG", "RD", "WR")
 PORTS = (["ADDR0", "ADDR1", "ADDR2"] + [f"DIN{bit}" for bit in range(COLUMNS)]
          + [f"DOUT{bit}" for bit in range(COLUMNS)] + ["PRE", "RD", "WR", "PG", "SEN", "VDD", "VSS"])
 
-PAIR_STEP = 8420               # pr9t2 pitch up a column, as column8 steps it
 LINE = 200                     # second- to fourth-metal line
 VIA_END = VIA // 2 + 50        # a line's end past a via's centre
 PAD = 2 * VIA_END + 450        # third-metal pad from a second-via to a third-via, 0.148 um2
@@ -62,16 +61,17 @@ def _outline(drawn):
 class _Frame:
     """The pr9t rails and row lines that every row-pitch part shares, and the rows' places."""
 
-    def __init__(self, bitcell, y0):
+    def __init__(self, bitcell, y0, step):
         self.lines = {name: bitcell.ports[name][0][1] for name in ROW_LINES}
         self.vdd = bitcell.ports["VDD"][0][1]
         self.vss = bitcell.ports["VSS"][0][1]
         self.y0 = y0
+        self.step = step
 
     def row(self, row, x=0):
         """Row 2p shifted up p pair steps, row 2p+1 that row mirrored about its VDD rail."""
         pair, odd = divmod(row, 2)
-        y = self.y0 + pair * PAIR_STEP
+        y = self.y0 + pair * self.step
         return db.Trans(db.Trans.M0, x, y + 2 * self.vdd.center().y) if odd else db.Trans(x, y)
 
     def track(self, name, row):
@@ -180,8 +180,9 @@ def array(cell="pr9t", rows=ROWS, cols=COLUMNS, sense="pulsed-pmos", library=dev
     top = layout.create_cell("array8x8")
     cells = {name: _adopt(layout, drawn, f"array8x8_{name}") for name, drawn in parts.items()}
 
-    # the column's first row in the pr9t frame
-    frame = _Frame(bitcell, column.ports["WL0"][0][1].center().y - bitcell.ports["WL"][0][1].center().y)
+    # the column's first row in the pr9t frame, and the pairs at column8's step
+    frame = _Frame(bitcell, column.ports["WL0"][0][1].center().y - bitcell.ports["WL"][0][1].center().y,
+                   pr9t2.step(parts["pr9t2"]))
     pitch = outlines["column8"].width()
     dummy_width = outlines["pr9t2"].width()
 
@@ -205,7 +206,7 @@ def array(cell="pr9t", rows=ROWS, cols=COLUMNS, sense="pulsed-pmos", library=dev
         place("rowdrv", frame.row(row, driver_x))
     for pair in range(PAIRS):
         for side_x in (dummy_left_x, dummy_right_x):
-            place("pr9t2", db.Trans(side_x - outlines["pr9t2"].left, frame.y0 + pair * PAIR_STEP))
+            place("pr9t2", db.Trans(side_x - outlines["pr9t2"].left, frame.y0 + pair * frame.step))
     for index in range(COLUMNS):
         place("column8", db.Trans(columns_x + index * pitch, 0))
     place("replica", db.Trans(replica_x, 0))

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from jabtile import netlists, prims, rules, tiler
+from jabtile import devices, netlists, prims, rules, sizes, tiler
+from jabtile.cells import pr9t, rowdrv
+from test_column8 import pair_heights, wide_balancer  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -81,6 +83,31 @@ def test_parts_are_placed(drawn):
                       "array8x8_pr9t2": 8, "array8x8_decoder": 1}
 
 
+def pair_rows(drawn):
+    """Heights of the left dummy column's pairs and of the leftmost column's, in the array."""
+    placed = {}
+    for instance in drawn.cell.each_inst():
+        placed.setdefault(instance.cell.name, []).append(instance)
+    left = min(instance.trans.disp.x for instance in placed["array8x8_pr9t2"])
+    dummies = sorted(instance.trans.disp.y for instance in placed["array8x8_pr9t2"] if instance.trans.disp.x == left)
+    column = min(placed["array8x8_column8"], key=lambda instance: instance.trans.disp.x)
+    return dummies, [column.trans.disp.y + y for y in pair_heights(column.cell)]
+
+
+def test_dummy_pairs_stand_at_the_columns_pair_step(drawn):
+    dummies, column = pair_rows(drawn)
+    assert dummies == column
+    assert [b - a for a, b in zip(dummies, dummies[1:])] == [8420] * 3
+
+
+def test_dummy_pairs_follow_a_taller_bitcell(wide_balancer):
+    # MAD at 0.6 um sets pr9t's rails 300 nm further apart, and the pairs twice that
+    wide = tiler.array()
+    dummies, column = pair_rows(wide)
+    assert dummies == column
+    assert [b - a for a, b in zip(dummies, dummies[1:])] == [9020] * 3
+
+
 def test_the_array_is_written(tmp_path):
     result = subprocess.run([sys.executable, "-m", "jabtile.cli", "array", "--cell", "pr9t", "--rows", "8",
                              "--cols", "8", "--sense", "pulsed-pmos", "-o", str(tmp_path / "array8x8.gds")],
@@ -90,3 +117,22 @@ def test_the_array_is_written(tmp_path):
     layout = db.Layout()
     layout.read(str(tmp_path / "array8x8.gds"))
     assert [cell.name for cell in layout.top_cells()] == ["array8x8"]
+
+
+def taller_frame(rise):
+    """pr9t's rails and row lines with the lower half moved `rise` nm down and the upper half `rise` nm up,
+    as a wider NMOS row about the cell's centre line moves them."""
+    bitcell = pr9t.draw()
+    shifts = {"VSS": -rise, "WL": -rise, "WLPD": -rise, "VVSS": rise, "WLPU": rise, "VDD": rise}
+    return {name: bitcell.ports[name][0][1].moved(0, shift) for name, shift in shifts.items()}
+
+
+@pytest.mark.parametrize("rise, link", [(0, 600), (330, 930), (335, 930), (450, 930)])
+def test_row_driver_links_keep_m1b_under_the_top_track_in_a_taller_bitcell(rise, link):
+    # Links follow the PMOS row up until their bar stands M1.b under the 0.3 um pads on the top track
+    # at 1.365 um, 1.365 - 0.15 - 0.18 - 0.105 = 0.93 um. MAD at 1.2 um raises the PMOS row by 450 nm.
+    layout = prims.new_layout()
+    driver = rowdrv._Driver(layout.create_cell("rowdrv"), sizes.load("rowdrv"), devices.DEVICES_GDS,
+                            taller_frame(rise))
+    assert driver.tracks[3] == 1365
+    assert driver.link_y == link

@@ -2,13 +2,33 @@ import klayout.db as db
 import pytest
 
 from jabtile import netlists, prims, rules, sizes
-from jabtile.cells import column8, pr9t2, sense_amp
+from jabtile.cells import column8, pr9t, pr9t2, sense_amp
 from test_pr9t import device_lines
+
+NARROW_MAD = 'MAD = {device = "sg13_lv_nmos", w = 0.30, l = 0.13}'
+WIDE_MAD = 'MAD = {device = "sg13_lv_nmos", w = 0.60, l = 0.13}'
 
 
 @pytest.fixture(scope="module")
 def drawn():
     return column8.draw()
+
+
+@pytest.fixture
+def wide_balancer(tmp_path, monkeypatch):
+    """pr9t with MAD at 0.6 um, as the array's balancer fault draws it: a sizes file of its own and the
+    loader without its AC1 and MAD rule."""
+    text = sizes.SIZES.read_text()
+    assert text.count(NARROW_MAD) == 1
+    table = tmp_path / "sizes.toml"
+    table.write_text(text.replace(NARROW_MAD, WIDE_MAD))
+    monkeypatch.setattr(sizes, "SIZES", table)
+    monkeypatch.setattr(sizes, "MATCHED", tuple(rule for rule in sizes.MATCHED if rule[1] != "MAD"))
+    assert sizes.load("pr9t")["MAD"].w_nm == 600
+
+
+def pair_heights(cell):
+    return sorted(instance.trans.disp.y for instance in cell.each_inst() if instance.cell.name == "pr9t2")
 
 
 def outline(drawn):
@@ -102,3 +122,40 @@ def test_a_device_of_two_fingers_is_refused():
 def test_main_takes_pair_or_nothing(capsys):
     assert column8.main(["triple"]) == 2
     assert capsys.readouterr().err.strip() == "column8: takes no argument but pair, not triple"
+
+
+def test_pairs_stand_at_the_step_of_the_drawn_pair(drawn):
+    # pr9t's VSS rail is centred at -1.36 um and its VDD rail at 2.85 um, and the pair mirrors about VDD
+    assert pr9t2.step(pr9t2.draw()) == 2 * (2850 + 1360) == 8420
+    heights = pair_heights(drawn.cell)
+    assert [b - a for a, b in zip(heights, heights[1:])] == [8420] * 3
+
+
+def test_the_step_follows_a_taller_bitcell(wide_balancer):
+    # MAD's activ grows 0.3 um about the NMOS row's centre line, so the VSS rail moves 150 nm down, the
+    # VDD rail 150 nm up, and the pair's two VSS rails 600 nm further apart
+    bitcell = pr9t.draw()
+    assert [prims.centre_y(bitcell.ports[rail][0][1]) for rail in ("VSS", "VDD")] == [-1360 - 150, 2850 + 150]
+    assert pr9t2.step(pr9t2.draw()) == 8420 + 600
+    column = column8.draw()
+    heights = pair_heights(column.cell)
+    assert [b - a for a, b in zip(heights, heights[1:])] == [9020] * 3
+
+
+def test_the_step_is_the_same_whichever_rail_comes_first():
+    pair = pr9t2.draw()
+    reversed_rails = prims.Drawn(pair.layout, pair.cell, dict(pair.ports, VSS=pair.ports["VSS"][::-1]))
+    assert pr9t2.step(reversed_rails) == pr9t2.step(pair) == 8420
+
+
+def test_the_step_refuses_a_cell_without_two_equal_vss_rails():
+    with pytest.raises(rules.RuleError, match="pr9t has 1 VSS rail, not the two of a mirrored pair"):
+        pr9t2.step(pr9t.draw())
+    pair = pr9t2.draw()
+    (metal, low), (_, high) = sorted(pair.ports["VSS"], key=lambda shape: shape[1].bottom)
+    shorter = prims.Drawn(pair.layout, pair.cell, dict(pair.ports, VSS=[(metal, low), (metal, high.enlarged(0, -5))]))
+    with pytest.raises(rules.RuleError, match="the two VSS rails differ"):
+        pr9t2.step(shorter)
+    with pytest.raises(rules.RuleError, match="pr9t2 has 0 VSS rails"):
+        pr9t2.step(prims.Drawn(pair.layout, pair.cell, {name: shapes for name, shapes in pair.ports.items()
+                                                        if name != "VSS"}))

@@ -8,9 +8,10 @@ import klayout.db as db
 import pytest
 
 from jabtile import devices, netlists, prims, rules, sizes
-from jabtile.cells import decoder, pr9t, rowdrv
+from jabtile.cells import decoder, pr9t, pr9t2, rowdrv
 
 import spice
+from test_column8 import wide_balancer  # noqa: F401
 from test_pr9t import device_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -24,13 +25,18 @@ def drawn():
     return decoder.draw()
 
 
-@pytest.fixture(scope="module")
-def frame():
+def frame_of_sizes():
+    """pr9t's rails, outline and pair step, and rowdrv's SEL track and n-well, from the sizes file as it stands."""
     bitcell = pr9t.draw()
     driver = rowdrv.draw()
     return {"VDD": bitcell.ports["VDD"][0][1], "VSS": bitcell.ports["VSS"][0][1],
             "outline": prims.boxes(bitcell.cell, "boundary")[0], "SEL": driver.ports["SEL"][0][1],
-            "nwell": prims.boxes(driver.cell, "nwell")}
+            "nwell": prims.boxes(driver.cell, "nwell"), "step": pr9t2.step(pr9t2.draw())}
+
+
+@pytest.fixture(scope="module")
+def frame():
+    return frame_of_sizes()
 
 
 def region(drawn, name):
@@ -42,7 +48,7 @@ def right_edge(drawn):
 
 
 def rows(frame):
-    return [decoder.row_trans(row, frame["VDD"]) for row in range(decoder.ROWS)]
+    return [decoder.row_trans(row, frame["VDD"], frame["step"]) for row in range(decoder.ROWS)]
 
 
 def edge_faults(drawn, frame):
@@ -142,8 +148,56 @@ def test_rows_stand_at_the_pair_step(drawn, frame):
     assert outline.top == frame["outline"].transformed(rows(frame)[-1]).top
     assert outline.bottom < frame["outline"].bottom
     vss = sorted({frame["VSS"].transformed(trans).center().y for trans in rows(frame)})
-    assert [b - a for a, b in zip(vss, vss[1:])] == [decoder.STEP] * 4
+    assert [b - a for a, b in zip(vss, vss[1:])] == [8420] * 4
+    assert even_rows(drawn) == [0, 8420, 16840, 25260]
     assert [cell.name for cell in drawn.layout.top_cells()] == ["decoder"]
+
+
+def even_rows(drawn):
+    """Heights at which the decoder places rows 0, 2, 4 and 6, which are not mirrored."""
+    placed = {instance.cell.name: instance.trans for instance in drawn.cell.each_inst()}
+    return [placed[f"decoder_row{row}"].disp.y for row in range(0, decoder.ROWS, 2)]
+
+
+def select_clearance(drawn, row):
+    """The least second-metal space from row `row`'s SEL to any other second metal."""
+    (_, sel), = drawn.ports[f"SEL{row}"]
+    metal2 = region(drawn, "metal2")
+    own = metal2.interacting(db.Region(sel))
+    pairs = own.separation_check(metal2 - own, 1000)
+    return min(pair.distance() for pair in pairs.each())
+
+
+def test_rows_follow_a_taller_bitcell(drawn, wide_balancer):
+    # MAD at 0.6 um moves pr9t's rails 150 nm apart each way, so the pairs stand 600 nm further apart
+    wide = decoder.draw()
+    frame = frame_of_sizes()
+    vss = sorted({frame["VSS"].transformed(trans).center().y for trans in rows(frame)})
+    assert [b - a for a, b in zip(vss, vss[1:])] == [9020] * 4
+    assert even_rows(wide) == [0, 9020, 18040, 27060]
+    assert prims.boxes(wide.cell, "boundary")[0].top == frame["outline"].transformed(rows(frame)[-1]).top
+    assert edge_faults(wide, frame) == []
+    assert device_lines(wide.netlist) == device_lines(netlists.render("decoder").splitlines())
+
+    # The address pads rise with the VDD rail until C's stub stands M2.b under the start of SEL. C's stub
+    # reaches under SEL in rows 0 to 3, which take the complement of bit 2 at the right.
+    assert [select_clearance(drawn, row) for row in (0, 3)] == [335, 335]
+    assert [select_clearance(wide, row) for row in (0, 3)] == [decoder.M2_SPACE] * 2
+
+
+def test_stub_check_refuses_a_select_5_nm_inside_m2b():
+    pads = [(805, 830), (1315, 1240), (1825, 830)]
+    lines = [1085, 2105, 3125]
+    stub_top = 830 + decoder.LINE // 2
+    for gap, refused in ((decoder.M2_SPACE, False), (decoder.M2_SPACE - 5, True)):
+        layout = prims.new_layout()
+        cell = layout.create_cell("row")
+        sel = db.Box(3200, stub_top + gap, 3800, stub_top + gap + decoder.LINE)
+        if refused:
+            with pytest.raises(rules.RuleError, match="an address stub of row 0 comes within M2.b of SEL"):
+                decoder._stubs(cell, pads, lines, 0, sel)
+        else:
+            decoder._stubs(cell, pads, lines, 0, sel)
 
 
 def _without(copy, name, cut):

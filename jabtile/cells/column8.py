@@ -15,7 +15,6 @@ ROW_LINES = ("WL", "WLPU", "WLPD", "VVSS")
 PORTS = ([f"{line}{row}" for row in range(ROWS) for line in ROW_LINES]
          + ["PRE", "WR", "DIN", "ISO", "SAE", "DOUT", "VDD", "VSS"])
 SIZE_KEYS = ("PRE", "CREF", "NAND_N", "NAND_P", "INV_N", "INV_P")
-STEP = 8420                  # pr9t2 pitch up the column; neighbours share a VSS rail and its ties
 SUPPLIES = ("VDD", "VSS")
 
 LANE = sense_amp.LANE
@@ -327,12 +326,13 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     cell.insert(db.CellInstArray(foot.cell.cell_index(), db.Trans(0, amp_top)))
 
     # four bitcell pairs with their strips, stepped so that neighbours share a VSS rail
+    step = pr9t2.step(pair)
     base = amp_top + foot.height - pair_outline.bottom
     for index in range(PAIRS):
-        y = base + index * STEP
+        y = base + index * step
         cell.insert(db.CellInstArray(pair.cell.cell_index(), db.Trans(0, y)))
         cell.insert(db.CellInstArray(strip.cell.cell_index(), db.Trans(pair_outline.width(), y)))
-    top = base + (PAIRS - 1) * STEP + pair_outline.top
+    top = base + (PAIRS - 1) * step + pair_outline.top
 
     # VSS on fourth metal from the sense amplifier's shield lane at its top rail through every pair's rails
     (_, shield), = amp.places["SHIELD"]
@@ -340,7 +340,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     vdd_strap = lines["RBL"] - VDD_FROM_RBL
     if vdd_strap - 100 < AMP_STRAP_CLEARANCE:
         raise rules.RuleError(f"column8: at a pitch of {pitch / 1000:g} um the VDD strap meets the amplifier's VSS strap")
-    pair_vss = sorted({base + index * STEP + prims.centre_y(box) for index in range(PAIRS)
+    pair_vss = sorted({base + index * step + prims.centre_y(box) for index in range(PAIRS)
                        for _, box in pair.ports["VSS"]})
     amp_vss = prims.centre_y(amp_rail)
     rect(cell, "metal4", vss_strap - 100, amp_vss - VIA_END, vss_strap + 100, pair_vss[-1] + VIA_END)
@@ -353,7 +353,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     if len(straps) != 1:
         raise rules.RuleError("column8: the sense amplifier has no ring strap on its left side to take VDD from")
     ring_strap = straps[0]
-    pair_vdd = [base + index * STEP + prims.centre_y(pair.ports["VDD"][0][1]) for index in range(PAIRS)]
+    pair_vdd = [base + index * step + prims.centre_y(pair.ports["VDD"][0][1]) for index in range(PAIRS)]
     foot_vdd = amp_top + prims.centre_y(foot.vdd_rail)
     ring_y = prims.centre_y(ring_strap)
     rect(cell, "metal4", vdd_strap - 100, ring_y - VIA_END, vdd_strap + 100, pair_vdd[-1] + VIA_END)
@@ -369,7 +369,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
 
     port_shapes = {}
     for index in range(PAIRS):
-        y = base + index * STEP
+        y = base + index * step
         for line in ROW_LINES:
             for row in (0, 1):
                 (metal, box), = pair.ports[f"{line}{row}"]

@@ -7,13 +7,12 @@ import klayout.db as db
 
 from .. import devices, prims, rules, sizes
 from ..prims import CONT, VIA, VIA_END, rect, square
-from . import column8, pr9t, rowdrv
+from . import pr9t, pr9t2, rowdrv
 
 ROWS = 8
 BITS = 3
 PORTS = [f"ADDR{bit}" for bit in range(BITS)] + [f"SEL{row}" for row in range(ROWS)] + ["VDD", "VSS"]
 SIZE_KEYS = ["INV_N", "INV_P", "NAND_N", "NAND_P", "DRIVE_N", "DRIVE_P"]
-STEP = column8.STEP
 
 SPACE_ACTIV = 210
 SPACE_M1 = 180
@@ -138,11 +137,12 @@ def _implant(cell, chains):
 
 
 def _frame(library):
-    """pr9t's rails and outline, rowdrv's SEL line, which sets SEL's track, and the bottom of rowdrv's
-    n-well band, which the decoder's meets at the right edge."""
+    """pr9t's rails and outline, the pitch of pr9t2 up a column, rowdrv's SEL line, which sets SEL's
+    track, and the bottom of rowdrv's n-well band, which the decoder's meets at the right edge."""
     bitcell = pr9t.draw(library=library)
     frame = {name: bitcell.ports[name][0][1] for name in ("VDD", "VSS")}
     frame["outline"] = prims.boxes(bitcell.cell, "boundary")[0]
+    frame["step"] = pr9t2.step(pr9t2.draw(library=library))
     driver = rowdrv.draw(library=library)
     frame["SEL"] = driver.ports["SEL"][0][1]
     wells = prims.boxes(driver.cell, "nwell")
@@ -252,8 +252,10 @@ def _body(layout, size_of, library, frame, edges, least_right):
 
     # B on a pad under the Y bar, A and C one second-metal pitch lower. A's and C's stubs run to lines
     # on either side and share their height, and C's may pass under the start of SEL; _stubs() checks both.
+    # In a taller bitcell the Y bar follows the VDD rail up, and SEL's track, which rowdrv sets between
+    # WLPD and VVSS, need not rise as far, so the pads stand no higher than lets C's stub pass M2.b under SEL.
     pads = []
-    upper = y_top - BAR - SPACE_M1 - PAD // 2
+    upper = min(y_top - BAR - SPACE_M1 - PAD // 2, frame["SEL"].bottom - M2_SPACE - LINE // 2 + LINE_PITCH)
     for gate, cy in zip(nand_n.gates, (upper - LINE_PITCH, upper, upper - LINE_PITCH)):
         _poly_pad(cell, gate, _centre(gate), cy)
         square(cell, "via1", _centre(gate), cy, VIA)
@@ -359,12 +361,12 @@ def line_name(bit, row):
     return f"ADDR{bit}" if (row >> bit) & 1 else f"ADDR{bit}_N"
 
 
-def row_trans(row, vdd):
-    """Row 2p as drawn and row 2p+1 mirrored about the centre of the VDD rail `vdd`, pair p STEP higher."""
+def row_trans(row, vdd, step):
+    """Row 2p as drawn and row 2p+1 mirrored about the centre of the VDD rail `vdd`, pair p `step` higher."""
     pair, odd = divmod(row, 2)
     if odd:
-        return db.Trans(db.Trans.M0, 0, 2 * _centre_y(vdd) + pair * STEP)
-    return db.Trans(0, pair * STEP)
+        return db.Trans(db.Trans.M0, 0, 2 * _centre_y(vdd) + pair * step)
+    return db.Trans(0, pair * step)
 
 
 def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
@@ -378,7 +380,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
             raise rules.RuleError(f"decoder: {key} in {size_of[key].fingers} fingers is not drawn; one is")
 
     frame = _frame(library)
-    vss, vdd, outline = frame["VSS"], frame["VDD"], frame["outline"]
+    vss, vdd, outline, step = frame["VSS"], frame["VDD"], frame["outline"], frame["step"]
     layout = layout or prims.new_layout()
     edges = _Edges(layout, frame, library)
 
@@ -401,7 +403,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
         _stubs(cell, body.pads, [line_x[line_name(bit, row)] for bit in range(BITS)], row, body.sel)
         _rails(cell, vss, vdd, 0, right)
         rect(cell, "nwell", 0, frame["nwell"], right, outline.top)
-        top.insert(db.CellInstArray(cell.cell_index(), row_trans(row, vdd)))
+        top.insert(db.CellInstArray(cell.cell_index(), row_trans(row, vdd, step)))
 
     # the address inverters mirrored about row 0's VSS rail, their n-well clear of the right edge
     input_trans = db.Trans(db.Trans.M0, 0, 2 * _centre_y(vss))
@@ -410,7 +412,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
     rect(inputs, "nwell", 0, frame["nwell"], inner, outline.top)
     top.insert(db.CellInstArray(inputs.cell_index(), input_trans))
     bottom = outline.transformed(input_trans).bottom
-    height = outline.transformed(row_trans(ROWS - 1, vdd)).top
+    height = outline.transformed(row_trans(ROWS - 1, vdd, step)).top
 
     # risers from each inverter's pad and output up to its lines
     complement_from = {}
@@ -431,14 +433,14 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
         port_shapes[f"ADDR{bit}"] = ("metal3", pin)
 
     # ties and supply straps, once on every rail
-    vss_rails = sorted({_centre_y(vss.transformed(row_trans(row, vdd))) for row in range(ROWS)})
-    vdd_rails = sorted({_centre_y(vdd.transformed(row_trans(row, vdd))) for row in range(ROWS)}
+    vss_rails = sorted({_centre_y(vss.transformed(row_trans(row, vdd, step))) for row in range(ROWS)})
+    vdd_rails = sorted({_centre_y(vdd.transformed(row_trans(row, vdd, step))) for row in range(ROWS)}
                        | {_centre_y(vdd.transformed(input_trans))})
     _straps(top, body, list(line_x.values()), vss_rails, vdd_rails)
     _ties(top, layout, library, vss_rails, vdd_rails)
 
     for row in range(ROWS):
-        port_shapes[f"SEL{row}"] = ("metal2", body.sel.transformed(row_trans(row, vdd)))
+        port_shapes[f"SEL{row}"] = ("metal2", body.sel.transformed(row_trans(row, vdd, step)))
     port_shapes["VDD"] = ("metal1", db.Box(0, vdd.bottom, right, vdd.top))
     port_shapes["VSS"] = ("metal1", db.Box(0, vss.bottom, right, vss.top))
     for metal, box in port_shapes.values():

@@ -209,9 +209,10 @@ class _Driver:
         self._place(self.mn, x, self.nmos_edge, True)
         self._place(self.mp, x, self.pmos_edge, False)
 
-        # Stage links run as low as the poly bars of the two-finger PMOS devices allow.
+        # Stage links run as low as the poly bars of the two-finger PMOS devices allow. In a taller bitcell
+        # the PMOS row rises and the tracks stay, so a link never comes closer than M1.b under the top track's pads.
         bar_bottom = min(chain.gates[0].bottom for chain in self.pmos_chains()) - POLY_BAR
-        self.link_y = bar_bottom - SPACE_POLY - POLY_PAD // 2
+        self.link_y = min(bar_bottom - SPACE_POLY - POLY_PAD // 2, self.tracks[3] - SQUARE // 2 - SPACE_M1 - BAR // 2)
 
     def pmos_chains(self):
         return [stage.pmos for stage in self.stages.values()] + [self.mp]
