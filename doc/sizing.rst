@@ -1033,6 +1033,195 @@ The lowest ``wl_boost`` is still at ff, 125 °C, now 1.1206. A narrower MP condu
 
 The read bench drives the selected row's VVSS through the extracted driver, and the redrawn cell puts 6.76 fF on VVSS against 6.49 fF, summed from the capacitors on VVSS in ``build/extracted/rowdrv.spice``. Without mismatch the read margins move by less than 0.7 mV and the access time by at most 3 ps. At tt ``read.margin0_mv`` and ``read.margin1_mv`` go from 124.37 and 116.26 mV to 123.90 and 115.71 mV, and at ss, -40 °C from 132.68 and 134.01 mV to 132.12 and 133.35 mV (``signoff sim signoff/array8x8.toml read --corner tt --samples 0``, and ``--corner ss --at temp=-40``, on copies of commit d2cd502 without and with the change). The read rows with mismatch were not run again.
 
+The periphery
+^^^^^^^^^^^^^
+
+The array bench (``doc/array_leak.rst``) gives the periphery 9.1 nA at tt, of which the row drivers and the decoder take 3.8 nA. ``benches/studies/periphery_leak.py`` splits the rest as ``rowdrv_leak.py`` splits the row driver. It runs ``.op`` on the rendered schematics of ``column8`` and ``replica`` with the inputs where ``benches/array_leak.sp`` puts them. PRE is high, RD, WR, PG, SEN and DIN are low, the rows are in standby, and ISO is high and SAE low as the replica holds them, so WBL, RBL and REF rest at VSS. The eight cells' Q and the column's DOUT hang on their rails through sources of their own, whose current counts as supply. The study refuses an operating point in which a QB or DOUT_N did not follow or a held source carries more than 1 uA. Each device gets its part of the supply current as in the row driver's study, with the same 0.1 % agreement, and the parts are summed by block after the instance names in the templates.
+
+.. list-table:: Blocks of ``column8``
+   :header-rows: 1
+
+   * - Block
+     - Instances
+   * - cells
+     - ``XCELLS0`` to ``XCELLS3``
+   * - reference strip
+     - ``REF0`` to ``REF7``
+   * - foot
+     - PRE_R, PRE_F, CREF and the write driver's NAND and inverter
+   * - sense amplifier
+     - ``XSENSE`` less its output latch
+   * - output latch
+     - OUT_* and OUTN_* in ``XSENSE``
+
+The same levels run on the extracted ``column8`` and ``replica`` for their totals. The cells' part of the extracted column comes from four extracted ``pr9t2`` at the same levels, as in the array bench. The figures below are from ``python3 benches/studies/periphery_leak.py`` on the working tree of 2026-12-23, with the netlists and extractions that ``build/`` held that day.
+
+.. list-table:: Standby current by block, cells and DOUT at 1 (pA)
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss, 125 °C
+     - ff, -40 °C
+   * - cells, eight
+     - 329.1
+     - 1820
+     - 626.2
+   * - reference strip
+     - 0.08
+     - 446.1
+     - 0.00
+   * - foot
+     - 231.0
+     - 540.4
+     - 590.2
+   * - sense amplifier
+     - 198.6
+     - 2968
+     - 243.3
+   * - output latch
+     - 79.25
+     - 498.8
+     - 104.4
+   * - column less its cells, schematic
+     - 508.9
+     - 4454
+     - 937.9
+   * - column less its cells, extraction
+     - 491.7
+     - 4447
+     - 889.1
+   * - replica, schematic
+     - 700.9
+     - 6585
+     - 706.1
+   * - replica, extraction
+     - 686.4
+     - 6579
+     - 666.8
+
+Neither the stored data nor DOUT moves the periphery. Its part is the same to 0.01 pA for the cells at 0 and at 1 with DOUT at 0 and at 1, in all four combinations. The extraction draws 3.4 % less than the schematic at tt, 0.1 % less at ss and 5.2 % less at ff for the column, and 2.1, 0.1 and 5.6 % less for the replica. That is the ``pre_layout`` switch again. The same runs on copies of the schematics with ``pre_layout=0`` added to every device gave the column less its cells 491.7, 4447 and 889.1 pA and the replica 686.4, 6579 and 666.8 pA, the extraction's figures.
+
+.. list-table:: The largest devices outside the cells, schematic (pA)
+   :header-rows: 1
+
+   * - Device
+     - W / L (um)
+     - State
+     - tt
+     - ss, 125 °C
+     - ff, -40 °C
+   * - CREF
+     - 2.0 / 0.735
+     - on
+     - 122.6
+     - 37.9
+     - 336.1
+   * - TAIL_R, TAIL_F, each
+     - 2.0 / 0.13
+     - off
+     - 62.7
+     - 659.2
+     - 28.7
+   * - INV_P
+     - 1.2 / 0.13
+     - off
+     - 48.7
+     - 466.8
+     - 25.5
+   * - OUTN_PA, OUTN_PB, each
+     - 0.6 / 0.13
+     - off
+     - 27.8
+     - 231.1
+     - 17.2
+   * - PAIR_RA to PAIR_FB, each
+     - 2.0 / 0.13
+     - on
+     - 0.07
+     - 374.4
+     - 0.00
+   * - INV_N
+     - 0.6 / 0.13
+     - on
+     - 15.4
+     - 2.9
+     - 69.5
+   * - PRE_R, PRE_F, each
+     - 0.5 / 0.13
+     - on
+     - 11.9
+     - 2.3
+     - 53.2
+   * - replica DRIVE3_P
+     - 8.0 / 0.13
+     - off
+     - 296.6
+     - 3062
+     - 144.7
+   * - replica SELECT_P
+     - 2.0 / 0.13
+     - off
+     - 84.1
+     - 780.4
+     - 45.5
+   * - replica DETECT_N
+     - 3.0 / 0.13
+     - off
+     - 80.5
+     - 607.6
+     - 26.1
+   * - replica SELECT_N, DRIVE3_N, each
+     - 1.0 / 0.13
+     - on
+     - 29.4
+     - 5.6
+     - 135.7
+
+At tt the column's periphery splits evenly between its off devices (258 pA), nearly all channel current, and its on devices (251 pA), nearly all gate current. Cold at ff the on devices carry 86 %. CREF is a PMOS held in inversion, its gate on REF at VSS and its channel on VDD, so its whole gate tunnels. The tails, the write driver's PMOS and the output latch's idle PMOS are off with the full supply across them. Hot at ss the junctions between PMOS diffusions at VSS and the n-well carry 2.5 nA of the column's 4.5 nA. That is why the input pair and the reference devices appear there, although they are on with nothing across their channels, and why the eight sense amplifiers then take 23.7 nA of the periphery's 68 nA. In the replica, the SAE driver DRIVE3_P is off with the full supply across it while SAE rests low, and at 297 pA at tt it draws more than any device of the column.
+
+The parts add up to what the array bench measures. The table puts the extracted parts together as the array holds them, with the address at 0, so that row 0's driver has SEL high and the decoder raises SEL0. The last row is the periphery that the array bench prints with all cells at 1, taken from ``doc/array_leak.rst`` and not run again.
+
+.. list-table:: The array's periphery by part, extraction (pA)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - ss, 125 °C
+     - ff, -40 °C
+   * - eight columns less their cells
+     - 3934
+     - 35579
+     - 7113
+   * - replica
+     - 686
+     - 6579
+     - 667
+   * - sixteen dummy cells
+     - 712
+     - 3245
+     - 1509
+   * - eight row drivers
+     - 3401
+     - 20746
+     - 5245
+   * - decoder
+     - 354
+     - 2023
+     - 629
+   * - sum
+     - 9087
+     - 68171
+     - 15163
+   * - array bench
+     - 9095
+     - 68177
+     - 15165
+
+The sum falls 0.09 % short of the bench at tt and 0.01 % short at ss and ff. The columns, the replica, eight drivers of 425 pA and the decoder's 354 pA alone give 8376 pA at tt, 719 pA short. The gap is the two dummy columns. Their word lines are high on WBL at VSS, so every AC1 in them is on and tunnels through its gate, and each of their sixteen cells draws 44.5 pA against 39.6 pA for a cell holding 0 in standby. The same split on the schematic ``pr9t2`` at both biases puts nearly all of the difference on AC1, whose gate draws 5.2 pA a cell. The bench takes its cells' part from copies of the 64 array cells, so the dummies count as periphery. Row 0's driver with SEL high draws 0.3 pA more than an idle one at tt, 127 pA more at ss and 48 pA less at ff.
+
+Outside the row drivers the largest part at tt and ff is the eight feet, 1.85 and 4.72 nA, and CREF is more than half of it, 0.98 and 2.69 nA. Its gate current comes with the inverted channel that gives REF its capacitance while REF is low, so no change of bias removes it, but a capacitor without a thin gate in CREF's place, such as the kit's MIM capacitor ``cap_cmim`` of the same capacitance, should carry next to none with every size kept. We have not tried that.
+
 Sense amplifier
 ---------------
 

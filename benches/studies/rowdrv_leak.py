@@ -26,17 +26,25 @@ PORTS = ("SEL", "WR", "PG", "RD", "WL", "WLPU", "WLPD", "VVSS", "VDD", "VSS")
 STANDBY = ("SEL", "WR", "PG", "RD")
 # the devices' shares must add up to the source's current
 AGREEMENT = 1e-3
-SUBCKT = re.compile(r"^\.subckt\s+rowdrv\s+(.*)$", re.I | re.M)
 SIZE = re.compile(r"\b([wl])=([0-9.eE+-]+)u\b")
+# array8x8 holds column8, which holds sense_amp
+DEPTH = 4
 
 
 @dataclass(frozen=True)
 class Device:
+    """One device, with the path of the instance that holds it as the simulator names it."""
     name: str
     model: str
     terminals: dict
     w_um: float
     l_um: float
+    instance: str = "xdut"
+
+    @property
+    def path(self):
+        """The name through the top cell's instances, as XSENSE.OUT_PA."""
+        return ".".join(self.instance.split(".")[1:] + [self.name]).upper()
 
 
 @dataclass(frozen=True)
@@ -50,25 +58,79 @@ class Share:
     junction: float
 
 
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a netlist, names in lower case."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None or len(words) < 2:
+                raise SizingError(f"the schematic has a .subckt inside .subckt {current} or without a name")
+            current = words[1].lower()
+            found[current] = (words[2:], [])
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    if current is not None:
+        raise SizingError(f"the schematic's .subckt {current} has no .ends")
+    return found
+
+
+def flat_devices(text, cell, ports, instance="xdut"):
+    """The devices of cell in a rendered schematic, through the subcircuits that it instantiates.
+
+    A device inside an instance carries the instance's path. Its nets are named by that path too, as
+    XSENSE.INR, except those that reach the instance's ports, which take the net outside.
+    """
+    cells = subcircuits(text)
+    if cell not in cells or cells[cell][0] != list(ports):
+        raise SizingError(f"the schematic has no .subckt {cell} with ports {' '.join(ports)}")
+    found = _flatten(cells, cell, {port: port for port in ports}, "", instance, 0)
+    if not found:
+        raise SizingError(f"the schematic of {cell} holds no device")
+    return found
+
+
+def _flatten(cells, cell, outside, prefix, instance, depth):
+    if depth > DEPTH:
+        raise SizingError(f"the schematic nests subcircuits deeper than {DEPTH} at {instance}")
+
+    def net(name):
+        return outside.get(name.upper(), prefix + name.upper())
+
+    found = []
+    for line in cells[cell][1]:
+        device = sizing.DEVICE_LINE.match(line)
+        if device is not None:
+            name, d, g, s, b, model = device.groups()
+            size = dict(SIZE.findall(line))
+            if set(size) != {"w", "l"}:
+                raise SizingError(f"device {name} has no w and l in um: {line.strip()}")
+            found.append(Device(name.upper(), model.lower(), {"D": net(d), "G": net(g), "S": net(s), "B": net(b)},
+                                float(size["w"]), float(size["l"]), instance))
+            continue
+        words = line.split()
+        child = words[-1].lower()
+        if not words[0].upper().startswith("X") or child not in cells:
+            raise SizingError(f"{cell}: {line.strip()} is neither a device nor an instance of a subcircuit "
+                              "in the schematic")
+        ports = [name.upper() for name in cells[child][0]]
+        if len(words) - 2 != len(ports):
+            raise SizingError(f"{cell}: {words[0]} joins {len(words) - 2} nets to {child}'s {len(ports)} ports")
+        joined = {port: net(name) for port, name in zip(ports, words[1:-1])}
+        found += _flatten(cells, child, joined, f"{prefix}{words[0].upper()}.", f"{instance}.{words[0].lower()}",
+                          depth + 1)
+    return found
+
+
 def schematic_devices(text):
     """The devices of a rendered rowdrv schematic, in netlist order."""
-    match = SUBCKT.search(text)
-    if match is None or match.group(1).split() != list(PORTS):
-        raise SizingError(f"the schematic has no .subckt rowdrv with ports {' '.join(PORTS)}")
-    found = []
-    for line in text.splitlines():
-        device = sizing.DEVICE_LINE.match(line)
-        if device is None:
-            continue
-        name, d, g, s, b, model = device.groups()
-        size = dict(SIZE.findall(line))
-        if set(size) != {"w", "l"}:
-            raise SizingError(f"device {name} has no w and l in um: {line.strip()}")
-        found.append(Device(name.upper(), model.lower(), {"D": d, "G": g, "S": s, "B": b},
-                            float(size["w"]), float(size["l"])))
-    if not found:
-        raise SizingError("the schematic of rowdrv holds no device")
-    return found
+    return flat_devices(text, "rowdrv", PORTS)
 
 
 def node(net):
@@ -103,24 +165,24 @@ def supply_current(found, where):
     return current
 
 
-def shares(found, devices, vdd, where):
+def shares(found, devices, vdd, where, node=node):
     """Each device's part of the supply current, and the supply current.
 
     In standby every net sits near a rail or inside an off stack, so what crosses from the nets above
     half the supply to the others is the supply current. A device's part is the sum of the currents
-    into its terminals on those high nets.
+    into its terminals on those high nets. node gives the printed node of a net, "0" for ground.
     """
     volts = {"VSS": 0.0}
     for device in devices:
         for net in device.terminals.values():
             if net not in volts:
-                volts[net] = sizing.number(found, f"v({node(net)})", where)
+                volts[net] = 0.0 if node(net) == "0" else sizing.number(found, f"v({node(net)})", where)
     if abs(volts.get("VDD", 0.0) - vdd) > 1e-6:
         raise SizingError(f"{where}: VDD is at {volts.get('VDD')} V, not {vdd:g} V")
     high = {net for net, level in volts.items() if level > 0.5 * vdd}
     split = []
     for device in devices:
-        values = sizing.device_values(found, device.model, device.name, where)
+        values = sizing.device_values(found, device.model, device.name, where, device.instance)
         currents = sizing.terminal_currents(values, device.model, volts[device.terminals["D"]],
                                             volts[device.terminals["S"]])
         supply = sum(currents[key] for key, net in device.terminals.items() if net in high)
@@ -163,8 +225,8 @@ def study(schematic=SCHEMATIC, extracted=EXTRACTED, runs=RUNS, corners=CORNERS):
 def report(result, out=sys.stdout):
     """One line per device, largest part at the first corner first, then the totals."""
     names = list(result)
-    first = {share.device.name: share for share in result[names[0]][0]}
-    parts = {name: {share.device.name: share.supply for share in result[name][0]} for name in names}
+    first = {share.device.path: share for share in result[names[0]][0]}
+    parts = {name: {share.device.path: share.supply for share in result[name][0]} for name in names}
     order = sorted(first, key=lambda device: -first[device].supply)
     width = max(len(name) for name in order)
     columns = " ".join(f"{name + ' (pA)':>11}" for name in names)
