@@ -7,7 +7,7 @@ jabtile draws and signs off small memories on IHP SG13G2 with the 1.2 V devices 
     make
     make test
 
-`make` installs the Python package and builds every layout and netlist into `build/`. It draws two bitcells, `pr9t` from the `[pr9t]` table of `jabtile/sizes.toml` and `pr9t_wide` from `[pr9t_wide]`, which holds attempt B of the write study; `python3 -m jabtile.cells.pr9t NAME` draws one of them into `build/NAME.gds`. `make` also draws the row driver `rowdrv`, the sense amplifier `sense_amp` at the column pitch, whose input pair `python3 -m jabtile.checks.guard build/sense_amp.gds` checks for a closed n-well guard ring on VDD, the column `column8` with its reference strip, `column8_pair`, two columns side by side as the array abuts them, and `replica`, the replica column whose detector and buffer give the columns ISO and SAE. `make test` runs pytest and then `signoff run signoff/array8x8.toml`.
+`make` installs the Python package and builds every layout and netlist into `build/`. It draws two bitcells, `pr9t` from the `[pr9t]` table of `jabtile/sizes.toml` and `pr9t_wide` from `[pr9t_wide]`, which holds attempt B of the write study; `python3 -m jabtile.cells.pr9t NAME` draws one of them into `build/NAME.gds`. `make` also draws the row driver `rowdrv`, the sense amplifier `sense_amp` at the column pitch, whose input pair `python3 -m jabtile.checks.guard build/sense_amp.gds` checks for a closed n-well guard ring on VDD, the column `column8` with its reference strip, `column8_pair`, two columns side by side as the array abuts them, `replica`, the replica column whose detector and buffer give the columns ISO and SAE, the row decoder `decoder`, and `array8x8`, the signed-off block, which `jabtile/tiler.py` puts together from the other cells. `make test` runs pytest and then `signoff run signoff/array8x8.toml`.
 
 ## Tools the project needs
 
@@ -28,6 +28,7 @@ Benches need `PDK=ihp-sg13g2` in the environment, which the Makefile sets. `jabt
     jabtile cell pr9t -o build/pr9t.gds
     jabtile cell pr9t --mirror -o build/pr9t2.gds
     jabtile cell column8 -o build/column8.gds
+    jabtile array --cell pr9t --rows 8 --cols 8 --sense pulsed-pmos
     jabtile size pr9t
     jabtile bench leak --corner all --temp -40,25,125 --netlist extracted
     jabtile bench offset --corner all --mc 40 --seed 7
