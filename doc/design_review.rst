@@ -281,7 +281,7 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - high
      - The tail is doubled to 2.0 um a side, which gains about 230 ps without mismatch. The latch's regeneration when cold still needs a faster design.
      - ``column_access_cold`` over 40 samples
-     - open, ``array8x8:spec:column_access_cold``, 2.03 to 2.38 ns at commit e1c04cb and 2.00 to 2.52 ns at commit 71009e3, after the row driver's resizing
+     - open, ``array8x8:spec:column_access_cold``, 2.03 to 2.38 ns at commit e1c04cb, 2.00 to 2.52 ns at commit 71009e3 after the row driver's resizing, and 1.97 to 2.49 ns at commit 88dcb3c on the column extracted with capacitance only
    * - 37
      - The read bench stands in the array's other seven columns on the selected VVSS with their capacitance only. Their read and reference devices, two a column, also draw current from VVSS through the row driver, and one column's two already cost about 9 % of the read current against an ideal VVSS at tt (``tests/test_read_analysis.py``, 17.4 against 19.2 uA before the row driver was put into its ``.op``).
      - medium
