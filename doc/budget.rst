@@ -46,7 +46,7 @@ The plan is the table of the architecture's section "Budgets". The measured colu
    * - array standby, correlation, column access
      - 10
      - 8
-     - not built (steps 8 to 10)
+     - standby about 8, sixteen runs of about 29 s; correlation not built (step 10)
    * - access and pattern through the controller
      - 7
      - 30
@@ -58,7 +58,7 @@ The plan is the table of the architecture's section "Budgets". The measured colu
    * - total
      -
      - 169 once the read bench prints the offset
-     - 51.6 at commit 32959cf, 54.7 at commit 1916976
+     - 51.6 at commit 32959cf, 54.7 at commit 1916976, 147.0 at commit 88dcb3c with the read rows and faults
 
 The whole ``.ci/run`` of commit 32959cf took 51.6 core-minutes (50.8 of user time and 0.8 of system time, from ``time bash .ci/run``). On 2 cores that is about 26 minutes of signoff. The offset bench leaves CI in step 7, which frees its 22.7 core-minutes for the read rows.
 
@@ -148,4 +148,24 @@ The array adds ``decoder`` and ``array8x8`` to the layout checks, the ``array_le
      - about 3420
      - DRC, LVS and extraction of ten cells (44 s), spec (698 s), faults (2697 s)
 
-The whole run took 60 min 34 s and 205.7 core-minutes (12152 s of user time and 190 s of system time, from ``/usr/bin/time``), against 158.9 at commit e1c04cb. That is over the 180 planned. The array's standby runs account for about 13 of the 47 added core-minutes. We have not split the rest, but every fault's copy now draws and extracts the decoder and the array as well as the cells that its row needs. Two ways to win the time back are open. The standby deck can set its held sources with ``alter`` in place of ``alterparam`` and ``reset``, which would spare the four re-reads of the netlist in each run. The faults can build only the cells that their rows use, as ``wide_balancer_cell`` now does. The run failed on ``wide_balancer_cell``, whose build drew the decoder, which refuses the taller cell that the fault's MAD makes. That fault now builds ``pr9t`` and the netlists only.
+The whole run took 60 min 34 s and 205.7 core-minutes (12152 s of user time and 190 s of system time, from ``/usr/bin/time``), against 158.9 at commit e1c04cb. That was over the 180 planned. The run failed on ``wide_balancer_cell``, whose build drew the decoder, which then refused the taller cell that the fault's MAD makes.
+
+Two changes won the time back. The column is now extracted with capacitance only, which the plan allows where a comparison with the resistive extraction at one corner moves the swing by less than 2 mV. The comparison at every corner moved each read's differential by 0.4 mV at most and cut a read sample's processor time by about a quarter (``doc/read_bench.rst``). Every read sample of the rows and of the four read and offset faults gains from it, 725 samples in all. The standby deck also sets its held sources with ``alter`` and keeps the circuit it read, where it used ``alterparam`` and ``reset`` before, and one run at tt went from 49 to 29 s (``doc/array_leak.rst``). A fault's build is no large part. ``make layouts netlists`` draws every cell in a copy in about 9 s, and the fault's run extracts only the cells that its row's bench uses.
+
+.. list-table:: ``.ci/run`` on a clean clone of commit 88dcb3c, 8-core machine
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+     - What runs
+   * - ci-install, install, make
+     - 8, 6, 36
+     - ten layouts
+   * - pytest
+     - 133
+     - the tests of commit 88dcb3c
+   * - signoff
+     - 2580
+     - DRC, LVS and extraction of ten cells (18 s), spec (587 s), faults (1992 s)
+
+The whole run took 45 min 57 s and 147.0 core-minutes (8662 s of user time and 158 s of system time, from ``/usr/bin/time``). The two read faults take most of the faults stage, 1962 and 1974 s at one thread for their 200 samples each. Against the resistive column the rows moved by less than 1 mV, ``column_access`` from 1.951 to 1.930 ns, and ``column_access_cold`` from 2.00 to 2.52 ns to 1.97 to 2.49 ns. Commit 88dcb3c still had the array's fault failing its build. The faults that build the taller array, ``wide_balancer_array`` and ``wider_balancer_array``, each add one standby run at tt and the array's extraction.
