@@ -257,7 +257,7 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - high
      - Every ngspice run takes one thread. The two offset faults fail the ss -40 °C rows, 40 samples at one corner. The read bench prints the offset, so the offset rows move into it and the offset bench leaves CI. Reads end after their decision, and measured one-thread figures go into ``doc/budget.rst`` before each step lands.
      - the stage times of ``.ci/run`` and ``doc/budget.rst``; ``tests/test_threads.py`` for the thread setting
-     - partly met. The read bench prints the offset and the offset bench has left CI. Reads end 0.6 ns after the latest valid DOUT and the offset search uses ten decisions on shortened transients. A read sample costs 9.8 to 13.8 core-seconds at one thread, above the 8 planned (``doc/budget.rst``).
+     - met. The read bench prints the offset and the offset bench has left CI. Reads end 0.6 ns after the latest valid DOUT and the offset search uses ten decisions on shortened transients. A read sample cost 9.8 to 13.8 core-seconds at one thread on the resistive column, above the 8 planned, and about a quarter less since the column is extracted with capacitance only. The whole ``.ci/run`` of commit 88dcb3c took 147.0 core-minutes (``doc/budget.rst``).
    * - 33
      - Only about 11 % of the bitline's move after ISO falls reaches the held gates, so a swing taken between the bitlines at SAE counts a divergence that the latch never sees, 10 to 35 mV too lenient against a 50 mV guard.
      - high
