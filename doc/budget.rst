@@ -130,7 +130,7 @@ The ``.ci/run`` of commit e1c04cb on a clean clone of an 8-core machine took 45 
 The array
 ---------
 
-The array adds ``decoder`` and ``array8x8`` to the layout checks, the ``array_leak`` bench at tt and at fifteen corners and temperatures, and the fault ``wide_balancer_array``. The array is extracted with capacitance only. The ten cells' DRC, LVS and extraction took 44 s of wall time together in CI, and 38 s of processor time with ``-j 1`` (``signoff run signoff/array8x8.toml --only drc,lvs,pex -j 1`` on commit e7f881e). One ``array_leak`` run takes 43 s of processor time at one thread, of which the five operating points take 2.8 to 4.2 s each and the rest is ngspice reading the netlist again after each ``reset``. Its sixteen runs took 768 s of processor time (``signoff sim signoff/array8x8.toml array_leak`` on commit 71009e3).
+The array adds ``decoder`` and ``array8x8`` to the layout checks, the ``array_leak`` bench at tt and at fifteen corners and temperatures, and the fault ``wide_balancer_array``. The array is extracted with capacitance only. The ten cells' DRC, LVS and extraction took 44 s of wall time together in CI, and 38 s of processor time with ``-j 1`` (``signoff run signoff/array8x8.toml --only drc,lvs,pex -j 1`` on commit e7f881e). On commit 71009e3, one ``array_leak`` run took 43 s of processor time at one thread, of which the five operating points took 2.8 to 4.2 s each and the rest was ngspice reading the netlist again after each ``reset``, and its sixteen runs took 768 s (``signoff sim signoff/array8x8.toml array_leak``).
 
 .. list-table:: ``.ci/run`` on a clean clone of commit 71009e3, 8-core machine
    :header-rows: 1

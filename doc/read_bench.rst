@@ -3,7 +3,7 @@ Read bench
 
 ``benches/read.sp`` reads the extracted ``column8`` as the array will. Row 7, the farthest from the sense amplifier, is selected through the extracted ``rowdrv``, and ISO and SAE come from the extracted ``replica``. signoff runs it with the kit's mismatch models on every device, one sample a run, and ``python3 -m jabtile.analysis read`` turns the files that it writes into figures.
 
-The column is extracted with capacitance only, and the row driver and the replica with wiring resistance too. We compared the two extractions of the column with ``signoff sim signoff/array8x8.toml read --samples 2`` on the tree of commit 0cddb9f, once as configured then and once from a copy of the configuration with the column at ``parasitics = "c"``. Over the eighteen runs, at five corners and at ss, -40 °C, with and without mismatch, each read's differential at ISO's fall moved by 0.4 mV at most, and DOUT came 15 to 24 ps earlier without the resistance. The offset search ended one step apart, 1.56 mV, in three runs. A run cost 11.3 against 15.0 s of processor time at tt and 14.7 against 17.4 s at ss, -40 °C, four runs side by side. Under the fault ``half_sense_offset_right``, 2 of 40 runs at ss, -40 °C had stopped with a failed operating point on the resistive extraction, at a singular node of a VSS piece. All 40 run on the capacitive extraction (``signoff sim ... read --corner ss --at temp=-40 --samples 40`` on a patched copy of commit 88dcb3c), and ``sense_offset_cold_negated`` catches the fault at 54.49 mV against 40.
+The column is extracted with capacitance only, and the row driver and the replica with wiring resistance too. We compared the two extractions of the column with ``signoff sim signoff/array8x8.toml read --samples 2`` on the tree of commit 0cddb9f, once as configured then and once from a copy of the configuration with the column at ``parasitics = "c"``. Over the eighteen runs, at five corners and at ss, -40 °C, with and without mismatch, each read's differential at ISO's fall moved by 0.4 mV at most, and DOUT came 15 to 24 ps earlier without the resistance. The offset search ended one step apart, 1.56 mV, in three runs. A run cost 11.3 against 15.0 s of processor time at tt and 14.7 against 17.4 s at ss, -40 °C, four runs side by side. Under the fault ``half_sense_offset_right``, 2 of 40 runs at ss, -40 °C had stopped with a failed operating point on the resistive extraction in the ``.ci/run`` of commit 71009e3, one in a read and one in a decision, both at the same singular node of a VSS piece. All 40 run on the capacitive extraction (``signoff sim ... read --corner ss --at temp=-40 --samples 40`` on a patched copy of commit 88dcb3c), and ``sense_offset_cold_negated`` catches the fault at 54.49 mV against 40.
 
 Timing
 ------
