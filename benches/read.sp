@@ -53,7 +53,7 @@ Xrow sel wr pg rd wl7 wlpu7 wlpd7 vvss7 vdd 0 rowdrv
 Xreplica sen iso sae vdd 0 replica
 Xcol wl0 wlpu0 wlpd0 vvss0 wl1 wlpu1 wlpd1 vvss1 wl2 wlpu2 wlpd2 vvss2 wl3 wlpu3 wlpd3 vvss3
 + wl4 wlpu4 wlpd4 vvss4 wl5 wlpu5 wlpd5 vvss5 wl6 wlpu6 wlpd6 vvss6 wl7 wlpu7 wlpd7 vvss7
-+ pre wr din iso sae dout vdd 0 column8
++ pre pg din iso sae dout vdd 0 column8
 
 * The seven other columns of the array load ISO, SAE and the selected VVSS. Each is seven times
 * what benches/studies/column_load.sp measures on one extracted column at tt.

@@ -54,7 +54,7 @@ Vdin din 0 pwl(0 0 {start-20p} 0 {start+20p} {vdd*written} {start+8*tick-20p} {v
 Xrow sel wr pg rd wl7 wlpu7 wlpd7 vvss7 vdd 0 rowdrv
 Xcol wl0 wlpu0 wlpd0 vvss0 wl1 wlpu1 wlpd1 vvss1 wl2 wlpu2 wlpd2 vvss2 wl3 wlpu3 wlpd3 vvss3
 + wl4 wlpu4 wlpd4 vvss4 wl5 wlpu5 wlpd5 vvss5 wl6 wlpu6 wlpd6 vvss6 wl7 wlpu7 wlpd7 vvss7
-+ pre wr din iso sae dout vdd 0 column8
++ pre pg din iso sae dout vdd 0 column8
 
 * every cell starts at the other value
 .ic v(xcol.xcells3_q1)={vdd*(1-written)} v(xcol.xcells3_qb1)={vdd*written}

@@ -11,6 +11,8 @@ from jabtile import netlists  # noqa: E402
 
 COLUMNS = 10
 SEARCH_STEPS = 7
+# PG's edges in the deck's pulse
+PG_RISE, PG_RISE_END, PG_FALL, PG_FALL_END = "0.5n", "0.54n", "5.5n", "5.54n"
 NUMBERS = ("zero one two three four five six seven eight nine ten eleven twelve thirteen fourteen fifteen "
            "sixteen seventeen eighteen nineteen twenty").split()
 
@@ -52,6 +54,13 @@ def stress_terms(cell, instance, wiring):
     return terms
 
 
+def bitline(level, separator=""):
+    """A written bitline's source: at `level` while PG is high, at VSS before and after."""
+    points = ("0", "0", PG_RISE, "0", PG_RISE_END, level, PG_FALL, level, PG_FALL_END, "0")
+    text = " ".join(points)
+    return text if separator else f"pwl({text})"
+
+
 def deck(columns=COLUMNS):
     if columns < 4:
         raise ValueError(f"--columns {columns}: a row needs a dummy at each end and the two searched cells")
@@ -71,7 +80,8 @@ def deck(columns=COLUMNS):
         "",
         "* write cycle in ticks of 1.25 ns from 0.5 ns: gates off at tick 0, WR from tick 1 to tick 3,",
         "* gates on at tick 4. The boost is the lowest WL level in the last nanosecond of WR, after the",
-        "* kick's overshoot has settled, since the cell must still be written at that level.",
+        "* kick's overshoot has settled, since the cell must still be written at that level. Every WBL",
+        "* follows PG as the column's write driver does, at its level while PG is high and at VSS otherwise.",
         "Vdd vdd 0 {vdd}",
         "Vsel sel 0 {vdd}",
         "Vrd rd 0 0",
@@ -88,9 +98,9 @@ def deck(columns=COLUMNS):
         driver = [ "sel", "wr", "pg", "rd", f"wl{row}", f"wlpu{row}", f"wlpd{row}", f"vvss{row}", "vdd", "0"]
         lines += [f"* row at {row}",
                   f"Xd{row} {' '.join(driver)} rowdrv",
-                  f"Vwbl_row{row} wbl_row{row} 0 {level}",
-                  f"Vwbl_zero{row} wbl_zero{row} 0 0",
-                  f"Vwbl_one{row} wbl_one{row} 0 {{vdd}}"]
+                  f"Vwbl_row{row} wbl_row{row} 0 {bitline(level)}",
+                  f"Vwbl_zero{row} wbl_zero{row} 0 {bitline('0')}",
+                  f"Vwbl_one{row} wbl_one{row} 0 {bitline('{vdd}')}"]
         stress += stress_terms("rowdrv", f"xd{row}", driver)
         for column in range(columns):
             instance = f"xc{row}_{column}"
@@ -147,8 +157,8 @@ def deck(columns=COLUMNS):
             f"      let level_one{row} = 0.5 * (pass_one{row} + fail_one{row})",
             "    end",
             "  end",
-            f"  alter vwbl_zero{row} dc = $&level_zero{row}",
-            f"  alter vwbl_one{row} dc = $&level_one{row}",
+            f"  alter @vwbl_zero{row}[pwl] = [ {bitline(f'$&level_zero{row}', ' ')} ]",
+            f"  alter @vwbl_one{row}[pwl] = [ {bitline(f'$&level_one{row}', ' ')} ]",
         ]
     lines += ["  tran 20p 8n", "", "  let last = length(time) - 1", "  let half = 0.5 * supply"]
     for row in (0, 1):

@@ -16,7 +16,7 @@ The parts stand side by side from left to right. The columns, the replica and th
    * - ``decoder``
      - the address inverters below the rows and one NAND3 and inverter a row, driving SEL on the row driver's SEL track
    * - strobe straps
-     - third-metal straps for PG, RD and WR across the rows, with a second-via on each row driver's input line, and WR's strap on down to the columns' WR bus
+     - third-metal straps for WR, RD and PG across the rows, with a second-via on each row driver's input line, and PG's strap on down to the columns' PG bus
    * - ``rowdrv`` ×8
      - one row driver a row, mirrored as the cells are
    * - bridge and ties
@@ -26,7 +26,7 @@ The parts stand side by side from left to right. The columns, the replica and th
    * - bridge
      - the row lines stepping down to second metal and on into column 0
    * - ``column8`` ×8
-     - abutting at the column pitch, sharing the row lines, rails, PRE, WR, ISO and SAE
+     - abutting at the column pitch, sharing the row lines, rails, PRE, PG, ISO and SAE
    * - ``replica``
      - abutting column 7, driving ISO and SAE for all eight columns
    * - right dummy column and ties
@@ -57,12 +57,12 @@ Ports
    * - PRE
      - input
      - the columns' PRE bus, carried out to the left on third metal
-   * - RD, PG
+   * - RD, WR
      - input
      - their straps
-   * - WR
+   * - PG
      - input
-     - its strap, which also feeds the columns' WR bus
+     - its strap, which also feeds the columns' PG bus
    * - SEN
      - input
      - the replica's SEN

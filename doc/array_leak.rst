@@ -8,7 +8,7 @@ Method
 
 The array stands in standby with PRE high, RD, WR, PG and SEN low and the address at 0. Every cell's Q and every DOUT is held by a source at its rail, and the deck checks after each operating point that QB and DOUT_N followed, that no held source carries more than 1 uA, and that every row and bitline rests at its standby level. A source at VDD carries the leakage of the node that it holds in place of the pull-up, so its current counts as supply. With ``.nodeset`` alone the operating point lost stored words at five of the sixteen corners and temperatures.
 
-The write drivers hold WBL low while WR is low, so WBL high is no state of its own in standby. For the WBL-high cases the deck raises WR and DIN, so that the drivers take every WBL to VDD, and a source on row 0's EN_N keeps that row's write enable off. That source's current, about 100 uA through the enable's NAND, is no supply current and is printed apart.
+The write drivers hold WBL low while PG is low, so WBL high is no state of its own in standby. For the WBL-high cases the deck raises PG and DIN, so that the drivers take every WBL to VDD, and a source on row 0's WLPD keeps that row's power gates on. That source's current, about 100 uA through the power-gate NAND at tt, is no supply current and is printed apart.
 
 The cells' part comes from 32 extracted ``pr9t2`` beside the array, holding the same words at the array's standby levels on sources of their own. The periphery's part is the array's current less the cells' part.
 

@@ -22,7 +22,7 @@ Floorplan
      - 34.46
      - rows 0 to 7, each pair one pair step (``pr9t2.step()``, 8.42 um) above the last, so that neighbours share a VSS rail and its ties
 
-The foot's devices are turned across the cell and wired on second-metal lanes, as in the amplifier. PRE_R and PRE_F stand on RBL's and REF's lanes as they leave the amplifier, and their gates meet PRE at the axis. The write driver is a NAND of DIN and WR and an inverter, so WBL follows DIN while WR is high and rests low otherwise. Above the driver, RBL, REF and WBL step onto third metal and rise to the bitcells' lines.
+The foot's devices are turned across the cell and wired on second-metal lanes, as in the amplifier. PRE_R and PRE_F stand on RBL's and REF's lanes as they leave the amplifier, and their gates meet PRE at the axis. The write driver is a NAND of DIN and PG and an inverter, so WBL follows DIN while PG is high and rests low otherwise. PG encloses WR by a tick at each end, so WBL holds the written level until the word line has fallen. Above the driver, RBL, REF and WBL step onto third metal and rise to the bitcells' lines.
 
 Reference strip
 ~~~~~~~~~~~~~~~
@@ -45,7 +45,7 @@ Two fourth-metal straps run up the column. VSS at x = 1.76 um starts on the ampl
    * - WL0 to WL7, WLPU0 to WLPU7, WLPD0 to WLPD7, VVSS0 to VVSS7
      - Metal2
      - row lines across the whole column
-   * - PRE, WR
+   * - PRE, PG
      - Metal3
      - buses across the foot
    * - ISO, SAE
@@ -67,7 +67,7 @@ Two fourth-metal straps run up the column. VSS at x = 1.76 um starts on the ampl
 Two columns side by side
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``column8_pair`` places two columns at one pitch apart, as the array will, and is signed off with them. Its schematic (``jabtile/templates/column8_pair.spice.j2``) shares the row lines, PRE, WR, ISO and SAE and keeps DIN and DOUT apart. The first drawing of the pair failed the kit's deck where the amplifiers' fourth-metal VSS straps and their via pads met across the junction, 0.15 um apart. The straps now stand 0.205 um in from each side, half of what V3.b and M4.b need, and their pads run to the side and merge with the neighbour's.
+``column8_pair`` places two columns at one pitch apart, as the array will, and is signed off with them. Its schematic (``jabtile/templates/column8_pair.spice.j2``) shares the row lines, PRE, PG, ISO and SAE and keeps DIN and DOUT apart. The first drawing of the pair failed the kit's deck where the amplifiers' fourth-metal VSS straps and their via pads met across the junction, 0.15 um apart. The straps now stand 0.205 um in from each side, half of what V3.b and M4.b need, and their pads run to the side and merge with the neighbour's.
 
 Fault
 ~~~~~

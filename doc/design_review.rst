@@ -295,3 +295,9 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - The controller raises PG once SEL has settled, or gates PG with a decoded strobe, so that only the addressed row loses its gates. A row whose gates are off for 0.7 ns keeps its word on its gate capacitance, but the margin has not been simulated.
      - ``pattern`` through the controller (step 9)
      - open, for the controller
+   * - 39
+     - The write driver released WBL two gates after WR, before the boosted WL fell, so every written 1 was lost.
+     - high
+     - PG, which encloses WR, enables the write driver.
+     - ``write_cycle`` and ``write_release``
+     - met, 609 ps or more (``doc/sizing.rst``)

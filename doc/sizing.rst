@@ -704,6 +704,13 @@ A longer MP does not help. With MP at L 0.20 um the droop at ff, 125 °C with th
 
 A word line of sixteen cells, as the next release's tile needs, settles at only 1.045 at ss, -40 °C with this CB (1.079 at the peak), and the cell is not written. The next release starts from that figure and needs a larger CB, checked against 1.65 V at ff (the same CB gives 1.626 V there).
 
+The end of the write
+~~~~~~~~~~~~~~~~~~~~
+
+WBL must hold the written level until AC1 is off. Q floats while the row's power gates are off, and an AC1 still on with its bitline at VSS pulls a written 1 back down. WL falls only after EN, KICK, the NOR and MN, several gates after WR, while a driver that followed WR would release WBL two gates after it. So the column's write driver is a NAND of DIN and PG, which rises a tick before WR and falls a tick after it. WBL then holds until PG falls at tick 4, and DIN must stay set until then. In the write bench every written bitline follows PG in the same way.
+
+``benches/write_cycle.sp`` writes row 7 of the extracted column through its own driver and the extracted row driver in the planned cycle, with 1 and with 0, each into cells that hold the other value. After the next cycle, which is idle, every cell of the column must hold its value. The project row ``write_cycle`` counts the cells that do not, and ``write_release`` holds the time from WL falling through a tenth of the supply to WBL falling through nine tenths when writing 1. In ``signoff run signoff/array8x8.toml --only spec`` on the working tree over commit d1250d4, no cell was wrong at any of the five corners at -40, 25 and 125 °C, and the release time was 609 ps at ss, -40 °C, the least, and 1007 ps at ff, -40 °C, the most. ``write_trip`` gave 430 to 515 mV in the same run.
+
 Standby current
 ~~~~~~~~~~~~~~~
 

@@ -65,7 +65,7 @@ SELECTED_ROW = 7
 # the value read and the value of the seven other cells
 CASES = ((0, 0), (0, 1), (1, 0), (1, 1))
 COLUMN_PORTS = tuple([f"{line}{row}" for row in range(ROWS) for line in ("WL", "WLPU", "WLPD", "VVSS")]
-                     + ["PRE", "WR", "DIN", "ISO", "SAE", "DOUT", "VDD", "VSS"])
+                     + ["PRE", "PG", "DIN", "ISO", "SAE", "DOUT", "VDD", "VSS"])
 EDGE_S = 40e-12
 PRE_FALL_S = 0.3e-9
 # RD raises the row's VVSS one tick of the read cycle after PRE falls
@@ -573,7 +573,7 @@ def column_deck(where, cell_text, mode, unselected=None, value=1, iso_s=None, sa
         cell_text.rstrip(),
         f"Xcol {' '.join(nodes)} column8",
         "Vdd vdd 0 {vdd}",
-        "Vwr wr 0 0",
+        "Vpg pg 0 0",
         "Vdin din 0 0",
     ]
     for row in range(ROWS):

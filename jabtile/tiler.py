@@ -14,7 +14,7 @@ ROWS = 8
 COLUMNS = 8
 PAIRS = ROWS // 2
 ROW_LINES = ("WL", "WLPU", "WLPD", "VVSS")
-DRIVER_INPUTS = ("PG", "RD", "WR")
+DRIVER_INPUTS = ("WR", "RD", "PG")
 PORTS = (["ADDR0", "ADDR1", "ADDR2"] + [f"DIN{bit}" for bit in range(COLUMNS)]
          + [f"DOUT{bit}" for bit in range(COLUMNS)] + ["PRE", "RD", "WR", "PG", "SEN", "VDD", "VSS"])
 
@@ -155,7 +155,7 @@ def _netlist():
         lines.append(f"XROW{row} SEL{row} WR PG RD " + " ".join(f"{name}{row}" for name in ROW_LINES)
                      + " VDD VSS rowdrv")
     for column in range(COLUMNS):
-        lines.append(f"XCOLUMN{column} {row_nets} PRE WR DIN{column} ISO SAE DOUT{column} VDD VSS column8")
+        lines.append(f"XCOLUMN{column} {row_nets} PRE PG DIN{column} ISO SAE DOUT{column} VDD VSS column8")
     lines.append("XREPLICA SEN ISO SAE VDD VSS replica")
     tied = " ".join(DUMMY_LEVEL[name] for _ in range(2) for name in ROW_LINES)
     for side in ("LEFT", "RIGHT"):
@@ -228,7 +228,7 @@ def array(cell="pr9t", rows=ROWS, cols=COLUMNS, sense="pulsed-pmos", library=dev
     for side_x in (dummy_left_x, dummy_right_x):
         _bitline_tie(top, frame, parts["pr9t2"].ports["WBL"][0][1], side_x)
 
-    # driver strobes: one third-metal strap each across the rows, and WR on to the columns' bus
+    # driver strobes: one third-metal strap each across the rows, and PG on to the columns' bus
     port_shapes = {}
     for index, name in enumerate(DRIVER_INPUTS):
         strap = straps_x + GAP + STRAP_PITCH // 2 + index * STRAP_PITCH
@@ -238,8 +238,8 @@ def array(cell="pr9t", rows=ROWS, cols=COLUMNS, sense="pulsed-pmos", library=dev
             square(top, "via2", strap, box.center().y, VIA)
         low = min(box.center().y for box in stubs) - VIA_END
         high = max(box.center().y for box in stubs) + VIA_END
-        if name == "WR":
-            bus = column.ports["WR"][0][1]
+        if name == "PG":
+            bus = column.ports["PG"][0][1]
             low = bus.bottom
             rect(top, "metal3", strap - LINE // 2, bus.bottom, columns_x, bus.top)
         port_shapes[name] = ("metal3", rect(top, "metal3", strap - LINE // 2, low, strap + LINE // 2, high))

@@ -85,7 +85,7 @@ def test_every_port_is_labelled_in_the_top_cell_and_no_other_name(drawn):
 
 def test_row_lines_and_strobes_reach_both_sides(drawn):
     box = outline(drawn)
-    for name in [f"{line}{row}" for line in column8.ROW_LINES for row in range(column8.ROWS)] + ["PRE", "WR",
+    for name in [f"{line}{row}" for line in column8.ROW_LINES for row in range(column8.ROWS)] + ["PRE", "PG",
                                                                                                    "ISO", "SAE"]:
         (_, shape), = drawn.ports[name]
         assert (shape.left, shape.right) == (0, box.right), name

@@ -9,14 +9,14 @@
 
 * PRE high holds both bitlines, every cell at 0 keeps MDR off, and each port moves once
 Vdd vdd 0 {vdd}
-Vwr wr 0 0
+Vpg pg 0 0
 Vdin din 0 0
 Vpre pre 0 {vdd}
 Viso iso 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 Vsae sae 0 pwl(0 0 1n 0 1.1n {vdd})
 Vselect vvss7 0 pwl(0 0 1n 0 1.1n {vdd})
 Xcol 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd vvss7
-+ pre wr din iso sae dout vdd 0 column8
++ pre pg din iso sae dout vdd 0 column8
 .ic v(xcol.xcells0_q0)=0 v(xcol.xcells0_q1)=0 v(xcol.xcells1_q0)=0 v(xcol.xcells1_q1)=0
 .ic v(xcol.xcells2_q0)=0 v(xcol.xcells2_q1)=0 v(xcol.xcells3_q0)=0 v(xcol.xcells3_q1)=0
 

@@ -32,7 +32,7 @@ DUMMY_PAIRS = 8
 HELD_LIMIT_A = 1e-6
 
 COLUMN_PORTS = tuple([f"{line}{row}" for row in range(ROWS) for line in ("WL", "WLPU", "WLPD", "VVSS")]
-                     + ["PRE", "WR", "DIN", "ISO", "SAE", "DOUT", "VDD", "VSS"])
+                     + ["PRE", "PG", "DIN", "ISO", "SAE", "DOUT", "VDD", "VSS"])
 REPLICA_PORTS = ("SEN", "ISO", "SAE", "VDD", "VSS")
 PAIR_PORTS = ("WBL", "RBL", "WL0", "WLPU0", "WLPD0", "VVSS0", "WL1", "WLPU1", "WLPD1", "VVSS1", "VDD", "VSS")
 DECODER_PORTS = ("ADDR0", "ADDR1", "ADDR2") + tuple(f"SEL{row}" for row in range(ROWS)) + ("VDD", "VSS")
@@ -41,7 +41,7 @@ DECODER_PORTS = ("ADDR0", "ADDR1", "ADDR2") + tuple(f"SEL{row}" for row in range
 # replica holds ISO high and SAE low
 ROW_LEVELS = {f"{line}{row}": high for row in range(ROWS) for line, high in
               (("WL", False), ("WLPU", False), ("WLPD", True), ("VVSS", False))}
-COLUMN_LEVELS = dict(ROW_LEVELS, PRE=True, WR=False, DIN=False, ISO=True, SAE=False)
+COLUMN_LEVELS = dict(ROW_LEVELS, PRE=True, PG=False, DIN=False, ISO=True, SAE=False)
 REPLICA_LEVELS = {"SEN": False}
 PAIR_LEVELS = {name: ROW_LEVELS[name] for name in PAIR_PORTS[2:10]} | {"WBL": False, "RBL": False}
 # the array's dummy columns: gates on, the word line high on WBL at VSS, RBL left to itself

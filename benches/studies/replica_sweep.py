@@ -144,7 +144,7 @@ def deck(where, column, driver, cell, value, others):
         sizing.edge("sen", "sen", sizing.SELECT_S, True),
         f"Xrow sel wr pg rd wl{row} wlpu{row} wlpd{row} vvss{row} vdd 0 rowdrv",
         "Xrep sen iso sae vdd 0 replica",
-        f"Xcol {quiet} wl{row} wlpu{row} wlpd{row} vvss{row} pre wr din iso sae dout vdd 0 column8",
+        f"Xcol {quiet} wl{row} wlpu{row} wlpd{row} vvss{row} pre pg din iso sae dout vdd 0 column8",
         "* the other seven columns",
         f"Ciso iso 0 {ISO_LOAD_F:g}",
         f"Csae sae 0 {SAE_LOAD_F:g}",

@@ -13,7 +13,7 @@ ROWS = 8
 PAIRS = ROWS // 2
 ROW_LINES = ("WL", "WLPU", "WLPD", "VVSS")
 PORTS = ([f"{line}{row}" for row in range(ROWS) for line in ROW_LINES]
-         + ["PRE", "WR", "DIN", "ISO", "SAE", "DOUT", "VDD", "VSS"])
+         + ["PRE", "PG", "DIN", "ISO", "SAE", "DOUT", "VDD", "VSS"])
 SIZE_KEYS = ("PRE", "CREF", "NAND_N", "NAND_P", "INV_N", "INV_P")
 SUPPLIES = ("VDD", "VSS")
 
@@ -42,7 +42,7 @@ REFERENCE_FROM_EDGE = sense_amp.REFERENCE_FROM_EDGE
 VDD_FROM_RBL = 700
 AMP_STRAP_CLEARANCE = sense_amp.STRAP_X + 100 + 210
 # the foot's lanes and the right ends of its devices' activ, from the axis
-FOOT_LANES = {"DIN": -1200, "WR": -790, "NAND_M": -380, "WBL_N": 30, "WBL": 440}
+FOOT_LANES = {"DIN": -1200, "PG": -790, "NAND_M": -380, "WBL_N": 30, "WBL": 440}
 DRIVER_RIGHT = -800
 CREF_RIGHT = 2500
 
@@ -159,14 +159,14 @@ class _Foot:
             strip = placed.bars[0]
             rect(cell, "metal1", strip.left, top_rail.top, strip.right, strip.bottom)
 
-        # write driver: WBL follows DIN while WR is high and rests low otherwise
+        # write driver: WBL follows DIN while PG is high and rests low otherwise
         lanes = {net: axis + offset for net, offset in FOOT_LANES.items()}
         driver, cref_right = axis + DRIVER_RIGHT, axis + CREF_RIGHT
         y = left.activ.top + GAP
         first = self.device("NAND_N1", "NAND_N", driver, y, (("VSS", None), ("NAND_M", lanes["NAND_M"])),
                             "DIN", lanes["DIN"])
         second = self.device("NAND_N2", "NAND_N", driver, first.activ.top + GAP,
-                             (("NAND_M", lanes["NAND_M"]), ("WBL_N", lanes["WBL_N"])), "WR", lanes["WR"])
+                             (("NAND_M", lanes["NAND_M"]), ("WBL_N", lanes["WBL_N"])), "PG", lanes["PG"])
         inverter = self.device("INV_N", "INV_N", driver, second.activ.top + GAP,
                                (("VSS", None), ("WBL", lanes["WBL"])), "WBL_N", lanes["WBL_N"])
         nmos_top = inverter.pad_y + PAD // 2
@@ -187,7 +187,7 @@ class _Foot:
                            supply_side=pitch)
         y = max(pull_up.activ.top, load.activ.top) + GAP
         second_up = self.device("NAND_P2", "NAND_P", driver, y, (("VDD", None), ("WBL_N", lanes["WBL_N"])),
-                                "WR", lanes["WR"])
+                                "PG", lanes["PG"])
         inverter_up = self.device("INV_P", "INV_P", driver, second_up.activ.top + GAP,
                                   (("VDD", None), ("WBL", lanes["WBL"])), "WBL_N", lanes["WBL_N"])
         pmos = (pull_up, load, second_up, inverter_up)
@@ -219,9 +219,9 @@ class _Foot:
             square(cell, "via2", x, y, VIA)
             rect(cell, "metal3", to - 100, y - 100, to + 100, top)
 
-        # PRE and WR on third metal across the column
+        # PRE and PG on third metal across the column
         buses = {}
-        for name, y, x in (("PRE", left.pad_y, axis), ("WR", second.pad_y, lanes["WR"])):
+        for name, y, x in (("PRE", left.pad_y, axis), ("PG", second.pad_y, lanes["PG"])):
             buses[name] = rect(cell, "metal3", 0, y - 100, pitch, y + 100)
             square(cell, "via2", x, y, VIA)
             self.reach(name, x, y)
@@ -375,7 +375,7 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
                 (metal, box), = pair.ports[f"{line}{row}"]
                 port_shapes[f"{line}{2 * index + row}"] = (metal, db.Box(0, box.bottom + y, pitch, box.top + y))
     port_shapes["PRE"] = ("metal3", foot.buses["PRE"].moved(0, amp_top))
-    port_shapes["WR"] = ("metal3", foot.buses["WR"].moved(0, amp_top))
+    port_shapes["PG"] = ("metal3", foot.buses["PG"].moved(0, amp_top))
     port_shapes["DIN"] = ("metal4", din)
     for name in ("ISO", "SAE", "DOUT", "VSS"):
         port_shapes[name] = amp.ports[name][0]
@@ -402,7 +402,7 @@ def _netlist(foot, mdr):
 
 
 PAIR_PORTS = ([f"{line}{row}" for row in range(ROWS) for line in ROW_LINES]
-              + ["PRE", "WR", "DIN0", "DIN1", "ISO", "SAE", "DOUT0", "DOUT1", "VDD", "VSS"])
+              + ["PRE", "PG", "DIN0", "DIN1", "ISO", "SAE", "DOUT0", "DOUT1", "VDD", "VSS"])
 
 
 def draw_pair(size_of=None, library=devices.DEVICES_GDS):

@@ -5,7 +5,7 @@ XDECODER ADDR0 ADDR1 ADDR2{% for row in range(8) %} SEL{{ row }}{% endfor %} VDD
 XROW{{ row }} SEL{{ row }} WR PG RD WL{{ row }} WLPU{{ row }} WLPD{{ row }} VVSS{{ row }} VDD VSS rowdrv
 {%- endfor %}
 {%- for column in range(8) %}
-XCOLUMN{{ column }} {% for row in range(8) %}WL{{ row }} WLPU{{ row }} WLPD{{ row }} VVSS{{ row }} {% endfor %}PRE WR DIN{{ column }} ISO SAE DOUT{{ column }} VDD VSS column8
+XCOLUMN{{ column }} {% for row in range(8) %}WL{{ row }} WLPU{{ row }} WLPD{{ row }} VVSS{{ row }} {% endfor %}PRE PG DIN{{ column }} ISO SAE DOUT{{ column }} VDD VSS column8
 {%- endfor %}
 XREPLICA SEN ISO SAE VDD VSS replica
 * dummy columns: gates on, and the word line high on a write bitline at VSS, so that each cell holds 0
