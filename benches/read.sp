@@ -52,14 +52,18 @@ Vsen sen 0 pwl(0 0 {tick1-20p} 0 {tick1+20p} {vdd})
 Xrow sel wr pg rd wl7 wlpu7 wlpd7 vvss7 vdd 0 rowdrv
 Xreplica sen iso sae vdd 0 replica
 Xcol wl0 wlpu0 wlpd0 vvss0 wl1 wlpu1 wlpd1 vvss1 wl2 wlpu2 wlpd2 vvss2 wl3 wlpu3 wlpd3 vvss3
-+ wl4 wlpu4 wlpd4 vvss4 wl5 wlpu5 wlpd5 vvss5 wl6 wlpu6 wlpd6 vvss6 wl7 wlpu7 wlpd7 vvss7
-+ pre pg din iso sae dout vdd 0 column8
++ wl4 wlpu4 wlpd4 vvss4 wl5 wlpu5 wlpd5 vvss5 wl6 wlpu6 wlpd6 vvss6 wl7 wlpu7 wlpd7 vvss7_column
++ pre pg din iso_column sae_column dout vdd 0 column8
 
-* The seven other columns of the array load ISO, SAE and the selected VVSS. Each is seven times
-* what benches/studies/column_load.sp measures on one extracted column at tt.
-Ciso_columns iso 0 16.8f
-Csae_columns sae 0 62.4f
-Cvvss_columns vvss7 0 19.2f
+* The seven other columns of the array read the same value, so each draws from ISO, SAE and the
+* selected VVSS what this column draws. A current-controlled source takes seven times each pin's
+* current, read and reference currents on VVSS included.
+Viso_column iso iso_column 0
+Vsae_column sae sae_column 0
+Vvvss_column vvss7 vvss7_column 0
+Fiso_columns iso 0 Viso_column 7
+Fsae_columns sae 0 Vsae_column 7
+Fvvss_columns vvss7 0 Vvvss_column 7
 
 * While held, both bitlines are driven from sources through switches of 1 ohm; open, 1 Tohm.
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
