@@ -10,7 +10,7 @@ Timing
 
 The deck follows the read cycle of the architecture. PRE falls at tick 0 (0.3 ns) and RD and SEN rise together at tick 1 (1.55 ns), with edges of 40 ps. RD raises the selected VVSS through the row driver. SEN raises the replica's own read select, the replica line charges, and its detector drops ISO for the eight columns and then raises SAE through the buffer. SEN would fall at tick 3, after every read has ended, so the deck never reaches it.
 
-The other seven columns of the array load ISO, SAE and the selected VVSS. The deck stands them in with capacitors of 16.8 fF, 62.4 fF and 19.2 fF, seven times what ``benches/studies/column_load.sp`` measures on one extracted column at tt. Their read currents do not load VVSS in the bench.
+The other seven columns of the array read the value that this column reads, so each draws from ISO, SAE and the selected VVSS what this column draws. The deck takes each of the three pin currents through a 0 V source and draws seven times it again through a current-controlled source. On VVSS that is the read and reference currents of sixteen devices when every column reads 1, and the row driver's read select supplies them (``doc/sizing.rst``, section "The read select").
 
 One run
 -------
@@ -54,7 +54,7 @@ The deck uses ngspice's KLU solver. On a tt read with the replica's first schema
 Results
 -------
 
-The rows below come from the ``.ci/run`` of commit e1c04cb on a clean clone, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
+The rows below come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the working tree over commit 9688e28, with VVSS_P at 6 um, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
 
 .. list-table::
    :header-rows: 1
@@ -65,42 +65,42 @@ The rows below come from the ``.ci/run`` of commit e1c04cb on a clean clone, 40 
      - Worst at
    * - ``bitline_swing_read0``
      - at least 50 mV
-     - 91.0 mV
+     - 87.05 mV
      - fs
    * - ``bitline_swing_read1``
      - at least 50 mV
-     - 71.1 mV
+     - 59.91 mV
      - fs
    * - ``bitline_swing_read0_cold``, ``_read1_cold``
      - at least 50 mV
-     - 115.8 and 101.9 mV
+     - 103.49 and 77.37 mV
      - ss -40 °C
    * - ``sampled_common_mode_cold``, ``_fast``
      - at most 300 mV
-     - 207.3 and 199.5 mV
+     - 171.2 and 176.0 mV
      - ss -40 °C, ff
    * - ``column_access``
      - at most 2 ns
-     - 1.94 ns
+     - 1.89 ns
      - ss
    * - ``column_access_cold``
      - at most 2 ns
-     - 2.38 ns, missed
+     - 2.32 ns, missed
      - ss -40 °C
    * - ``sense_offset``, ``_negated``
      - at most 40 mV
-     - 24.5 and 19.1 mV
+     - 22.34 and 20.31 mV
      - ff
    * - ``sense_offset_cold``, ``_cold_negated``
      - at most 40 mV
-     - 15.9 and 11.9 mV
+     - 15.43 and 13.95 mV
      - ss -40 °C
    * - ``read_dynamic_range`` (stretch, without mismatch)
      - at least 1000
-     - 20765
-     - sf
+     - 84574
+     - ss
 
-Every sample at ss -40 °C gives DOUT later than 2 ns, from 2.03 to 2.38 ns, and ``column_access_cold`` stays open in ``signoff/pending``. The latch sets that time (``doc/sizing.rst``, section "Tail at 2 um"). The dynamic range is least at sf, where the unselected cells' leakage at RBL's level is largest.
+At ss -40 °C 32 of the 40 samples give DOUT later than 2 ns, from 1.93 to 2.32 ns, and ``column_access_cold`` stays open in ``signoff/pending``. The latch sets that time (``doc/sizing.rst``, section "Tail at 2 um"). The dynamic range is least at ss, where the read current is lowest, 8.47 uA against 100 pA of leakage.
 
 Faults
 ------

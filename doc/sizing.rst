@@ -711,6 +711,15 @@ WBL must hold the written level until AC1 is off. Q floats while the row's power
 
 ``benches/write_cycle.sp`` writes row 7 of the extracted column through its own driver and the extracted row driver in the planned cycle, with 1 and with 0, each into cells that hold the other value. After the next cycle, which is idle, every cell of the column must hold its value. The project row ``write_cycle`` counts the cells that do not, and ``write_release`` holds the time from WL falling through a tenth of the supply to WBL falling through nine tenths when writing 1. In ``signoff run signoff/array8x8.toml --only spec`` on the working tree over commit d1250d4, no cell was wrong at any of the five corners at -40, 25 and 125 °C, and the release time was 609 ps at ss, -40 °C, the least, and 1007 ps at ff, -40 °C, the most. ``write_trip`` gave 430 to 515 mV in the same run.
 
+The read select
+~~~~~~~~~~~~~~~
+
+RD raises the selected row's VVSS through the inverter VVSS_P and VVSS_N. VVSS carries the sources of the row's eight MDR and of the eight columns' reference devices, so VVSS_P supplies sixteen read currents when every column reads 1 and eight when every column reads 0. The replica starts from SEN through its own select and drops ISO at a fixed time whatever VVSS does, so every millivolt that VVSS loses under this load slows both bitlines before the latch samples them.
+
+VVSS_P is W 6 um in six fingers of 1 um. In the read bench, which loads VVSS with the seven other columns' currents, VVSS stands 6.3 to 7.3 % below VDD at ISO's fall when every column reads 1 and 3.5 to 4.0 % when every column reads 0, over the five corners without mismatch. At W 2 um it stood 15 % below VDD at fs, and ``bitline_swing_read1`` fell to 21.1 mV. VVSS_P is off with the full supply across it in every row in standby, so its width costs standby current. At 6 um the array bench gives the periphery 10.43 nA at tt against 9.09 nA at 2 um, and ``rowdrv.area_um2`` grows from 120.08 to 131.27 um2. We did not go wider, because the periphery dilutes what the cells' imbalance adds. With MAD at four times AC1 (``wider_balancer_array``) the extracted array spreads 11.36 % at tt with VVSS_P at 6 um and 10.85 % at 8 um, against the limit of 10 %, while the read-1 swing at fs without mismatch gains only 1.4 mV from 6 to 8 um.
+
+The figures at 6 um are from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` and ``signoff sim signoff/array8x8.toml read --samples 0`` on the working tree over commit 9688e28, and those at 2 um from ``signoff sim signoff/array8x8.toml read`` on commit 9688e28 itself. The 8 um figures and the fault's spread come from ``signoff sim`` of the read and array standby benches on copies of the tree of commit e13623e with the new read bench and VVSS_P at 4, 6 and 8 um.
+
 Standby current
 ~~~~~~~~~~~~~~~
 

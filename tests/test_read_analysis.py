@@ -263,7 +263,9 @@ Vrbl rbl_source 0 {level}
 Rhold rbl_source xcol.rbl 1
 Vref ref_source 0 {level}
 Rhold_ref ref_source xcol.ref 1
-Xcol {rows} wl7 wlpu7 wlpd7 vvss7 0 0 0 vdd 0 dout vdd 0 column8
+Xcol {rows} wl7 wlpu7 wlpd7 vvss7_column 0 0 0 vdd 0 dout vdd 0 column8
+Vvvss_column vvss7 vvss7_column 0
+{others}
 Vsel sel 0 {{vdd}}
 Vrd rd 0 {{vdd}}
 Xrow sel 0 0 rd wl7 wlpu7 wlpd7 vvss7 vdd 0 rowdrv
@@ -275,16 +277,34 @@ print i(vrbl)
 .end
 """
 
+# the bench's stand-in for the seven other columns on VVSS
+COPIES = "Fvvss_columns vvss7 0 Vvvss_column 7"
 
-def _op_current(folder, level, selected, others):
+
+def _columns(rows, level, states):
+    """Seven more extracted columns on the selected VVSS, their bitlines held at `level` and their
+    cells in `states`, in place of the current copies."""
+    lines = []
+    for column in range(1, 8):
+        lines += [f"Vrbl{column} rbl_source{column} 0 {level}", f"Rhold{column} rbl_source{column} xcol{column}.rbl 1",
+                  f"Vref{column} ref_source{column} 0 {level}", f"Rhold_ref{column} ref_source{column} xcol{column}.ref 1",
+                  f"Xcol{column} {rows} wl7 wlpu7 wlpd7 vvss7 0 0 0 vdd 0 dout{column} vdd 0 column8"]
+        for row, bit in enumerate(states):
+            lines += [f"Vq{column}_{row} xcol{column}.xcells{row // 2}_q{row % 2} 0 {1.2 * bit:g}",
+                      f"Vqb{column}_{row} xcol{column}.xcells{row // 2}_qb{row % 2} 0 {1.2 * (1 - bit):g}"]
+    return "\n".join(lines)
+
+
+def _op_current(folder, level, selected, others, load="copies"):
     rows = " ".join(f"0 0 vdd 0" for _ in range(7))
-    q = [(f"xcol.xcells{row // 2}_q{row % 2}", f"xcol.xcells{row // 2}_qb{row % 2}",
-          selected if row == 7 else others) for row in range(8)]
+    states = [selected if row == 7 else others for row in range(8)]
+    q = [(f"xcol.xcells{row // 2}_q{row % 2}", f"xcol.xcells{row // 2}_qb{row % 2}", bit)
+         for row, bit in enumerate(states)]
     # each cell's state held by sources on its two nodes, at the levels that it holds by itself
     holds = "\n".join(f"Vq{index} {qn} 0 {1.2 * bit:g}\nVqb{index} {qbn} 0 {1.2 * (1 - bit):g}"
                           for index, (qn, qbn, bit) in enumerate(q))
     deck = _header().replace(f".include {EXTRACTED / 'replica.spice'}\n", "") + OP_DECK.format(
-        level=level, rows=rows, holds=holds)
+        level=level, rows=rows, holds=holds, others={"copies": COPIES, "alone": "", "columns": _columns(rows, level, states)}[load])
     folder.mkdir(parents=True, exist_ok=True)
     log = _ngspice(folder, deck)
     found = re.findall(r"^i\(vrbl\)\s*=\s*(\S+)", log, re.M)
@@ -303,3 +323,15 @@ def test_dynamic_range_against_separate_op(bench_run, tmp_path):
     assert figures["read_current_ua"] == pytest.approx(1e6 * read, rel=0.05)
     assert figures["leakage_pa"] == pytest.approx(1e12 * leakage, rel=0.05)
     assert math.log10(figures["dynamic_range"]) == pytest.approx(math.log10(read / leakage), abs=0.1)
+
+
+def test_seven_current_copies_stand_for_seven_columns(bench_run, tmp_path):
+    """Seven more extracted columns reading 1 on the row driver's VVSS draw the read current down
+    as the bench's current copies do, and by more than a tenth against one column alone."""
+    folder, _ = bench_run
+    level = float((folder / "currents.txt").read_text().split()[1])
+    copies = _op_current(tmp_path / "copies", level, 1, 0)
+    columns = _op_current(tmp_path / "columns", level, 1, 0, load="columns")
+    assert copies == pytest.approx(columns, rel=0.01)
+    alone = _op_current(tmp_path / "alone", level, 1, 0, load="alone")
+    assert alone > 1.1 * columns

@@ -69,7 +69,7 @@ def _nand(name, a, b, y):
 def _inv(name, a, y, key, fingers=1):
     return _Stage(name,
                   _Chain([f"{name}_N"], [f"{key}_N"], ["VSS", y]),
-                  _Chain([f"{name}_P"], [f"{key}_P"], ["VDD", y, "VDD"][:fingers + 1]),
+                  _Chain([f"{name}_P"], [f"{key}_P"], [y if column % 2 else "VDD" for column in range(fingers + 1)]),
                   {f"{name}_N": a, f"{name}_P": a})
 
 
@@ -271,7 +271,7 @@ class _Driver:
         return box
 
     def second_finger(self, chain):
-        """Tie the second PMOS finger to the first by a poly bar under the PMOS row."""
+        """Tie the further PMOS fingers to the first by a poly bar under the PMOS row."""
         first, second = chain.gates[0], chain.gates[-1]
         rect(self.cell, "gatpoly", first.left, first.bottom - POLY_BAR, second.right, first.bottom)
 
@@ -317,7 +317,7 @@ class _Driver:
         out = n.columns[1]
         _spine(self.cell, out, p.columns[1])
         self.left_pad(n, n.gates[0], pad_y)
-        if len(p.gates) == 2:
+        if len(p.gates) > 1:
             self.second_finger(p)
         # The via pads widen the spine to the right only, away from the stage's input pad.
         cx = out.left + BAR // 2
@@ -328,6 +328,11 @@ class _Driver:
             low, high = sorted((y, pad_y))
             if high - low - VIA_END - BAR // 2 < SPACE_M1:
                 rect(self.cell, "metal1", out.left, low, out.left + BAR, high)
+        # the PMOS's further drain columns meet the output's tracks through vias of their own
+        for column in p.columns[3::2]:
+            for y in vias:
+                _via_pad(self.cell, _centre(column), y)
+                self.router.add(n.nets[1], _centre(column), y)
         return out
 
     def stacked(self, stage, pad_y, vias=()):
