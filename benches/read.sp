@@ -6,6 +6,7 @@
 .param selected=1 others=1 tick0=0.3n tick1=1.55n
 .csparam supply = {vdd}
 .csparam read_start = {tick1}
+.csparam tick_length = {tick1-tick0}
 
 .options klu
 
@@ -102,6 +103,7 @@ let half = 0.5 * supply
 let start = read_start
 echo supply $&supply > read_meta.txt
 echo read_start $&start >> read_meta.txt
+echo tick $&tick_length >> read_meta.txt
 
 * The first read runs 2.6 ns past tick 1 and later reads stop 0.6 ns after the latest valid DOUT so
 * far. A read whose DOUT has not reached its rail by then runs again to 4 ns past tick 1.
@@ -159,6 +161,14 @@ foreach case 11 10 01 00
   meas tran rbl_at_iso find v(xcol.rbl) at=iso_fall
   meas tran ref_at_iso find v(xcol.ref) at=iso_fall
   meas tran dout_valid when v(dout)=$&half cross=last
+
+  * the losing latch node where the read ends, which its buffer must see as low
+  let read_end = time[length(time) - 1] - 1p
+  if $value = 1
+    meas tran loser find v(xcol.xsense_xr) at=$&read_end
+  else
+    meas tran loser find v(xcol.xsense_xf) at=$&read_end
+  end
 
   * the winning latch node's buffer through half the supply
   if $value = 1

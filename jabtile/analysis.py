@@ -184,7 +184,7 @@ def sampled_read(columns, supply, value):
     select = crossing(time, wave["select"], half, rising=True, what="the selected VVSS")
     valid = crossing(time, wave["dout"], half, rising=bool(value), last=True, what="DOUT")
     return {"iso_s": iso - select, "rbl": rbl, "ref": ref, "differential": rbl - ref if value else ref - rbl,
-            "common_mode": 0.5 * (rbl + ref), "access_s": valid - select}
+            "common_mode": 0.5 * (rbl + ref), "access_s": valid - select, "valid_s": valid}
 
 
 def search_offset(lines, where="the search"):
@@ -231,10 +231,14 @@ def read_currents(lines, where="the currents"):
 def read_figures(folder):
     """Every figure of one run of benches/read.sp, from the files it wrote in `folder`."""
     folder = Path(folder)
-    meta = dict((fields[0], fields[1:]) for fields in _keyed(folder / "read_meta.txt", ("supply", "read_start")))
-    if "supply" not in meta or len(meta["supply"]) != 1:
-        raise ValueError(f"{folder / 'read_meta.txt'} gives no supply")
+    keys = ("supply", "read_start", "tick")
+    meta = dict((fields[0], fields[1:]) for fields in _keyed(folder / "read_meta.txt", keys))
+    for key in keys:
+        if key not in meta or len(meta[key]) != 1:
+            raise ValueError(f"{folder / 'read_meta.txt'} gives no {key.replace('_', ' ')}")
     supply = _number(meta["supply"][0], "the supply")
+    # SEN falls and DOUT is due two ticks after RD and SEN rise
+    due = _number(meta["read_start"][0], "the read's start") + 2 * _number(meta["tick"][0], "the tick")
     reads = {case: sampled_read(read_columns(folder / f"read_{case}.txt"), supply, int(case[0])) for case in READS}
     offset = search_offset(_keyed(folder / "search.txt", ("level", "observe", "step")), str(folder / "search.txt"))
     read, leakage = read_currents(_keyed(folder / "currents.txt", ("level", "current")), str(folder / "currents.txt"))
@@ -245,6 +249,7 @@ def read_figures(folder):
         "offset_neg_mv": -1000 * offset,
         "common_mode_mv": 1000 * max(r["common_mode"] for r in reads.values()),
         "access_ns": 1e9 * max(r["access_s"] for r in reads.values()),
+        "tick3_slack_ns": 1e9 * (due - max(r["valid_s"] for r in reads.values())),
         "read_current_ua": 1e6 * read,
     }
     # When cold, the seven cells' leakage can be smaller than what else flows onto RBL, and RBL then

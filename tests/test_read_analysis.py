@@ -55,7 +55,7 @@ def search_lines(offset, span=0.2, steps=8):
 
 def run_folder(folder, reads=None, offset=0.0, currents=(1.0e-5, -1.0e-9), search=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "read_meta.txt").write_text(f"supply {SUPPLY}\nread_start 0.1E-09\n")
+    (folder / "read_meta.txt").write_text(f"supply {SUPPLY}\nread_start 0.1E-09\ntick 0.5E-09\n")
     reads = reads or {}
     for case in analysis.READS:
         write_waves(folder / f"read_{case}.txt", reads.get(case, waves(int(case[0]))))
@@ -109,6 +109,23 @@ def test_access_and_common_mode_take_the_greatest(tmp_path, slow):
     figures = analysis.read_figures(run_folder(tmp_path / "run", reads=reads))
     assert figures["access_ns"] == pytest.approx(1.3, abs=1e-3)
     assert figures["common_mode_mv"] == pytest.approx(figures[f"common_mode_{slow}_mv"])
+
+
+# DOUT is due two ticks after the read starts, at 1.1 ns here, and the latest read counts
+@pytest.mark.parametrize("slow, dout_s, slack_ns", [("11", 1.08e-9, 0.02), ("00", 1.08e-9, 0.02),
+                                                     ("10", 1.12e-9, -0.02), ("01", 1.12e-9, -0.02)])
+def test_tick3_slack_takes_the_latest_read(tmp_path, slow, dout_s, slack_ns):
+    figures = analysis.read_figures(run_folder(tmp_path / "run", reads={slow: waves(int(slow[0]), dout_s=dout_s)}))
+    assert figures["tick3_slack_ns"] == pytest.approx(slack_ns, abs=1e-3)
+
+
+@pytest.mark.parametrize("meta", ["supply 1.2\nread_start 0.1E-09\n", "supply 1.2\nread_start 0.1E-09\ntick x\n",
+                                  "supply 1.2\nread_start 0.1E-09\ntick 0.5E-09 0.5E-09\n"])
+def test_a_missing_or_garbled_tick_fails(tmp_path, meta):
+    folder = run_folder(tmp_path / "run")
+    (folder / "read_meta.txt").write_text(meta)
+    with pytest.raises(ValueError):
+        analysis.read_figures(folder)
 
 
 # DOUT must end within 10 % of the rail of the value read; each case is just inside or just outside
@@ -311,6 +328,16 @@ def _op_current(folder, level, selected, others, load="copies"):
     assert len(found) == 1, log[-2000:]
     # positive where the column drives current into the held RBL
     return float(found[0])
+
+
+def test_tick3_slack_against_ngspice_measures(bench_run):
+    """Tick 3 less the latest of the four reads' DOUT crossings that ngspice's meas finds."""
+    folder, log = bench_run
+    figures = analysis.read_figures(folder)
+    valid = [float(v) for v in re.findall(r"^dout_valid\s*=\s*(\S+)", log, re.M)]
+    assert len(valid) == 4
+    # tick 1 at 1.55 ns, ticks of 1.25 ns
+    assert figures["tick3_slack_ns"] == pytest.approx(1e9 * (1.55e-9 + 2.5e-9 - max(valid)), abs=2e-3)
 
 
 def test_dynamic_range_against_separate_op(bench_run, tmp_path):
