@@ -301,3 +301,9 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - PG, which encloses WR, enables the write driver.
      - ``write_cycle`` and ``write_release``
      - met, 609 ps or more (``doc/sizing.rst``)
+   * - 40
+     - Hot at 1.32 V the losing latch node stayed above its buffer's threshold, so a 0 read as 1.
+     - high
+     - The cross-coupled load is shortened to L 0.25 um.
+     - ``read_tick3`` and ``read_tick3_hot``
+     - met, 0.33 ns or more (``doc/read_bench.rst``)

@@ -1281,8 +1281,8 @@ The layout is the RBL half and its mirror (``doc/sense_amp_layout.rst``). The fi
      - 2 fingers of 2.0 x 0.13 a side
      - interdigitated on two diffusions, one dummy finger at each end, inside an n-well guard ring
    * - load LOAD
-     - 1.0 x 0.50
-     - long, for its mismatch
+     - 1.0 x 0.25
+     - strong enough to pull the losing node below its buffer's threshold when hot
    * - tail TAIL
      - 2.0 x 0.13 a side
      - one device in each half of the layout, 1.0 um until the read bench
@@ -1538,3 +1538,39 @@ Tail at 2 um
 
 With the replica's timing the latch set the column's access at ss, -40 °C. XF took 250 ps to pass half the supply after the tail turned on and XF_N another 690 ps, since both latch nodes rise together until the NMOS load's threshold, about 0.5 V when cold, before the latch regenerates. Doubling both tail devices to 2.0 um brought DOUT at ss, -40 °C from 2.17 to 1.94 ns after the selected VVSS without mismatch and from 2.34 to 1.99 ns on mismatch sample 3, with the schematic replica of the first pass. The pair, the load and the mirror are unchanged, and ``sense_amp`` and ``column8`` stay clean in DRC and LVS at the wider tail.
 
+Load at L 0.25 um
+-----------------
+
+Once the latch has decided, the losing side's input device is still on, since its held gate sits near VSS like the winner's. The losing node then settles where the cross-coupled NMOS load sinks that device's current, and the load is weakest against it when hot at the high supply. At L 0.50 um reading 0 with the others at 1 left DOUT at 1 at ff and sf, 1.32 V, 125 °C, and at tt, 1.32 V, 125 °C the losing node ended at 0.62 V (``signoff sim signoff/array8x8.toml read --samples 0 --at vdd=1.08,1.32 --at temp=-40,125`` on commit 6cc561c). The load is now W 1.0 um, L 0.25 um, which doubles its W/L at the same width, so the amplifier keeps its drawing and shrinks from 178.84 to 177.14 um2.
+
+The project rows ``read_tick3`` and ``read_tick3_hot`` hold DOUT valid at tick 3, where SEN falls, over both ends of the supply and temperature ranges at every corner without mismatch, and at tt and ff at 1.32 V and 125 °C over 10 samples. The read bench also prints the losing node where each read ends.
+
+.. list-table:: The load at L 0.25 um, from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the working tree over commit 6cc561c
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - least slack to tick 3, without mismatch
+     - 0.33 ns
+     - ss, 1.08 V, -40 °C
+   * - least slack to tick 3, 10 samples
+     - 1.41 ns
+     - tt, 1.32 V, 125 °C
+   * - losing node where the read ends, without mismatch
+     - 0.30 to 0.38 V, 0.39 to 0.48 V and 0.36 to 0.47 V
+     - tt, ff and sf, 1.32 V, 125 °C
+   * - ``sense_offset``, ``_negated``
+     - 31.98 and 27.61 mV
+     - ff
+   * - ``sense_offset_cold``, ``_cold_negated``
+     - 23.65 and 19.74 mV
+     - ss, -40 °C
+   * - ``column_access``
+     - 1.84 ns
+     - ss, 125 °C
+   * - ``column_access_cold``
+     - 1.85 to 2.23 ns, still missed
+     - ss, -40 °C
+
+The stronger load costs offset, 31.98 mV at ff against 22.34 mV at L 0.50 um on the working tree over commit 9688e28. We read that as the load's mismatch weighing more against the pair's. It speeds the regeneration, and the column's access at ss, -40 °C falls from 2.32 to 2.23 ns at the slowest sample. We also drew the load at W 2.0 um, L 0.50 um, the same W/L with twice the area. It read right at 1.32 V, 125 °C too and gave the same offset at ff, 31.98 mV, but its larger gates slowed the latch. ``column_access`` reached 1.995 ns and ``column_access_cold`` 2.52 ns, and the slack to tick 3 at ss, 1.08 V, -40 °C fell to 0.03 ns (``signoff sim signoff/array8x8.toml read`` on a copy of commit 50153bf with that size and the tick-3 rows).
