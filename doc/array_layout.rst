@@ -69,3 +69,40 @@ Ports
    * - VDD, VSS
      - supply
      - column 0's rails
+
+Timing
+~~~~~~
+
+The write benches run the write cycle below, in ticks of 1.25 ns, and the read bench runs the read cycle until DOUT is valid. Both cycles act on the row that ADDR selects, and ADDR is set at tick 0.
+
+.. list-table:: Write cycle
+   :header-rows: 1
+
+   * - Tick
+     - Event
+   * - 0
+     - PG rises. The addressed row's power gates turn off, and every column's write driver takes WBL to DIN.
+   * - 1
+     - WR rises, with DIN already set. The addressed row's word line rises and is then boosted.
+   * - 3
+     - WR falls, and the word line falls.
+   * - 4
+     - PG falls, after the word line has fallen. The power gates turn on again and WBL returns to VSS.
+
+DIN must stay set until PG falls. A WR shorter than two ticks is outside what the benches verify. PG must not fall together with WR, because WLPD's rise then couples into the boosted word line.
+
+.. list-table:: Read cycle
+   :header-rows: 1
+
+   * - Tick
+     - Event
+   * - 0
+     - PRE falls and releases RBL and REF.
+   * - 1
+     - RD and SEN rise. RD raises the addressed row's VVSS, and the replica drops ISO and then raises SAE.
+   * - 3
+     - SEN falls, SAE follows, and DOUT is valid.
+   * - 4
+     - RD falls and PRE rises.
+
+PRE must stay low until SAE has fallen, or DOUT does not hold the value read.

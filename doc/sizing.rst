@@ -1260,7 +1260,7 @@ Sense amplifier
      - sense enable pulse, turns the tail on and the reset off
    * - DOUT
      - output
-     - the result, held until the next read
+     - the result, held until the next read if PRE stays low until SAE has fallen
    * - VDD, VSS
      - supply
      - 
