@@ -85,11 +85,11 @@ From ``signoff sim signoff/array8x8.toml array_leak`` on the working tree of com
 
 The worst spread is 0.59 % at sf, -40 °C. The spread listed is the larger of the two WBL levels. The output latch in ``sense_amp`` is two identical halves, DOUT and DOUT_N, so one NMOS and one PMOS of each size are off whichever value it holds. DOUT moves the array's current by at most 12.3 pA, at ff 125 °C where the array draws 2.7 uA, against 229 pA before the latch was balanced.
 
-The periphery draws 9.1 nA at tt 25 °C against the cells' 2.5 nA, even after the row driver was cut from 854 to 425 pA (``doc/sizing.rst``) and the decoder from 1397 to 354 pA (``doc/decoder_layout.rst``). The rest is split in ``doc/sizing.rst`` under "The periphery". The eight columns' feet, amplifiers and output latches draw 3.9 nA, the replica 0.7 nA, and the sixteen dummy cells 0.7 nA, which the bench counts as periphery since its cells' part holds only the 64 array cells.
+The periphery draws 10.4 nA at tt 25 °C against the cells' 2.5 nA in the spec stage of the ``.ci/run`` of commit 748f196, even after the row driver was cut from 854 to 425 pA (``doc/sizing.rst``) and the decoder from 1397 to 354 pA (``doc/decoder_layout.rst``). The row drivers' read select, widened for the row's read currents, adds 1.3 nA of it. The rest is split in ``doc/sizing.rst`` under "The periphery", on the tree before that widening, where the periphery drew 9.1 nA. The eight columns' feet, amplifiers and output latches draw 3.9 nA, the replica 0.7 nA, and the sixteen dummy cells 0.7 nA, which the bench counts as periphery since its cells' part holds only the 64 array cells.
 
 ``tests/test_array_leak.py`` checks the deck against its generator, the spread's arithmetic, a case just past 10 %, both orders of the patterns, missing or garbled files, and a periphery just past 50 times the cells. It also runs the cells' copies on the extracted ``pr9t2`` at tt 25 °C and compares their supply with 64 times the current of one extracted ``pr9t`` from the leak bench's operating point, within 10 %.
 
 Faults
 ~~~~~~
 
-``wide_balancer_array`` draws MAD at twice AC1's width in every cell, the cell fault's own widening. ``pr9t2.step()`` takes the pair step from the drawn pair, so the taller cell now builds into a clean array. The row does not catch it. At tt 25 °C the spread is 3.30 % with WBL low and 4.03 % with WBL high, as the cells' 2.5 to 3.0 nA sit beside the periphery's 9.2 to 9.5 nA. The fault stays in ``signoff/pending`` as a listed miss. ``wider_balancer_array`` draws MAD at four times AC1's width and is caught, with 11.17 and 12.55 % at tt and 18.3 % at 125 °C on ``array_spread_corners``. Both figures come from ``signoff sim signoff/array8x8.toml array_leak --corner tt`` on patched copies of the tree after commit 88dcb3c, each after ``make layouts netlists`` and a clean ``signoff run --only drc,lvs,pex``.
+``wide_balancer_array`` draws MAD at twice AC1's width in every cell, the cell fault's own widening. ``pr9t2.step()`` takes the pair step from the drawn pair, so the taller cell now builds into a clean array. The row does not catch it. At tt 25 °C the spread is 3.62 % with WBL low and 2.99 % with WBL high, as the cells' 2.5 to 3.0 nA sit beside the periphery's 10.5 to 10.8 nA. The fault stays in ``signoff/pending`` as a listed miss. ``wider_balancer_array`` draws MAD at four times AC1's width and is caught, with 11.36 and 10.17 % at tt. Both figures come from the faults stage of the ``.ci/run`` of commit 748f196. With the same patch ``array_spread_corners`` reaches 15.96 % at tt 125 °C (``signoff sim signoff/array8x8.toml array_leak --corner tt`` on a patched copy of the tree of commit e13623e with VVSS_P at 6 um, whose periphery matches that run's to the picoampere).

@@ -58,7 +58,7 @@ The plan is the table of the architecture's section "Budgets". The measured colu
    * - total
      -
      - 169 once the read bench prints the offset
-     - 51.6 at commit 32959cf, 54.7 at commit 1916976, 147.0 at commit 88dcb3c with the read rows and faults, 162.1 at commit e7f881e
+     - 51.6 at commit 32959cf, 54.7 at commit 1916976, 147.0 at commit 88dcb3c with the read rows and faults, 162.1 at commit e7f881e, 163.3 at commit 748f196
 
 The whole ``.ci/run`` of commit 32959cf took 51.6 core-minutes (50.8 of user time and 0.8 of system time, from ``time bash .ci/run``). On 2 cores that is about 26 minutes of signoff. The offset bench leaves CI in step 7, which frees its 22.7 core-minutes for the read rows.
 
@@ -169,3 +169,26 @@ Two changes won the time back. The column is now extracted with capacitance only
      - DRC, LVS and extraction of ten cells (18 s), spec (587 s), faults (1992 s)
 
 The whole run took 45 min 57 s and 147.0 core-minutes (8662 s of user time and 158 s of system time, from ``/usr/bin/time``). The two read faults take most of the faults stage, 1962 and 1974 s at one thread for their 200 samples each. Against the resistive column the rows moved by less than 1 mV, ``column_access`` from 1.951 to 1.930 ns, and ``column_access_cold`` from 2.00 to 2.52 ns to 1.97 to 2.49 ns. Commit 88dcb3c still had the array's fault failing its build. The faults that build the taller array, ``wide_balancer_array`` and ``wider_balancer_array``, each add one standby run at tt and the array's extraction. The ``.ci/run`` of commit e7f881e on a clean clone, with both of them, the periphery study's tests and ``half_sense_offset_right`` judged over all 40 samples, took 45 min 2 s and 162.1 core-minutes (9548 s of user time and 175 s of system time), with pytest 145 s, spec 530 s and faults 1986 s of wall time. The two array faults took 40 and 43 s each for their row.
+
+The write cycle and the hot reads
+---------------------------------
+
+The write through the column's own driver adds ``write_cycle`` and ``write_release``, fifteen runs of ``benches/write_cycle.sp`` of about 7 s each. The read bench now draws the seven other columns' currents from the selected VVSS, and the rows ``read_tick3`` and ``read_tick3_hot`` add 20 read runs without mismatch and 20 samples at 1.32 V, 125 °C.
+
+.. list-table:: ``.ci/run`` on a clean clone of commit 748f196, 8-core machine
+   :header-rows: 1
+
+   * - Stage
+     - Wall time (s)
+     - What runs
+   * - ci-install, install, make
+     - 6, 4, 28
+     - ten layouts
+   * - pytest
+     - 149
+     - 541 tests and two expected failures
+   * - signoff
+     - 2610
+     - DRC, LVS and extraction of ten cells (18 s), spec (558 s), faults (2052 s)
+
+The whole run took 46 min 33 s and 163.3 core-minutes (9621 s of user time and 174 s of system time, from ``/usr/bin/time``), against 147.0 at commit 88dcb3c. It stays under 180 core-minutes, with 17 to spare. The ``.ci/run`` of commit e13623e, which had the write rows but not the new read load, took 171.3 core-minutes while other simulations shared the machine, so that figure is not comparable.

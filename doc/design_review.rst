@@ -269,7 +269,7 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - medium
      - The array bench prints the cells' and the periphery's current apart. The array fault first runs with the cell fault's own patch and stays a listed miss with its figure if uncaught. The periphery's standby current is cut toward the cells' own.
      - ``wide_balancer_array`` and the array bench's two currents (step 8)
-     - open, ``array8x8:faults:wide_balancer_array``, a listed miss. The array bench prints the two parts, 2.5 nA of cells and 9.1 nA of periphery at tt 25 °C, after the row driver was cut from 854 to 425 pA and the decoder drawn at 354 pA (``doc/array_leak.rst``). The array's pitch now follows the drawn cell, and under the cell fault's widening the extracted array spreads 3.30 to 4.03 % at tt, so the fault goes uncaught. ``wider_balancer_array``, MAD at four times AC1, spreads 11.17 to 12.55 % and is caught. ``doc/sizing.rst`` splits the periphery, where the feet's CREF, the amplifiers' tails and the replica's SAE driver lead outside the row drivers.
+     - open, ``array8x8:faults:wide_balancer_array``, a listed miss. The array bench prints the two parts, 2.5 nA of cells and 10.4 nA of periphery at tt 25 °C, after the row driver was cut from 854 to 425 pA, the decoder drawn at 354 pA and the read select widened for the row's read currents (``doc/array_leak.rst``). The array's pitch now follows the drawn cell, and under the cell fault's widening the extracted array spreads 2.99 to 3.62 % at tt, so the fault goes uncaught. ``wider_balancer_array``, MAD at four times AC1, spreads 10.17 to 11.36 % and is caught. ``doc/sizing.rst`` splits the periphery, where the feet's CREF, the amplifiers' tails and the replica's SAE driver lead outside the row drivers.
    * - 35
      - The replica sized on its schematic put ISO inside the read window at every corner, but the drawn replica dropped ISO about 200 ps later at tt. RSEL carries 12 fF of wiring behind 0.4 kohm on SEN_N, and the replica line 8.7 fF, which the schematic lacks.
      - high

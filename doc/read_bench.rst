@@ -115,7 +115,7 @@ At ss -40 °C 13 of the 40 samples give DOUT later than 2 ns, from 1.85 to 2.23 
 Faults
 ------
 
-``half_sense_read0`` and ``half_sense_read1`` halve the REF side and the RBL side of the input pair, in layout and schematic, and must fail their own swing rows. Neither does. The halved side moves the mean offset by only about 10 to 16 mV at tt and at ss 125 °C, against the 80 mV that the architecture expected. With the read bench of the results above, ``half_sense_read1`` leaves ``bitline_swing_read1`` at 55.05 mV at fs, its tightest corner, and ``half_sense_read0`` leaves ``bitline_swing_read0`` at 72.95 mV there (``signoff sim signoff/array8x8.toml read`` at each corner on patched copies of the same tree). The same halves moved it by about 36 to 40 mV at ss -40 °C, which the locked rows do not run, and there ``half_sense_offset_left`` and ``_right`` are caught by the offset rows at 58.6 and 59.2 mV against 40. Both read faults stay in ``signoff/pending`` as listed misses.
+``half_sense_read0`` and ``half_sense_read1`` halve the REF side and the RBL side of the input pair, in layout and schematic, and must fail their own swing rows. Neither does. The halved side moves the mean offset by only about 10 to 16 mV at tt and at ss 125 °C, against the 80 mV that the architecture expected. With the read bench of the results above, ``half_sense_read1`` leaves ``bitline_swing_read1`` at 55.05 mV at fs, its tightest corner, and ``half_sense_read0`` leaves ``bitline_swing_read0`` at 72.95 mV there (``signoff sim signoff/array8x8.toml read`` at each corner on patched copies of the same tree). The same halves moved it by about 36 to 40 mV at ss -40 °C, which the locked rows do not run, and there ``half_sense_offset_left`` and ``_right`` are caught by the offset rows at 59.46 and 56.28 mV against 40 (the ``.ci/run`` of commit 748f196). Both read faults stay in ``signoff/pending`` as listed misses.
 
 Checks of the figures
 ---------------------
