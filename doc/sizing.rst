@@ -1052,7 +1052,7 @@ The read bench drives the selected row's VVSS through the extracted driver, and 
 The periphery
 ^^^^^^^^^^^^^
 
-The array bench (``doc/array_leak.rst``) gives the periphery 9.1 nA at tt, of which the row drivers and the decoder take 3.8 nA. ``benches/studies/periphery_leak.py`` splits the rest as ``rowdrv_leak.py`` splits the row driver. It runs ``.op`` on the rendered schematics of ``column8`` and ``replica`` with the inputs where ``benches/array_leak.sp`` puts them. PRE is high, RD, WR, PG, SEN and DIN are low, the rows are in standby, and ISO is high and SAE low as the replica holds them, so WBL, RBL and REF rest at VSS. The eight cells' Q and the column's DOUT hang on their rails through sources of their own, whose current counts as supply. The study refuses an operating point in which a QB or DOUT_N did not follow or a held source carries more than 1 uA. Each device gets its part of the supply current as in the row driver's study, with the same 0.1 % agreement, and the parts are summed by block after the instance names in the templates.
+This split was made with the read select VVSS_P at 2 um, before it was widened to 6 um (section "The read select"), which adds about 1.3 nA. The array bench (``doc/array_leak.rst``) then gave the periphery 9.1 nA at tt, of which the row drivers and the decoder took 3.8 nA. ``benches/studies/periphery_leak.py`` splits the rest as ``rowdrv_leak.py`` splits the row driver. It runs ``.op`` on the rendered schematics of ``column8`` and ``replica`` with the inputs where ``benches/array_leak.sp`` puts them. PRE is high, RD, WR, PG, SEN and DIN are low, the rows are in standby, and ISO is high and SAE low as the replica holds them, so WBL, RBL and REF rest at VSS. The eight cells' Q and the column's DOUT hang on their rails through sources of their own, whose current counts as supply. The study refuses an operating point in which a QB or DOUT_N did not follow or a held source carries more than 1 uA. Each device gets its part of the supply current as in the row driver's study, with the same 0.1 % agreement, and the parts are summed by block after the instance names in the templates.
 
 .. list-table:: Blocks of ``column8``
    :header-rows: 1
