@@ -281,13 +281,13 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - high
      - The tail is doubled to 2.0 um a side, which gains about 230 ps without mismatch. The latch's regeneration when cold still needs a faster design.
      - ``column_access_cold`` over 40 samples
-     - open, ``array8x8:spec:column_access_cold``, 2.03 to 2.38 ns at commit e1c04cb, 2.00 to 2.52 ns at commit 71009e3 after the row driver's resizing, 1.97 to 2.49 ns at commit 88dcb3c on the column extracted with capacitance only, and 1.93 to 2.32 ns with the array's load on VVSS (``doc/read_bench.rst``)
+     - open, ``array8x8:spec:column_access_cold``, 2.03 to 2.38 ns at commit e1c04cb, 2.00 to 2.52 ns at commit 71009e3 after the row driver's resizing, 1.97 to 2.49 ns at commit 88dcb3c on the column extracted with capacitance only, 1.93 to 2.32 ns with the array's load on VVSS (``doc/sizing.rst``, section "The read select"), and 1.85 to 2.23 ns with the latch's load at L 0.25 um in the ``.ci/run`` of commit 748f196 (``doc/read_bench.rst``)
    * - 37
      - The read bench stands in the array's other seven columns on the selected VVSS with their capacitance only. Their read and reference devices, two a column, also draw current from VVSS through the row driver, and one column's two already cost about 9 % of the read current against an ideal VVSS at tt (``tests/test_read_analysis.py``, 17.4 against 19.2 uA before the row driver was put into its ``.op``).
      - medium
      - The read bench draws the seven other columns' currents from VVSS, ISO and SAE, and VVSS_P is widened from 2 to 6 um.
      - the swing rows on the read bench; ``read_access`` and ``pattern`` on ``array8x8`` (steps 8 and 9)
-     - met on the read bench, ``bitline_swing_read1`` 59.91 mV at fs (``doc/read_bench.rst``); open, ``array8x8:spec:read_access``
+     - met on the read bench, ``bitline_swing_read1`` 56.99 mV at fs in the ``.ci/run`` of commit 748f196 (``doc/read_bench.rst``); open, ``array8x8:spec:read_access``
 
    * - 38
      - A write raises PG at tick 0, when ADDR is also sampled, and the decoder takes up to 0.70 ns at ss, 125 °C to move SEL to the new row (``doc/decoder_layout.rst``). For that time the row driver of the previously addressed row sees SEL and PG both high and turns that row's power gates off.
