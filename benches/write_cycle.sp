@@ -1,6 +1,7 @@
 * Row write through the extracted column8 write driver and rowdrv, judged one cycle later
 * Row 7 is written with 1 and then with 0, each from the other value, in the planned write cycle.
 * The next cycle is idle, and at its end every cell of the column must hold its value.
+* The written 1 must also have flipped the cell before the word line falls.
 
 .param written=1 tick=1.25n start=0.5n
 .csparam supply = {vdd}
@@ -51,9 +52,20 @@ Vpg pg 0 pwl(0 0 {start-20p} 0 {start+20p} {vdd} {start+4*tick-20p} {vdd} {start
 Vwr wr 0 pwl(0 0 {start+tick-20p} 0 {start+tick+20p} {vdd} {start+3*tick-20p} {vdd} {start+3*tick+20p} 0)
 Vdin din 0 pwl(0 0 {start-20p} 0 {start+20p} {vdd*written} {start+8*tick-20p} {vdd*written} {start+8*tick+20p} 0)
 
+* The seven other columns of the row are written with the same value, so each draws from the row
+* driver's four lines what this column draws. A current-controlled source takes seven times each.
+Vwl_column wl7 wl7_column 0
+Vwlpu_column wlpu7 wlpu7_column 0
+Vwlpd_column wlpd7 wlpd7_column 0
+Vvvss_column vvss7 vvss7_column 0
+Fwl_columns wl7 0 Vwl_column 7
+Fwlpu_columns wlpu7 0 Vwlpu_column 7
+Fwlpd_columns wlpd7 0 Vwlpd_column 7
+Fvvss_columns vvss7 0 Vvvss_column 7
+
 Xrow sel wr pg rd wl7 wlpu7 wlpd7 vvss7 vdd 0 rowdrv
 Xcol wl0 wlpu0 wlpd0 vvss0 wl1 wlpu1 wlpd1 vvss1 wl2 wlpu2 wlpd2 vvss2 wl3 wlpu3 wlpd3 vvss3
-+ wl4 wlpu4 wlpd4 vvss4 wl5 wlpu5 wlpd5 vvss5 wl6 wlpu6 wlpd6 vvss6 wl7 wlpu7 wlpd7 vvss7
++ wl4 wlpu4 wlpd4 vvss4 wl5 wlpu5 wlpd5 vvss5 wl6 wlpu6 wlpd6 vvss6 wl7_column wlpu7_column wlpd7_column vvss7_column
 + pre pg din iso sae dout vdd 0 column8
 
 * every cell starts at the other value
@@ -123,6 +135,12 @@ foreach value 1 0
     meas tran wbl_off when v(xcol.wbl)=$&wbl_high fall=last
     let release = 1e12 * (wbl_off - wl_off)
     set release = $&release
+
+    * The cell must have flipped while the word line is still high. If it has not, the power gates'
+    * return settles it later from wherever Q and QB stand, and either value can come out.
+    meas tran qb_wl_fall find v(xcol.xcells3_qb1) when v(wl7)=$&half fall=last
+    let flip = 100 * (supply - qb_wl_fall) / supply
+    set flip = $&flip
   end
   set wrong = $&wrong
   setplot const
@@ -130,6 +148,7 @@ foreach value 1 0
   echo errors = $wrong
   if $value = 1
     echo release_ps = $release
+    echo qb_fall_pct = $flip
   end
 end
 rusage cputime
