@@ -161,11 +161,18 @@ def deck(columns=COLUMNS):
             f"  alter @vwbl_one{row}[pwl] = [ {bitline(f'$&level_one{row}', ' ')} ]",
         ]
     lines += ["  tran 20p 8n", "", "  let last = length(time) - 1", "  let half = 0.5 * supply"]
+    # A cell counts as written only if QB has crossed half the supply before WL falls through it.
+    # Otherwise the power gates' return settles the cell, which says nothing of the bitline's level.
+    lines.append("  * flipped before WL falls, and holding the value at the end")
     for row in (0, 1):
         zero, one = f"xc{row}_{write_zero}", f"xc{row}_{write_one}"
         lines += [
-            f"  let wrote_zero{row} = (v({zero}.q)[last] lt half) & (v({zero}.qb)[last] gt half)",
-            f"  let wrote_one{row} = (v({one}.q)[last] gt half) & (v({one}.qb)[last] lt half)",
+            f"  meas tran flip_zero{row} find v({zero}.qb) when v(wl{row})=$&half fall=last",
+            f"  meas tran flip_one{row} find v({one}.qb) when v(wl{row})=$&half fall=last",
+            f"  let wrote_zero{row} = (v({zero}.q)[last] lt half) & (v({zero}.qb)[last] gt half)"
+            f" & (flip_zero{row} gt half)",
+            f"  let wrote_one{row} = (v({one}.q)[last] gt half) & (v({one}.qb)[last] lt half)"
+            f" & (flip_one{row} lt half)",
         ]
     # gate against both channel terminals of every device, driver and cells, at the written rails only,
     # since a WBL level between the rails cannot raise any of them

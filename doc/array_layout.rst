@@ -6,7 +6,7 @@ Array layout
 Floorplan
 ~~~~~~~~~
 
-The parts stand side by side from left to right. The columns, the replica and the dummy columns share the column's rows, and every part at the row pitch uses the rails and row lines of ``pr9t``. Row 2p is placed as drawn and row 2p+1 is mirrored about its VDD rail, and each pair stands one pair step above the one below it, so that neighbouring pairs share a VSS rail and its ties, as in ``column8``. ``pr9t2.step()`` reads the step from the drawn pair as the distance between its two VSS rails, twice that from ``pr9t``'s VSS rail to its VDD rail, so it is 8.42 um at the present sizes and follows a taller bitcell.
+The parts stand side by side from left to right. The columns, the replica and the dummy columns share the column's rows, and every part at the row pitch uses the rails and row lines of ``pr9t``. Row 2p is placed as drawn and row 2p+1 is mirrored about its VDD rail, and each pair stands one pair step above the one below it, so that neighbouring pairs share a VSS rail and its ties, as in ``column8``. ``pr9t2.step()`` reads the step from the drawn pair as the distance between its two VSS rails, twice that from ``pr9t``'s VSS rail to its VDD rail, so it is 9.82 um at the present sizes and follows a taller bitcell.
 
 .. list-table:: The array from left to right
    :header-rows: 1

@@ -173,7 +173,7 @@ The whole run took 45 min 57 s and 147.0 core-minutes (8662 s of user time and 1
 The write cycle and the hot reads
 ---------------------------------
 
-The write through the column's own driver adds ``write_cycle`` and ``write_release``, fifteen runs of ``benches/write_cycle.sp`` of about 7 s each. The read bench now draws the seven other columns' currents from the selected VVSS, and the rows ``read_tick3`` and ``read_tick3_hot`` add 20 read runs without mismatch and 20 samples at 1.32 V, 125 °C.
+The write through the column's own driver adds ``write_cycle``, ``write_release`` and ``write_flip``, fifteen runs of ``benches/write_cycle.sp`` of about 7 s each, and their mismatch twins at ss, -40 °C add ten more. The read bench now draws the seven other columns' currents from the selected VVSS, and the rows ``read_tick3`` and ``read_tick3_hot`` add 20 read runs without mismatch and 20 samples at 1.32 V, 125 °C.
 
 .. list-table:: ``.ci/run`` on a clean clone of commit 748f196, 8-core machine
    :header-rows: 1

@@ -300,10 +300,16 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - high
      - PG, which encloses WR, enables the write driver.
      - ``write_cycle`` and ``write_release``
-     - met, 609 ps or more (``doc/sizing.rst``)
+     - met, 337 ps or more (``doc/sizing.rst``)
    * - 40
      - Hot at 1.32 V the losing latch node stayed above its buffer's threshold, so a 0 read as 1.
      - high
      - The cross-coupled load is shortened to L 0.25 um.
      - ``read_tick3`` and ``read_tick3_hot``
      - met, 0.33 ns or more (``doc/read_bench.rst``)
+   * - 41
+     - At ss -40 °C, AC1 lifted Q only near the second inverter's threshold, so a written 1 was still unflipped when WL fell, and 8 of 30 samples lost it.
+     - high
+     - Pull-downs at 1.0 um, AC1 and MAD at 0.6 um, CB at 1.3 um and MN at 0.5 um.
+     - ``write_flip`` and its mismatch twins
+     - met, 100 % (``doc/sizing.rst``)

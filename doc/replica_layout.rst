@@ -1,7 +1,7 @@
 Replica column
 --------------
 
-``jabtile/cells/replica.py`` draws ``replica``, the column that times the sense edge, and ``jabtile/templates/replica.spice.j2`` renders its schematic. ``python3 -m jabtile.cells.replica`` writes ``build/replica.gds``, ``jabtile cell replica -o FILE`` does the same, and ``make`` draws it with the other cells. The replica stands at the right end of the array beside column 7. It is one column pitch wide and as tall as ``column8``, 6.80 by 71.90 um, so that it abuts the column's right edge.
+``jabtile/cells/replica.py`` draws ``replica``, the column that times the sense edge, and ``jabtile/templates/replica.spice.j2`` renders its schematic. ``python3 -m jabtile.cells.replica`` writes ``build/replica.gds``, ``jabtile cell replica -o FILE`` does the same, and ``make`` draws it with the other cells. The replica stands at the right end of the array beside column 7. It is one column pitch wide and as tall as ``column8``, 6.80 by 77.245 um, so that it abuts the column's right edge.
 
 SEN turns on two always-on replica devices, which charge the replica line RBLR as a selected cell charges RBL. Eight load devices that stay off and CLINE load RBLR as the cells and the amplifier's inputs load RBL. The detector DETECT drops ISO once RBLR passes its threshold, and the buffer DRIVE1 to DRIVE3 raises SAE after it. While SEN is low, RESET holds RBLR at VSS.
 
@@ -17,19 +17,19 @@ The replica takes its heights from ``column8`` as drawn, so that a change in the
      - Height (um)
      - Contents
    * - amplifier's NMOS band
-     - 0 to 9.44
+     - 0 to 9.185
      - the bottom VSS rail, ARM_N and SELECT_N on the left, DRIVE1_N to DRIVE3_N on the right
    * - amplifier's PMOS band
-     - 9.44 to 25.78
+     - 9.185 to 25.53
      - the amplifier's VDD rail, ARM_P and SELECT_P low on the left, CLINE and DETECT_P high on the left, DRIVE1_P to DRIVE3_P on the right, the SAE bus, and the ISO bus above the n-well
    * - foot's NMOS band
-     - 25.78 to 32.22
+     - 25.53 to 31.965
      - the amplifier's top VSS rail, RESET and DETECT_N on the left
    * - foot's PMOS band
-     - 32.22 to 37.44
+     - 31.965 to 37.185
      - the foot's VDD rail, REPLICA_A and REPLICA_B on the left, RBLR's step onto third metal
    * - four pairs of load rows
-     - 37.44 to 71.90
+     - 37.185 to 77.245
      - a load device a row, where ``column8`` has its ``pr9t2``
 
 The devices are turned across the cell as in the amplifier and the column's foot, and wired on second-metal lanes counted out from the axis in steps of 0.41 um. The line's devices stand left of the axis and reach their supply on the left side rail. The buffer stands on the right and reaches the right side rail. The ISO and SAE buses join the two halves on third metal.
@@ -61,7 +61,7 @@ Every device is drawn from the ``[replica]`` table at build time, REPLICA_A and 
 RBL's wire
 ~~~~~~~~~~
 
-RBLR carries RBL's wire wherever RBL has one. Over the rows it is RBL's third-metal line at RBL's x, the full height of the rows, and each load device stands where MDR stands in the bitcell, with MDR's drain stack up to the line. Its gate goes up to a pad and on first metal to the VDD rail, and its source down to the VSS rail. In the foot RBLR steps from the line onto lane 5 at the height where RBL does, and follows RBL's lane down. RBL's lane reaches down to the amplifier's isolation device at 24.77 um, and RBLR's goes on to CLINE's gate at 22.40 um.
+RBLR carries RBL's wire wherever RBL has one. Over the rows it is RBL's third-metal line at RBL's x, the full height of the rows, and each load device stands where MDR stands in the bitcell, with MDR's drain stack up to the line. Its gate goes up to a pad and on first metal to the VDD rail, and its source down to the VSS rail. In the foot RBLR steps from the line onto lane 5 at the height where RBL does, and follows RBL's lane down. RBL's lane reaches down to the amplifier's isolation device at 24.52 um, and RBLR's goes on to CLINE's gate at 22.145 um.
 
 The replica lacks what RBL reaches below its lane, the isolation device and, through it, the pair's gates. CLINE stands in for them. RBLR also carries the drains of the replica devices and RESET and the detector's gates, which RBL does not have. On the extracted layouts RBLR's wiring holds 8.82 fF and RBL's 7.78 fF, each summed over its net's couplings.
 
@@ -92,7 +92,7 @@ The VSS straps of the amplifier stand on fourth metal 0.205 um in from each side
 Results
 ~~~~~~~
 
-The figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` and ``signoff extract signoff/array8x8.toml replica`` on the work tree of this change, with ``parasitics = "rc"``. The other cells stayed clean in the same run.
+The outline and area are those of the drawing at the sizes of the working tree over commit d5b40d1, the layouts of ``make`` there. The other figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` and ``signoff extract signoff/array8x8.toml replica`` on the work tree of the change that added the replica, with ``parasitics = "rc"``. The other cells stayed clean in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -100,9 +100,9 @@ The figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` a
    * - Figure
      - ``replica``
    * - Outline (um)
-     - 6.80 x 71.90
+     - 6.80 x 77.245
    * - area (um2)
-     - 488.89
+     - 525.27
    * - wiring (fF)
      - 50.72, with 200 resistors
    * - RBLR's wiring (fF)

@@ -6,7 +6,7 @@ The sizes of every device live in ``jabtile/sizes.toml``. The layout code and th
 pr9t
 ----
 
-We keep minimum contacted devices, except MDR, whose length comes from the column's read window (see Sizing code below), and boost WL to 1.15 times VDD.
+We keep minimum contacted devices except in three places. The inverters' pull-downs and AC1 with MAD are wider, so that a 1 is written while the word line is high at ss, -40 °C (see Writing 1 when cold below). MDR's length comes from the column's read window (see Sizing code below). The row driver boosts WL to about 1.15 times VDD.
 
 .. list-table:: Device sizes in ``sizes.toml``
    :header-rows: 1
@@ -21,7 +21,7 @@ We keep minimum contacted devices, except MDR, whose length comes from the colum
      - 0.13
    * - PD1, PD2
      - sg13_lv_nmos
-     - 0.30
+     - 1.00
      - 0.13
    * - PGP
      - sg13_lv_pmos
@@ -33,7 +33,7 @@ We keep minimum contacted devices, except MDR, whose length comes from the colum
      - 0.13
    * - AC1, MAD
      - sg13_lv_nmos
-     - 0.30
+     - 0.60
      - 0.13
    * - MDR
      - sg13_lv_pmos
@@ -42,7 +42,7 @@ We keep minimum contacted devices, except MDR, whose length comes from the colum
 
 W 0.3 um is the narrowest width that the PCell draws with a straight diffusion and a contact at each end. The word-line level is the parameter ``wl_boost`` of ``benches/write.sp``. It stands for the row driver's bootstrap until that driver is drawn.
 
-The figures below are from ``signoff run signoff/array8x8.toml`` in ``.ci/run`` on a clean clone of commit 814c24f, on the extracted cell with ``parasitics = "rc"``, at the sizes above with MDR still at L 0.13 um and ``wl_boost`` 1.15. The figures at the present MDR are under Sizing code below.
+The figures below are from ``signoff run signoff/array8x8.toml`` in ``.ci/run`` on a clean clone of commit 814c24f, on the extracted cell with ``parasitics = "rc"``, with minimum devices throughout, MDR at L 0.13 um and ``wl_boost`` 1.15. The figures at the present sizes are under Sizing code below and under Writing 1 when cold.
 
 .. list-table::
    :header-rows: 1
@@ -73,27 +73,27 @@ The extracted cell leaks 39.3 pA holding 1 and 39.6 pA holding 0 at tt, 25 °C w
 pr9t2
 -----
 
-The mirrored pair ``pr9t2`` is what the array steps. Row 1 is row 0 mirrored about the centre line of the VDD rail, so the two rows share that rail, its n-well tie and one n-well over both PMOS rows. Each outer edge carries a VSS rail with its substrate tie, and a column of pairs stepped at 8.42 um puts these rails on top of each other, so every rail and tie is shared in the array. WBL and RBL run through both rows on one third-metal track each, and the row lines keep their row's number (``WL0``, ``WL1`` and so on). The schematic is rendered flat from the ``[pr9t]`` table, so LVS compares all 18 devices and their sizes.
+The mirrored pair ``pr9t2`` is what the array steps. Row 1 is row 0 mirrored about the centre line of the VDD rail, so the two rows share that rail, its n-well tie and one n-well over both PMOS rows. Each outer edge carries a VSS rail with its substrate tie, and a column of pairs stepped at 9.82 um puts these rails on top of each other, so every rail and tie is shared in the array. WBL and RBL run through both rows on one third-metal track each, and the row lines keep their row's number (``WL0``, ``WL1`` and so on). The schematic is rendered flat from the ``[pr9t]`` table, so LVS compares all 18 devices and their sizes.
 
-.. list-table:: Area per bit, with MDR at L 1.06 um
+.. list-table:: Area per bit
    :header-rows: 1
 
    * - Cell
      - Outline (um)
      - Area per bit (um2)
    * - ``pr9t``
-     - 4.60 x 5.10
-     - 23.46
+     - 5.06 x 5.80
+     - 29.35
    * - ``pr9t2`` on its own
-     - 4.60 x 9.20
-     - 21.16
-   * - ``pr9t2`` stepped in a column, pitch 8.42 um
-     - 4.60 x 8.42
-     - 19.37
+     - 5.06 x 10.60
+     - 26.82
+   * - ``pr9t2`` stepped in a column, pitch 9.82 um
+     - 5.06 x 9.82
+     - 24.84
 
-The outlines are signoff's ``pr9t.area_um2`` (23.46) and ``pr9t2.area_um2`` (42.32) in the run of commit 093d71a. Before MDR was lengthened the cell was 3.67 um wide, 18.717 um2 alone and 15.45 um2 a bit when stepped. The stepped figure takes the pitch between the two VSS rails of the drawn pair. A stack of three pairs at that pitch passed the kit's DRC deck through ``signoff run --only drc`` on a configuration that listed the stack alone, with MDR at L 0.13 um. That check is not part of CI and was not repeated at L 1.06 um.
+The outlines are signoff's ``pr9t.area_um2`` (29.348) and ``pr9t2.area_um2`` (53.636) in ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the working tree over commit d5b40d1. At minimum devices with MDR at L 1.06 um the cell was 4.60 x 5.10 um, 23.46 um2, and 19.37 um2 a bit when stepped. The stepped figure takes the pitch between the two VSS rails of the drawn pair.
 
-The project row ``pair_spread`` holds the standby current of the four stored words of the extracted pair within 10 %, with WBL low and high, at every corner and at -40, 25 and 125 °C. The signoff run of commit 093d71a gave 0.012 % to 3.294 % over the 30 values, the worst at sf, -40 °C. Words 01 and 10 draw the same current to within 0.1 %, so the mirror adds nothing. The spread comes from the cells' own small imbalance, which the two rows add up in words 00 and 11.
+The project row ``pair_spread`` holds the standby current of the four stored words of the extracted pair within 10 %, with WBL low and high, at every corner and at -40, 25 and 125 °C. The signoff run of the write table below gave 0.027 % to 2.202 % over the 30 values, the worst at sf, -40 °C. Words 01 and 10 draw the same current to within 0.1 %, so the mirror adds nothing. The spread comes from the cells' own small imbalance, which the two rows add up in words 00 and 11.
 
 pr9t_wide
 ---------
@@ -145,7 +145,7 @@ Write study
      - 381 (fs)
      - 0.968 to 1.000
 
-All five write with more than 450 mV of margin across the whole boost window, and every attempt keeps the ratio and the SNM well inside their limits. Wider NMOS devices buy a few tens of millivolts of write margin and cost SNM, area, standby current and word-line load. The last matters for the bootstrap, whose boost falls as the load it drives grows. So we keep the minimum devices. With WL at VDD the cell still fails to write 1 at ss, -40 °C, which ``tests/test_bench.py`` holds as a case that must end in an error.
+All five write with more than 450 mV of margin across the whole boost window, and every attempt keeps the ratio and the SNM well inside their limits. Wider NMOS devices buy a few tens of millivolts of write margin and cost SNM, area, standby current and word-line load. The last matters for the bootstrap, whose boost falls as the load it drives grows. So the study kept the minimum devices. A write through the whole row driver later showed that they write 1 too slowly at ss, -40 °C, and the present cell is wider (see Writing 1 when cold). With WL at VDD the cell still fails to write 1 at ss, -40 °C, which ``tests/test_bench.py`` holds as a case that must end in an error.
 
 We choose 1.15 in the middle of the window. It leaves 132 mV between the worst gate voltage and 1.65 V, and 492 mV of write margin on the schematic, so a bootstrap that lands a few percent high or low still meets both rows.
 
@@ -638,7 +638,7 @@ Read butterfly
 
 The worst point is fs at 125 °C, 403.78 mV extracted and 402.63 mV on the schematic, against the limit of 250 mV. The figures are from ``signoff sim -j 3 signoff/array8x8.toml read_snm``, with and without ``--schematic``, on the working tree on top of commit b5e4397.
 
-The read SNM equals the hold SNM of ``signoff sim -j 3 signoff/array8x8.toml snm --at temp=-40,25,125`` to the printed 0.01 mV at all 15 points. In the butterfly files it lies 0.05 to 0.52 µV below the hold SNM, with RBL at VDD the worse end at every point. That agrees with a hand bound. MDR's 23 pA flows into a node that the second inverter holds with an output conductance of at least 4.2 µS, the smallest over its sweep on the schematic at tt, 25 °C, so QB moves by at most 5.5 µV. The largest move in the extracted butterfly there is 1.7 µV, and the square moves by no more than QB does. ``tests/test_read_snm.py`` runs both benches at tt, 25 °C and holds these relations.
+The read SNM equals the hold SNM to the printed 0.01 mV. In the butterfly files at tt, 25 °C, on the cell with the pull-downs at 1 um (see Writing 1 when cold), the two differ by at most 2 nV, and the read square is the larger by up to 1.97 nV with RBL at VDD. At these sizes the lobe with QB high is the smaller one, and MDR's gate leaks out of a high QB in hold but not in read. At minimum devices the lobe with QB low was the smaller, and the read square lay 0.05 to 0.52 µV below the hold square. Either way the difference agrees with a hand bound. A lone MDR at L 0.50 um passes 11.05 pA into a low QB with RBL at VDD and 4.92 pA with RBL at VSS (``.op`` of the device alone at tt, 25 °C). The second inverter holds QB with an output conductance of at least 7.98 µS on the extracted cell, so QB moves by at most 1.4 µV, and the largest move in the extracted butterfly is 0.451 µV. The square moves by no more than QB does. ``tests/test_read_snm.py`` runs both benches at tt, 25 °C and holds these relations.
 
 Row driver
 ----------
@@ -672,7 +672,7 @@ Row driver
 
 The word line is bootstrapped. When SEL and WR are both high, MP pulls WL to VDD. After the delay of three stacked stages (see Standby current below), MP is released, and one gate after that the kick inverter lifts the bottom plate of CB from VSS to VDD, which carries WL above VDD. When WR falls, KICK falls first and the NOR then turns MN on, so WL is never pulled low while it is kicked. CB is an NMOS capacitor, gate on WL, source and drain on KICK, chosen over the kit's MIM capacitor because it fits the row pitch on the lower metals. A MOS capacitor is not linear. It ends the kick with only the boost across it and is partly depleted, so we sized it from the simulated boost through the extracted driver and row, not from Cb/(Cb+CL).
 
-The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/write_study.rst``) swept CB at W 1.0 um from L 0.25 to 0.50 um at ss and ff, -40 °C, with both row patterns. Only L 0.40 and 0.45 um meet the boost, the write trip and the gate voltage together. L 0.35 um holds 1.122 at ss but only 101 mV of trip margin, shorter ones do not write a 1 at ss, -40 °C at all, and L 0.50 um puts 1.651 V on a gate at ff. We chose L 0.40 um, the middle of the two that pass.
+The boost study (``python3 benches/studies/boost_study.py``, tables in ``doc/write_study.rst``) swept CB at W 1.0 um from L 0.25 to 0.50 um at ss and ff, -40 °C, with both row patterns. Only L 0.40 and 0.45 um meet the boost, the write trip and the gate voltage together. L 0.35 um holds 1.122 at ss but only 101 mV of trip margin, shorter ones do not write a 1 at ss, -40 °C at all, and L 0.50 um puts 1.651 V on a gate at ff. We chose L 0.40 um, the middle of the two that pass. CB is now W 1.3 um at that length, for the wider AC1 of the present cell (see Writing 1 when cold).
 
 The kick overshoots. At ss, -40 °C with the row at 0, WL peaks at 1.253 V and holds 1.225 V at the end of the pulse (``signoff sim signoff/array8x8.toml write --corner ss --at temp=-40 --at search=0`` on commit b06e6e0). The cell is written at the settled level, and the write study's 1.10 was a flat level held through the pulse. So the ``wl_boost`` row takes the lowest WL level in the last nanosecond of the write pulse, not the peak, and ``write_gate_voltage`` keeps the peak. With the peak, a CB at half its width still showed 1.102 at ss, -40 °C while the row at 0 was not written. Its settled level is 1.081.
 
@@ -709,7 +709,118 @@ The end of the write
 
 WBL must hold the written level until AC1 is off. Q floats while the row's power gates are off, and an AC1 still on with its bitline at VSS pulls a written 1 back down. WL falls only after EN, KICK, the NOR and MN, several gates after WR, while a driver that followed WR would release WBL two gates after it. So the column's write driver is a NAND of DIN and PG, which rises a tick before WR and falls a tick after it. WBL then holds until PG falls at tick 4, and DIN must stay set until then. In the write bench every written bitline follows PG in the same way.
 
-``benches/write_cycle.sp`` writes row 7 of the extracted column through its own driver and the extracted row driver in the planned cycle, with 1 and with 0, each into cells that hold the other value. After the next cycle, which is idle, every cell of the column must hold its value. The project row ``write_cycle`` counts the cells that do not, and ``write_release`` holds the time from WL falling through a tenth of the supply to WBL falling through nine tenths when writing 1. In ``signoff run signoff/array8x8.toml --only spec`` on the working tree over commit d1250d4, no cell was wrong at any of the five corners at -40, 25 and 125 °C, and the release time was 609 ps at ss, -40 °C, the least, and 1007 ps at ff, -40 °C, the most. ``write_trip`` gave 430 to 515 mV in the same run.
+``benches/write_cycle.sp`` writes row 7 of the extracted column through its own driver and the extracted row driver in the planned cycle, with 1 and with 0, each into cells that hold the other value. The seven other columns of the row draw from WL, WLPU, WLPD and VVSS through current-controlled sources that copy this column's pin currents, so the row driver sees a whole row. After the next cycle, which is idle, every cell of the column must hold its value. The project row ``write_cycle`` counts the cells that do not, and ``write_release`` holds the time from WL falling through a tenth of the supply to WBL falling through nine tenths when writing 1. ``write_flip`` holds QB's fall from the supply, in percent of the supply, as WL falls through half the supply when writing 1, so that the cell must have flipped while the word line is high. ``write_cycle_mismatch`` and ``write_flip_mismatch`` hold the same two figures over 10 samples at ss, -40 °C.
+
+.. list-table:: Write rows, ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the working tree over commit d5b40d1
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst point
+   * - ``write_cycle``
+     - at most 0
+     - 0 at every point
+     -
+   * - ``write_release``
+     - at least 0 ps
+     - 337 to 879 ps
+     - ss, 125 °C
+   * - ``write_flip``
+     - at least 90 %
+     - 100.01 to 100.25 %
+     - sf, 125 °C
+   * - ``write_cycle_mismatch``
+     - at most 0
+     - 0 in every sample
+     -
+   * - ``write_flip_mismatch``
+     - at least 90 %
+     - 100.19 to 100.35 %
+     - ss, -40 °C
+   * - ``write_trip``
+     - at least 150 mV
+     - 413 to 506 mV
+     - fs, 125 °C
+   * - ``wl_boost``
+     - at least 1.10
+     - 1.1199 to 1.1694
+     - ff, 125 °C
+   * - ``write_gate_voltage``
+     - at most 1.65 V
+     - 1.250 to 1.574 V
+     - ff, -40 °C
+
+The write bench judges a cell as written only if QB has crossed half the supply before WL falls through half the supply, and the cell still holds the value at the end. A figure above 100 % means that QB has already dipped below VSS.
+
+Writing 1 when cold
+~~~~~~~~~~~~~~~~~~~
+
+AC1 passes a 1 only up to WL less its threshold, raised by body effect. At ss, 1.08 V, -40 °C the boosted word line settles near 1.23 V and Q stops near 0.6 V. The second inverter switches at 0.53 V there (its transfer curve on the schematic devices), so QB falls, but only slowly, and with minimum devices it had not finished when WL fell. The power gates' return then settled the cell from wherever Q and QB stood. A 1 written through the whole row driver load was lost in 2 of 10 samples and 8 of 30, and ``write_flip`` gave 79.16 % without mismatch and 45.38 % over 10 samples (``signoff sim`` of ``write_cycle`` on commit d5b40d1).
+
+The boost cannot go higher, since ``write_gate_voltage`` is already within 80 mV of 1.65 V at ff. So the cell writes 1 faster from the same Q. Wider pull-downs lower the second inverter's switching point and pull QB down harder, and a wider AC1 brings Q closer to its limit and narrows AC1's mismatch. The two inverters stay identical and MAD stays equal to AC1, so the standby balance holds. A longer pull-up does not help, because in this kit a longer PMOS has the lower threshold and its inverter switches higher, at 0.548 V for L 0.25 um against 0.531 V.
+
+We tried the sizes below by editing the widths in the extracted column of commit d5b40d1 and running ``write_cycle`` at ss, -40 °C without mismatch and over 30 samples. The drawn cell's junctions and wiring at each size are not in these runs.
+
+.. list-table:: Written 1 at ss, 1.08 V, -40 °C, 31 runs each
+   :header-rows: 1
+
+   * - PD1, PD2 (um)
+     - AC1, MAD (um)
+     - 1 lost
+     - ``write_flip`` below 90 %
+     - least ``write_flip``
+   * - 0.30
+     - 0.30
+     - 8
+     - 21
+     - 27.9 %
+   * - 0.60
+     - 0.40
+     - 1
+     - 6
+     - 62.2 %
+   * - 1.20
+     - 0.30
+     - 0
+     - 5
+     - 66.2 %
+   * - 1.20
+     - 0.40
+     - 0
+     - 2
+     - 81.8 %
+   * - 0.80
+     - 0.50
+     - 0
+     - 1
+     - 82.8 %
+   * - 1.00
+     - 0.50
+     - 0
+     - 1
+     - 89.5 %
+   * - 0.80
+     - 0.60
+     - 0
+     - 0
+     - 91.1 %
+   * - 1.00
+     - 0.60
+     - 0
+     - 0
+     - 97.8 %
+   * - 1.20
+     - 0.60
+     - 0
+     - 0
+     - 100.0 %
+
+We chose PD 1.0 um with AC1 and MAD at 0.6 um. Drawn, it lost no 1 and gave at least 100.03 % over the same 30 samples (at PD 1.2 um, 99.61 %). The cell grows from 4.04 x 5.10 um to 5.06 x 5.80 um, and the column keeps its pitch of 6.8 um because the reference strip narrows.
+
+The wider AC1 loads the word line, and with CB at W 1.0 um ``wl_boost`` fell to 1.1031 at ff, 125 °C, against 1.10. CB at W 1.2 um gave 1.1153 and 1.561 V of gate voltage, and at W 1.3 um 1.1203 and 1.576 V. We took W 1.3 um. The heavier word line also falls more slowly, and with MN at W 0.3 um ``write_release`` gave -21.2 ps at ss, 125 °C. At W 0.5 um it gives 337 ps and at 0.6 um 398 ps. We took W 0.5 um, which also tightens the release over mismatch at ss, -40 °C to 318 to 410 ps over 10 samples. With MN at 0.3 um and CB at 1.0 um it spread from -31 to 269 ps over 30 samples. These figures are from ``signoff sim`` of ``write_cycle`` and ``write`` on copies of the working tree over commit d5b40d1.
+
+The cells now leak more, and the cells' share of the array's standby current grows. At tt, 25 °C ``array_spread`` gives 0.134 % and ``array_spread_corners`` at most 0.505 % (sf, -40 °C), and ``cell_ratio`` 0.97836 at the least (sf, -40 °C). ``hold_snm`` is 404.18 mV at fs and ``read_snm`` 366.29 mV at fs, 125 °C. These are from the signoff run of the table above.
 
 The read select
 ~~~~~~~~~~~~~~~

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from jabtile import devices, netlists, prims, rules, sizes, tiler
-from jabtile.cells import pr9t, rowdrv
+from jabtile.cells import pr9t, pr9t2, rowdrv
 from test_column8 import pair_heights, wide_balancer  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -97,15 +97,15 @@ def pair_rows(drawn):
 def test_dummy_pairs_stand_at_the_columns_pair_step(drawn):
     dummies, column = pair_rows(drawn)
     assert dummies == column
-    assert [b - a for a, b in zip(dummies, dummies[1:])] == [8420] * 3
+    assert [b - a for a, b in zip(dummies, dummies[1:])] == [pr9t2.step(pr9t2.draw())] * 3
 
 
 def test_dummy_pairs_follow_a_taller_bitcell(wide_balancer):
-    # MAD at 0.6 um sets pr9t's rails 300 nm further apart, and the pairs twice that
-    wide = tiler.array()
+    # MAD at twice AC1's width sets pr9t's rails two rises further apart, and the pairs twice that
+    wide = tiler.array(library=wide_balancer.library)
     dummies, column = pair_rows(wide)
     assert dummies == column
-    assert [b - a for a, b in zip(dummies, dummies[1:])] == [9020] * 3
+    assert [b - a for a, b in zip(dummies, dummies[1:])] == [wide_balancer.step + 4 * wide_balancer.rise] * 3
 
 
 def test_the_array_is_written(tmp_path):
@@ -121,16 +121,18 @@ def test_the_array_is_written(tmp_path):
 
 def taller_frame(rise):
     """pr9t's rails and row lines with the lower half moved `rise` nm down and the upper half `rise` nm up,
-    as a wider NMOS row about the cell's centre line moves them."""
+    as a wider NMOS row about the cell's centre line moves them. A negative rise stands for a narrower row."""
     bitcell = pr9t.draw()
     shifts = {"VSS": -rise, "WL": -rise, "WLPD": -rise, "VVSS": rise, "WLPU": rise, "VDD": rise}
     return {name: bitcell.ports[name][0][1].moved(0, shift) for name, shift in shifts.items()}
 
 
-@pytest.mark.parametrize("rise, link", [(0, 600), (330, 930), (335, 930), (450, 930)])
+@pytest.mark.parametrize("rise, link", [(-350, 600), (-20, 930), (-15, 930), (0, 930), (100, 930)])
 def test_row_driver_links_keep_m1b_under_the_top_track_in_a_taller_bitcell(rise, link):
     # Links follow the PMOS row up until their bar stands M1.b under the 0.3 um pads on the top track
-    # at 1.365 um, 1.365 - 0.15 - 0.18 - 0.105 = 0.93 um. MAD at 1.2 um raises the PMOS row by 450 nm.
+    # at 1.365 um, 1.365 - 0.15 - 0.18 - 0.105 = 0.93 um. In the present cell they would follow it to
+    # 0.95 um, so the track holds them. Pull-downs at 0.3 um drew the rails 350 nm closer in, where the
+    # links stand at 0.6 um, and MAD at 1.2 um raises the PMOS row by 100 nm.
     layout = prims.new_layout()
     driver = rowdrv._Driver(layout.create_cell("rowdrv"), sizes.load("rowdrv"), devices.DEVICES_GDS,
                             taller_frame(rise))

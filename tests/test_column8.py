@@ -1,12 +1,11 @@
+from types import SimpleNamespace
+
 import klayout.db as db
 import pytest
 
-from jabtile import netlists, prims, rules, sizes
+from jabtile import devices, netlists, prims, rules, sizes
 from jabtile.cells import column8, pr9t, pr9t2, sense_amp
 from test_pr9t import device_lines
-
-NARROW_MAD = 'MAD = {device = "sg13_lv_nmos", w = 0.30, l = 0.13}'
-WIDE_MAD = 'MAD = {device = "sg13_lv_nmos", w = 0.60, l = 0.13}'
 
 
 @pytest.fixture(scope="module")
@@ -14,17 +13,41 @@ def drawn():
     return column8.draw()
 
 
+def mad_line(size, w_um):
+    return f'MAD = {{device = "{size.device}", w = {w_um:.2f}, l = {size.l_um:.2f}}}'
+
+
 @pytest.fixture
 def wide_balancer(tmp_path, monkeypatch):
-    """pr9t with MAD at 0.6 um, as the array's balancer fault draws it: a sizes file of its own and the
-    loader without its AC1 and MAD rule."""
+    """pr9t with MAD at twice AC1's width, as the array's balancer fault draws it: a sizes file and a device
+    library of its own, and the loader without its AC1 and MAD rule.
+
+    Returns the library, the present pr9t and its pair step, and the rise, how far MAD's activ stands out of
+    the present NMOS row above and below.
+    """
+    present = sizes.load("pr9t")
+    wide_nm = 2 * present["AC1"].w_nm
+    rise = (wide_nm - max(present[name].w_nm for name in pr9t.NMOS_CHAIN)) // 2
+    assert rise > 0, f"MAD at {wide_nm} nm is no wider than the present NMOS row"
+    taller = SimpleNamespace(bitcell=pr9t.draw(), step=pr9t2.step(pr9t2.draw()), rise=rise)
+
+    narrow = mad_line(present["MAD"], present["MAD"].w_um)
     text = sizes.SIZES.read_text()
-    assert text.count(NARROW_MAD) == 1
+    assert text.count(narrow) == 1
     table = tmp_path / "sizes.toml"
-    table.write_text(text.replace(NARROW_MAD, WIDE_MAD))
+    table.write_text(text.replace(narrow, mad_line(present["MAD"], wide_nm / 1000)))
     monkeypatch.setattr(sizes, "SIZES", table)
     monkeypatch.setattr(sizes, "MATCHED", tuple(rule for rule in sizes.MATCHED if rule[1] != "MAD"))
-    assert sizes.load("pr9t")["MAD"].w_nm == 600
+    assert sizes.load("pr9t")["MAD"].w_nm == wide_nm
+
+    # the build's device library has no MAD of this width
+    taller.library = devices.build(devices.design_items(), tmp_path / "devices.gds")
+    return taller
+
+
+def rail_heights(bitcell):
+    """Centre heights of pr9t's VSS and VDD rails."""
+    return [prims.centre_y(bitcell.ports[rail][0][1]) for rail in ("VSS", "VDD")]
 
 
 def pair_heights(cell):
@@ -125,27 +148,32 @@ def test_main_takes_pair_or_nothing(capsys):
 
 
 def test_pairs_stand_at_the_step_of_the_drawn_pair(drawn):
-    # pr9t's VSS rail is centred at -1.36 um and its VDD rail at 2.85 um, and the pair mirrors about VDD
-    assert pr9t2.step(pr9t2.draw()) == 2 * (2850 + 1360) == 8420
+    # the pair mirrors about pr9t's VDD rail, so its VSS rails stand twice the VSS to VDD distance apart
+    vss, vdd = rail_heights(pr9t.draw())
+    step = pr9t2.step(pr9t2.draw())
+    assert step == 2 * (vdd - vss)
     heights = pair_heights(drawn.cell)
-    assert [b - a for a, b in zip(heights, heights[1:])] == [8420] * 3
+    assert [b - a for a, b in zip(heights, heights[1:])] == [step] * 3
 
 
 def test_the_step_follows_a_taller_bitcell(wide_balancer):
-    # MAD's activ grows 0.3 um about the NMOS row's centre line, so the VSS rail moves 150 nm down, the
-    # VDD rail 150 nm up, and the pair's two VSS rails 600 nm further apart
-    bitcell = pr9t.draw()
-    assert [prims.centre_y(bitcell.ports[rail][0][1]) for rail in ("VSS", "VDD")] == [-1360 - 150, 2850 + 150]
-    assert pr9t2.step(pr9t2.draw()) == 8420 + 600
-    column = column8.draw()
+    # MAD's activ stands out of the present NMOS row by the rise on each side of its centre line, so the VSS
+    # rail moves that far down, the VDD rail as far up, and the pair's two VSS rails four rises further apart
+    library, rise = wide_balancer.library, wide_balancer.rise
+    vss, vdd = rail_heights(wide_balancer.bitcell)
+    assert rail_heights(pr9t.draw(library=library)) == [vss - rise, vdd + rise]
+    step = pr9t2.step(pr9t2.draw(library=library))
+    assert step == wide_balancer.step + 4 * rise
+    column = column8.draw(library=library)
     heights = pair_heights(column.cell)
-    assert [b - a for a, b in zip(heights, heights[1:])] == [9020] * 3
+    assert [b - a for a, b in zip(heights, heights[1:])] == [step] * 3
 
 
 def test_the_step_is_the_same_whichever_rail_comes_first():
+    vss, vdd = rail_heights(pr9t.draw())
     pair = pr9t2.draw()
     reversed_rails = prims.Drawn(pair.layout, pair.cell, dict(pair.ports, VSS=pair.ports["VSS"][::-1]))
-    assert pr9t2.step(reversed_rails) == pr9t2.step(pair) == 8420
+    assert pr9t2.step(reversed_rails) == pr9t2.step(pair) == 2 * (vdd - vss)
 
 
 def test_the_step_refuses_a_cell_without_two_equal_vss_rails():

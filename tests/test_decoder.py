@@ -25,13 +25,13 @@ def drawn():
     return decoder.draw()
 
 
-def frame_of_sizes():
+def frame_of_sizes(library=devices.DEVICES_GDS):
     """pr9t's rails, outline and pair step, and rowdrv's SEL track and n-well, from the sizes file as it stands."""
-    bitcell = pr9t.draw()
-    driver = rowdrv.draw()
+    bitcell = pr9t.draw(library=library)
+    driver = rowdrv.draw(library=library)
     return {"VDD": bitcell.ports["VDD"][0][1], "VSS": bitcell.ports["VSS"][0][1],
             "outline": prims.boxes(bitcell.cell, "boundary")[0], "SEL": driver.ports["SEL"][0][1],
-            "nwell": prims.boxes(driver.cell, "nwell"), "step": pr9t2.step(pr9t2.draw())}
+            "nwell": prims.boxes(driver.cell, "nwell"), "step": pr9t2.step(pr9t2.draw(library=library))}
 
 
 @pytest.fixture(scope="module")
@@ -147,9 +147,10 @@ def test_rows_stand_at_the_pair_step(drawn, frame):
     assert outline.left == 0
     assert outline.top == frame["outline"].transformed(rows(frame)[-1]).top
     assert outline.bottom < frame["outline"].bottom
+    step = frame["step"]
     vss = sorted({frame["VSS"].transformed(trans).center().y for trans in rows(frame)})
-    assert [b - a for a, b in zip(vss, vss[1:])] == [8420] * 4
-    assert even_rows(drawn) == [0, 8420, 16840, 25260]
+    assert [b - a for a, b in zip(vss, vss[1:])] == [step] * 4
+    assert even_rows(drawn) == [pair * step for pair in range(4)]
     assert [cell.name for cell in drawn.layout.top_cells()] == ["decoder"]
 
 
@@ -168,21 +169,38 @@ def select_clearance(drawn, row):
     return min(pair.distance() for pair in pairs.each())
 
 
-def test_rows_follow_a_taller_bitcell(drawn, wide_balancer):
-    # MAD at 0.6 um moves pr9t's rails 150 nm apart each way, so the pairs stand 600 nm further apart
-    wide = decoder.draw()
-    frame = frame_of_sizes()
+LOW_PADS_NAND_P = rules.check("sg13_lv_pmos", 0.6, 0.13)
+
+
+@pytest.fixture(scope="module")
+def low_pads():
+    """The decoder with NAND_P at 0.6 um, whose Y bar holds the address pads 75 nm under SEL's cap."""
+    return decoder.draw(dict(sizes.load("decoder"), NAND_P=LOW_PADS_NAND_P))
+
+
+def test_rows_follow_a_taller_bitcell(drawn, low_pads, wide_balancer):
+    # MAD at twice AC1's width moves each of pr9t's rails out by the rise, so the pairs stand four rises
+    # further apart
+    library = wide_balancer.library
+    wide = decoder.draw(library=library)
+    frame = frame_of_sizes(library)
+    step = wide_balancer.step + 4 * wide_balancer.rise
     vss = sorted({frame["VSS"].transformed(trans).center().y for trans in rows(frame)})
-    assert [b - a for a, b in zip(vss, vss[1:])] == [9020] * 4
-    assert even_rows(wide) == [0, 9020, 18040, 27060]
+    assert [b - a for a, b in zip(vss, vss[1:])] == [step] * 4
+    assert even_rows(wide) == [pair * step for pair in range(4)]
     assert prims.boxes(wide.cell, "boundary")[0].top == frame["outline"].transformed(rows(frame)[-1]).top
     assert edge_faults(wide, frame) == []
     assert device_lines(wide.netlist) == device_lines(netlists.render("decoder").splitlines())
 
     # The address pads rise with the VDD rail until C's stub stands M2.b under the start of SEL. C's stub
-    # reaches under SEL in rows 0 to 3, which take the complement of bit 2 at the right.
-    assert [select_clearance(drawn, row) for row in (0, 3)] == [335, 335]
+    # reaches under SEL in rows 0 to 3, which take the complement of bit 2 at the right. The present
+    # cell's pads already stand there, so NAND_P at 0.6 um lowers the Y bar, and the pads 75 nm under that
+    # cap, to show them rise.
+    assert [select_clearance(drawn, row) for row in (0, 3)] == [decoder.M2_SPACE] * 2
     assert [select_clearance(wide, row) for row in (0, 3)] == [decoder.M2_SPACE] * 2
+    assert [select_clearance(low_pads, row) for row in (0, 3)] == [decoder.M2_SPACE + 75] * 2
+    risen = decoder.draw(dict(sizes.load("decoder"), NAND_P=LOW_PADS_NAND_P), library=library)
+    assert [select_clearance(risen, row) for row in (0, 3)] == [decoder.M2_SPACE] * 2
 
 
 def test_stub_check_refuses_a_select_5_nm_inside_m2b():
@@ -248,7 +266,9 @@ def test_edge_check_sees_a_shape_5_nm_inside_the_clearance(frame):
 def test_edge_check_sees_a_well_that_stops_short(frame):
     copy = decoder.draw()
     right = right_edge(copy)
-    _without(copy, "nwell", db.Box(right - 5, 10000, right, 10500))
+    # across the band that rows 2 and 3 share about their VDD rail
+    middle = frame["VDD"].transformed(rows(frame)[2]).center().y
+    _without(copy, "nwell", db.Box(right - 5, middle - 250, right, middle + 250))
     assert [fault.split()[0] for fault in edge_faults(copy, frame)] == ["n-well"]
 
 
@@ -276,21 +296,22 @@ def limits_library(tmp_path_factory):
 
 
 LIMIT_SIZES = {
-    "nand_fits": rules.check("sg13_lv_nmos", 1.38, 0.13),
-    "nand_wide": rules.check("sg13_lv_nmos", 1.385, 0.13),
+    "nand_fits": rules.check("sg13_lv_nmos", 1.855, 0.13),
+    "nand_wide": rules.check("sg13_lv_nmos", 1.86, 0.13),
     "finger_fits": rules.check("sg13_lv_pmos", 2.0, 0.13, 2),
     "finger_wide": rules.check("sg13_lv_pmos", 2.01, 0.13, 2),
 }
 
 
 def test_nand_devices_one_step_too_wide_for_the_pads_are_refused(limits_library):
-    # the pads need NAND_N and NAND_P to add up to 1.68 um at most
+    # SEL's track holds the lower two pads' bottom at 0.805 um while NAND_P is 0.525 um or less, so NAND_N
+    # may rise 1.855 um from the NMOS edge at -1.23 um and keep M1.b under them
     size_of = sizes.load("decoder")
     assert size_of["NAND_P"].w_nm == 300
     decoder.draw(dict(size_of, NAND_N=LIMIT_SIZES["nand_fits"]), library=limits_library)
     with pytest.raises(rules.RuleError) as caught:
         decoder.draw(dict(size_of, NAND_N=LIMIT_SIZES["nand_wide"]), library=limits_library)
-    assert str(caught.value) == ("decoder: NAND_N of W 1.385 um and NAND_P of W 0.3 um leave no room for the "
+    assert str(caught.value) == ("decoder: NAND_N of W 1.86 um and NAND_P of W 0.3 um leave no room for the "
                                  "three input pads")
 
 

@@ -26,8 +26,8 @@ def test_read_butterfly_against_hold_at_tt():
     """The read butterfly differs from the hold butterfly only by MDR's gate current on QB.
 
     With QB forced, MDR plays no part, so the first curves match. On the second curve, MDR's gate
-    passes at most 23 pA (QB low, RBL at VDD) into an inverter whose output conductance is at least
-    4.2 uS, so QB moves by at most 5.5 uV, and the square by no more than QB moves.
+    passes at most 11.1 pA (QB low, RBL at VDD) into an inverter whose output conductance is at least
+    7.95 uS, so QB moves by at most 1.4 uV, and the square by no more than QB moves.
     """
     result = subprocess.run(["signoff", "sim", "-j", "2", "signoff/array8x8.toml", "snm", "read_snm",
                              "--corner", "tt", "--at", "temp=25", "--out", str(OUT)],
@@ -52,7 +52,9 @@ def test_read_butterfly_against_hold_at_tt():
             first = read_curves[f"first_{case}"] - hold_curves[f"first_{wbl}"]
             assert np.abs(first).max() < 1e-6
             shift[rbl] = np.abs(read_curves[f"second_{case}"] - hold_curves[f"second_{wbl}"]).max()
-            assert -1e-9 <= hold_squares[wbl] - read_squares[case] <= shift[rbl]
+            # MDR's gate leaks out of a high QB in hold and not in read, and with the pull-downs at
+            # 1 um the lobe with QB high is the smaller one, so the square may move either way.
+            assert abs(hold_squares[wbl] - read_squares[case]) <= shift[rbl]
 
         # RBL at VDD lifts QB more than RBL at VSS
-        assert 1e-7 < shift["vss"] < shift["vdd"] < 5.5e-6
+        assert 1e-7 < shift["vss"] < shift["vdd"] < 1.4e-6

@@ -169,13 +169,16 @@ def test_a_single_finger_word_line_pull_up_is_refused(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="a single 2.0 um KICK_P finger over a 1.0 um KICK_N stops the generator with an empty "
+                   reason="a single KICK_P finger whose gate end passes KICK_N's stops the generator with an empty "
                           "gate-poly box instead of a drawing or a one-line refusal")
-def test_a_single_finger_kick_pull_up_is_drawn_or_refused_in_one_line(tmp_path):
+def test_a_single_finger_kick_pull_up_is_drawn_or_refused_in_one_line(tmp_path, bitcell):
     size_of = sizes.load("rowdrv")
-    # the two devices overlap only when both are this wide, whatever the sizes file holds
-    size_of["KICK_P"] = rules.check("sg13_lv_pmos", 2.0, 0.13, 1)
-    size_of["KICK_N"] = rules.check("sg13_lv_nmos", 1.0, 0.13, 1)
+    # KICK_P 1 um wider than KICK_N, the two together 0.8 um short of the room between pr9t's rails, so
+    # that their gate ends overlap by 0.22 um whatever the sizes file holds
+    vss, vdd = (bitcell.ports[rail][0][1] for rail in ("VSS", "VDD"))
+    kick_n = (vdd.bottom - vss.top - 1800) // 2 // prims.GRID * prims.GRID
+    size_of["KICK_P"] = rules.check("sg13_lv_pmos", (kick_n + 1000) / 1000, 0.13, 1)
+    size_of["KICK_N"] = rules.check("sg13_lv_nmos", kick_n / 1000, 0.13, 1)
     library = tmp_path / "devices.gds"
     devices.build(devices.design_items() + [size_of["KICK_P"], size_of["KICK_N"]], library)
     try:

@@ -23,7 +23,8 @@ def sim(config, out, misses=False):
     # values.csv keeps one value of each row a run when they agree, so the figures come from the log
     log, = (out / "spec" / "write_cycle").glob("tt_*/run.log")
     found = {}
-    for name, value in re.findall(r"^(errors|release_ps|qb_fall_pct) = (\S+)$", log.read_text(), re.MULTILINE):
+    for name, value in re.findall(r"^(errors|release_ps|qb_fall_pct|wl_off|wbl_off) += +(\S+)$", log.read_text(),
+                                  re.MULTILINE):
         found.setdefault(name, []).append(float(value))
     return found
 
@@ -74,10 +75,17 @@ def test_a_driver_on_wr_loses_the_written_one(figures):
 
 def test_the_release_moves_by_the_tick_between_wr_and_pg(figures):
     """PG falls one tick after WR, and the driver's delay from either is the same NAND and inverter,
-    so moving the enable from WR to PG moves WBL's fall by one tick and leaves WL's alone."""
+    so moving the enable from WR to PG moves WBL's fall by one tick."""
     committed, bugged = figures
-    moved = committed["release_ps"][0] - bugged["release_ps"][0]
+    moved = 1e12 * (committed["wbl_off"][0] - bugged["wbl_off"][0])
     assert moved == pytest.approx(TICK_PS, abs=40)
+
+    # WL's own fall moves a little, since AC1's gate load follows the written cell's Q, which the
+    # bugged copy leaves low.
+    word_line = 1e12 * abs(committed["wl_off"][0] - bugged["wl_off"][0])
+    assert word_line < 0.1 * TICK_PS
+    release = committed["release_ps"][0] - bugged["release_ps"][0]
+    assert release == pytest.approx(moved - 1e12 * (committed["wl_off"][0] - bugged["wl_off"][0]), abs=1)
 
 
 def test_qb_fall_agrees_with_the_waveform():
