@@ -66,6 +66,10 @@ Fiso_columns iso 0 Viso_column 7
 Fsae_columns sae 0 Vsae_column 7
 Fvvss_columns vvss7 0 Vvvss_column 7
 
+* This column stands as column 7, the array's last, beside the replica. Its REF couples to the
+* replica's RBLR, which rises with every read, by the capacitance that the array's extraction gives.
+Cneighbour xcol.ref xreplica.rblr 0.54f
+
 * While held, both bitlines are driven from sources through switches of 1 ohm; open, 1 Tohm.
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 Vheld held 0 0
