@@ -66,9 +66,14 @@ Fiso_columns iso 0 Viso_column 7
 Fsae_columns sae 0 Vsae_column 7
 Fvvss_columns vvss7 0 Vvvss_column 7
 
-* This column stands as column 7, the array's last, beside the replica. Its REF couples to the
-* replica's RBLR, which rises with every read, by the capacitance that the array's extraction gives.
-Cneighbour xcol.ref xreplica.rblr 0.54f
+* This column stands as column 7, the array's last, beside the replica. A VSS line in the replica
+* shields its REF from RBLR as the next column's WBL shields the others, but 0.24 fF to RBLR stays.
+* Both come from the array's extraction, less what the column's own extraction already holds. The
+* replica's own extraction already loads RBLR at its edge, so the coupling is driven from a copy of
+* RBLR and does not load it twice.
+Erblr rblr_copy 0 xreplica.rblr 0 1
+Cneighbour xcol.ref rblr_copy 0.24f
+Cshield xcol.ref 0 2.07f
 
 * While held, both bitlines are driven from sources through switches of 1 ohm; open, 1 Tohm.
 .model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12

@@ -28,7 +28,7 @@ The parts stand side by side from left to right. The columns, the replica and th
    * - ``column8`` ×8
      - abutting at the column pitch, sharing the row lines, rails, PRE, PG, ISO and SAE
    * - ``replica``
-     - abutting column 7, driving ISO and SAE for all eight columns
+     - abutting column 7, driving ISO and SAE for all eight columns, with a VSS line beside column 7's REF
    * - right dummy column and ties
      - four ``pr9t2`` whose word lines are tied off, and their ties
 
@@ -99,7 +99,7 @@ DIN must stay set until PG falls. A WR shorter than two ticks is outside what th
    * - 0
      - PRE falls and releases RBL and REF.
    * - 1
-     - RD and SEN rise. RD raises the addressed row's VVSS, and the replica drops ISO and then raises SAE.
+     - RD and SEN rise. RD raises the addressed row's VVSS, and the replica drops ISO and then raises SAE. RD must cross half the supply at the array's pins no later than 5 ps after SEN (``doc/read_bench.rst``).
    * - 3
      - SEN falls, SAE follows, and DOUT is valid.
    * - 4

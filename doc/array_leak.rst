@@ -92,4 +92,4 @@ The periphery draws 10.4 nA at tt 25 °C against the cells' 2.5 nA in the spec s
 Faults
 ~~~~~~
 
-``wide_balancer_array`` draws MAD at twice AC1's width in every cell, the cell fault's own widening. ``pr9t2.step()`` takes the pair step from the drawn pair, so the taller cell now builds into a clean array. The row does not catch it. At tt 25 °C the spread is 3.62 % with WBL low and 2.99 % with WBL high, as the cells' 2.5 to 3.0 nA sit beside the periphery's 10.5 to 10.8 nA. The fault stays in ``signoff/pending`` as a listed miss. ``wider_balancer_array`` draws MAD at four times AC1's width and is caught, with 11.36 and 10.17 % at tt. Both figures come from the faults stage of the ``.ci/run`` of commit 748f196. With the same patch ``array_spread_corners`` reaches 15.96 % at tt 125 °C (``signoff sim signoff/array8x8.toml array_leak --corner tt`` on a patched copy of the tree of commit e13623e with VVSS_P at 6 um, whose periphery matches that run's to the picoampere).
+``wide_balancer_array`` draws MAD at twice AC1's width in every cell, the cell fault's own widening, 1.2 um against 0.6 um. ``pr9t2.step()`` takes the pair step from the drawn pair, so the taller cell builds into the array. The row does not catch it. At tt 25 °C the spread is 6.39 % with WBL low and 5.70 % with WBL high, as the cells' 5.7 to 6.9 nA sit beside the periphery's 11.7 nA. The fault stays in ``signoff/pending`` as a listed miss. ``wider_balancer_array`` draws MAD at four times AC1's width and is caught, with 19.78 and 18.30 % at tt. With the same patch ``array_spread_corners`` reaches 28.10 % at tt 125 °C. These figures come from ``signoff sim signoff/array8x8.toml array_leak --corner tt`` on patched copies of the working tree over commit 49b5695, with the bitcell's pull-downs at 1 um. At minimum devices the same faults gave 2.99 to 3.62 % and 10.17 to 11.36 % (the ``.ci/run`` of commit 748f196).

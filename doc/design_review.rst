@@ -269,7 +269,7 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - medium
      - The array bench prints the cells' and the periphery's current apart. The array fault first runs with the cell fault's own patch and stays a listed miss with its figure if uncaught. The periphery's standby current is cut toward the cells' own.
      - ``wide_balancer_array`` and the array bench's two currents (step 8)
-     - open, ``array8x8:faults:wide_balancer_array``, a listed miss. The array bench prints the two parts, 2.5 nA of cells and 10.4 nA of periphery at tt 25 °C, after the row driver was cut from 854 to 425 pA, the decoder drawn at 354 pA and the read select widened for the row's read currents (``doc/array_leak.rst``). The array's pitch now follows the drawn cell, and under the cell fault's widening the extracted array spreads 2.99 to 3.62 % at tt, so the fault goes uncaught. ``wider_balancer_array``, MAD at four times AC1, spreads 10.17 to 11.36 % and is caught. ``doc/sizing.rst`` splits the periphery, where the feet's CREF, the amplifiers' tails and the replica's SAE driver lead outside the row drivers.
+     - open, ``array8x8:faults:wide_balancer_array``, a listed miss. The array bench prints the two parts, 5.7 nA of cells and 11.7 nA of periphery at tt 25 °C with the bitcell's pull-downs at 1 um, after the row driver was cut from 854 to 425 pA, the decoder drawn at 354 pA and the read select widened for the row's read currents (``doc/array_leak.rst``). Under the cell fault's widening the extracted array spreads 5.70 to 6.39 % at tt, so the fault goes uncaught. ``wider_balancer_array``, MAD at four times AC1, spreads 18.30 to 19.78 % and is caught. ``doc/sizing.rst`` splits the periphery, where the feet's CREF, the amplifiers' tails and the replica's SAE driver lead outside the row drivers.
    * - 35
      - The replica sized on its schematic put ISO inside the read window at every corner, but the drawn replica dropped ISO about 200 ps later at tt. RSEL carries 12 fF of wiring behind 0.4 kohm on SEN_N, and the replica line 8.7 fF, which the schematic lacks.
      - high
@@ -313,3 +313,9 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - Pull-downs at 1.0 um, AC1 and MAD at 0.6 um, CB at 1.3 um and MN at 0.5 um.
      - ``write_flip`` and its mismatch twins
      - met, 100 % (``doc/sizing.rst``)
+   * - 42
+     - Column 7's REF, beside the replica, coupled to the rising RBLR and lacked the quiet WBL that other columns' REF has beside it, so column 7 read 1 with 14 mV less.
+     - high
+     - A VSS line in the replica beside column 7, the read bench's column standing as column 7, and RD at most 5 ps behind SEN.
+     - the swing rows; ``benches/studies/array_read.py``
+     - met, ``bitline_swing_read1`` 53.40 mV at fs (``doc/read_bench.rst``)

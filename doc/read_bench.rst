@@ -12,6 +12,56 @@ The deck follows the read cycle of the architecture. PRE falls at tick 0 (0.3 ns
 
 The other seven columns of the array read the value that this column reads, so each draws from ISO, SAE and the selected VVSS what this column draws. The deck takes each of the three pin currents through a 0 V source and draws seven times it again through a current-controlled source. On VVSS that is the read and reference currents of sixteen devices when every column reads 1, and the row driver's read select supplies them (``doc/sizing.rst``, section "The read select").
 
+Column 7
+--------
+
+The deck's column stands as column 7, the array's last, beside the replica. In the array each column's REF runs 0.51 um from the next column's WBL, which is quiet during a read. The replica carries a VSS line on third metal where a next column's WBL would be, so column 7's REF has a quiet neighbour too. It still couples 0.24 fF to the replica's RBLR, which rises with every read. The deck adds what the array gives column 7's REF beyond the column's own extraction, 2.07 fF to VSS and 0.24 fF to RBLR. It drives the second from a copy of RBLR, because the replica's own extraction already loads RBLR at its edge. ``tests/test_read_neighbour.py`` holds both to the array's extraction.
+
+Without the VSS line, column 7's REF coupled 0.54 fF to RBLR and had no quiet neighbour, and it read 1 with 69.4 mV at ISO's fall at fs without mismatch, against 83.6 mV in columns 1 to 6. With the deck's column standing as that column 7, ``bitline_swing_read1`` gave 45.01 mV at fs and 46.54 mV at ss over 40 samples (``signoff sim signoff/array8x8.toml read`` at each corner on the tree of commit 49b5695).
+
+``benches/studies/array_read.py`` reads row 7 of the whole extracted array in every column at fs and ss without mismatch, every cell at the read value, and runs the deck beside it. The array is extracted with capacitance only, which drops ISO about 13 ps earlier than the replica's resistive extraction does, so the study also runs the deck with the replica extracted as the array has it. The table gives RBL less REF at ISO's fall, from ``python3 benches/studies/array_read.py -j 4`` on the tree of this change.
+
+.. list-table:: RBL less REF at ISO's fall without mismatch (mV)
+   :header-rows: 1
+
+   * - Read
+     - Array, column 7
+     - Array, columns 1 to 6
+     - Array, column 0
+     - Deck, replica as in the array
+     - Deck, resistive replica
+   * - 1 at fs
+     - 80.89
+     - 83.71
+     - 82.12
+     - 81.10
+     - 86.19
+   * - 1 at ss
+     - 84.72
+     - 87.64
+     - 85.93
+     - 84.60
+     - 88.53
+   * - 0 at fs
+     - -95.70
+     - -91.61
+     - -92.90
+     - -99.62
+     - -103.61
+   * - 0 at ss
+     - -98.13
+     - -93.87
+     - -95.24
+     - -101.93
+     - -105.17
+
+For read 1, column 7 is the weakest column, and the deck matches it within 0.21 mV. For read 0 the weakest columns are 1 to 6, whose REF also couples 0.23 fF to the next column's RBL, and the deck overstates them by 8.0 mV at fs and 8.1 mV at ss. The deck's ``bitline_swing_read0`` leaves more than that above 50 mV (see Results), so we take read 0 on the deck as it stands.
+
+RD and SEN
+----------
+
+The selected VVSS follows RD, and the replica times ISO's fall from SEN. The swing rows assume that RD and SEN cross half the supply together at the array's pins. A lag of RD behind SEN shortens the bitlines' time before the latch samples. At fs without mismatch the deck's read-1 figure falls from 85.41 to 78.14 and 70.75 mV for lags of 20 and 40 ps, 0.37 mV a picosecond, and read 0 loses 0.31 mV a picosecond (``signoff sim signoff/array8x8.toml read --corner fs --samples 0`` on copies of the deck with RD delayed, on the tree of this change). With ``bitline_swing_read1`` 3.40 mV above its limit at fs, RD may lag SEN by about 9 ps, and the read cycle allows 5 ps. RD fans out to eight row drivers and SEN to the replica alone, so the controller must drive RD harder than SEN or launch it earlier.
+
 One run
 -------
 
@@ -56,7 +106,7 @@ The deck uses ngspice's KLU solver. On a tt read with the replica's first schema
 Results
 -------
 
-The rows below come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the working tree over commit 6cc561c, with VVSS_P at 6 um and the latch's load at L 0.25 um, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
+The rows below come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the tree of this change, with the deck's column standing as column 7, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
 
 .. list-table::
    :header-rows: 1
@@ -67,55 +117,55 @@ The rows below come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,
      - Worst at
    * - ``bitline_swing_read0``
      - at least 50 mV
-     - 78.21 mV
+     - 75.78 mV
      - fs
    * - ``bitline_swing_read1``
      - at least 50 mV
-     - 56.99 mV
+     - 53.40 mV
      - fs
    * - ``bitline_swing_read0_cold``, ``_read1_cold``
      - at least 50 mV
-     - 94.93 and 76.40 mV
+     - 93.20 and 74.28 mV
      - ss -40 °C
    * - ``sampled_common_mode_cold``, ``_fast``
      - at most 300 mV
-     - 169.3 and 174.3 mV
+     - 168.9 and 176.9 mV
      - ss -40 °C, ff
    * - ``column_access``
      - at most 2 ns
-     - 1.84 ns
+     - 1.83 ns
      - ss
    * - ``column_access_cold``
      - at most 2 ns
-     - 2.23 ns, missed
+     - 2.13 ns, missed
      - ss -40 °C
    * - ``read_tick3`` (without mismatch)
      - at least 0 ns
-     - 0.33 ns
+     - 0.32 ns
      - ss 1.08 V -40 °C
    * - ``read_tick3_hot`` (10 samples)
      - at least 0 ns
-     - 1.41 ns
+     - 1.42 ns
      - tt 1.32 V 125 °C
    * - ``sense_offset``, ``_negated``
      - at most 40 mV
-     - 31.98 and 27.61 mV
+     - 39.68 and 34.14 mV
      - ff
    * - ``sense_offset_cold``, ``_cold_negated``
      - at most 40 mV
-     - 23.65 and 19.74 mV
+     - 24.84 and 20.15 mV
      - ss -40 °C
    * - ``read_dynamic_range`` (stretch, without mismatch)
      - at least 1000
-     - 89971
-     - sf
+     - 86643
+     - ss
 
-At ss -40 °C 13 of the 40 samples give DOUT later than 2 ns, from 1.85 to 2.23 ns, and ``column_access_cold`` stays open in ``signoff/pending``. The latch sets that time (``doc/sizing.rst``, section "Tail at 2 um"). The dynamic range is least at sf, 12.4 uA of read current against 138 pA of leakage.
+At ss -40 °C 13 of the 40 samples give DOUT later than 2 ns, from 1.84 to 2.13 ns, and ``column_access_cold`` stays open in ``signoff/pending``. The latch sets that time (``doc/sizing.rst``, section "Tail at 2 um"). The offset rows moved from 31.98 and 27.61 mV at ff with the minimum bitcell to 39.68 and 34.14 mV, although the amplifier is drawn the same. Each sample's draws follow the order of the devices in the extracted column, which the wider bitcell changed, and we did not check whether that alone moves the figure. The dynamic range is least at ss.
 
 Faults
 ------
 
-``half_sense_read0`` and ``half_sense_read1`` halve the REF side and the RBL side of the input pair, in layout and schematic, and must fail their own swing rows. Neither does. The halved side moves the mean offset by only about 10 to 16 mV at tt and at ss 125 °C, against the 80 mV that the architecture expected. With the read bench of the results above, ``half_sense_read1`` leaves ``bitline_swing_read1`` at 55.05 mV at fs, its tightest corner, and ``half_sense_read0`` leaves ``bitline_swing_read0`` at 72.95 mV there (``signoff sim signoff/array8x8.toml read`` at each corner on patched copies of the same tree). The same halves moved it by about 36 to 40 mV at ss -40 °C, which the locked rows do not run, and there ``half_sense_offset_left`` and ``_right`` are caught by the offset rows at 59.46 and 56.28 mV against 40 (the ``.ci/run`` of commit 748f196). Both read faults stay in ``signoff/pending`` as listed misses.
+``half_sense_read0`` and ``half_sense_read1`` halve the REF side and the RBL side of the input pair, in layout and schematic, and must fail their own swing rows. Neither does. The halved side moves the mean offset by only about 10 to 16 mV at tt and at ss 125 °C, against the 80 mV that the architecture expected. With the read bench of the results above, ``half_sense_read1`` leaves ``bitline_swing_read1`` at 58.71 mV at fs, its tightest corner, above the clean 53.40 mV, and ``half_sense_read0`` leaves ``bitline_swing_read0`` at 73.42 mV there (``signoff sim signoff/array8x8.toml read`` at each corner on patched copies of the same tree). The same halves moved it by about 36 to 40 mV at ss -40 °C, which the locked rows do not run, and there ``half_sense_offset_left`` and ``_right`` are caught by the offset rows at 59.46 and 56.28 mV against 40 (the ``.ci/run`` of commit 748f196). Both read faults stay in ``signoff/pending`` as listed misses.
 
 Checks of the figures
 ---------------------

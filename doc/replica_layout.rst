@@ -70,6 +70,8 @@ Supplies and ports
 
 The VSS straps of the amplifier stand on fourth metal 0.205 um in from each side, with their pads run to the side, so that they merge with those of ``column8``. The left strap goes on up through every VSS rail of the rows. The right one stops at the amplifier's top rail, because a column to its right has its WBL line on third metal 0.05 um inside its edge. A VDD strap on lane 5 right of the axis joins the amplifier's VDD rail, the foot's and every pair's. So VSS and VDD are each one net inside the cell, and each band and each row has its own n-well and substrate ties.
 
+A VSS line on third metal runs up the rows 0.05 um inside the left edge, where a column to the right would have its WBL, and merges with the left strap's pads at every VSS rail. It gives column 7's REF the same quiet neighbour that every other column's REF has in the next column's WBL, and shields it from RBLR (``doc/read_bench.rst``, section "Column 7").
+
 .. list-table:: Ports of ``replica``
    :header-rows: 1
 

@@ -6,7 +6,9 @@ from pathlib import Path
 import pytest
 
 ARRAY = Path("build/extracted/array8x8.spice")
+COLUMN = Path("build/extracted/column8.spice")
 BENCH = Path("benches/read.sp")
+COLUMNS = 8
 
 
 def couplings(text, net):
@@ -33,6 +35,25 @@ def bench_capacitance(name, text=None):
 def test_the_bench_carries_column_7s_coupling_to_rblr():
     found = couplings(ARRAY.read_text(), "xcolumn7_ref")
     assert bench_capacitance("Cneighbour") == pytest.approx(found["xreplica_rblr"], rel=0.05)
+
+
+def test_the_bench_carries_the_shields_load_beyond_the_columns_own():
+    """The replica's VSS line loads column 7's REF as the next column's WBL loads the others'. The
+    column's own extraction already holds part of REF's load on the supplies, so the bench adds the rest."""
+    array = couplings(ARRAY.read_text(), "xcolumn7_ref")
+    column = couplings(COLUMN.read_text(), "ref")
+    added = array["VSS"] + array["VDD"] - column["VSS"] - column["VDD"]
+    assert bench_capacitance("Cshield") == pytest.approx(added, rel=0.05)
+
+
+def test_column_7s_ref_is_loaded_like_the_others():
+    text = ARRAY.read_text()
+    quiet = []
+    for column in range(COLUMNS):
+        found = couplings(text, f"xcolumn{column}_ref")
+        neighbour = found.get(f"xcolumn{column + 1}_wbl", 0.0)
+        quiet.append(found["VSS"] + found["VDD"] + neighbour)
+    assert max(quiet) - min(quiet) < 0.05 * max(quiet)
 
 
 def test_no_other_column_sees_the_replica():

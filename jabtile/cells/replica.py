@@ -463,6 +463,11 @@ def draw(size_of=None, layout=None, library=devices.DEVICES_GDS):
         for y in rails:
             _stack(cell, x, y, pad)
 
+    # A quiet VSS line on third metal where a column to the right would have its WBL. The last
+    # column's REF then sees the same neighbour as every other column's, and not RBLR rising.
+    (_, wbl), = bitcell.ports["WBL"]
+    rect(cell, "metal3", wbl.left, rows_bottom, wbl.right, frame.height)
+
     # VDD on fourth metal from the amplifier's VDD rail through the foot's and every pair's
     vdd = [prims.centre_y(rail) for net, rail in frame.rails if net == "VDD"] + row_vdd
     vdd_x = pitch // 2 + VDD_LANE * LANE
