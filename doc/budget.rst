@@ -58,7 +58,7 @@ The plan is the table of the architecture's section "Budgets". The measured colu
    * - total
      -
      - 169 once the read bench prints the offset
-     - 51.6 at commit 32959cf, 54.7 at commit 1916976, 147.0 at commit 88dcb3c with the read rows and faults, 162.1 at commit e7f881e, 163.3 at commit 748f196
+     - 51.6 at commit 32959cf, 54.7 at commit 1916976, 147.0 at commit 88dcb3c with the read rows and faults, 162.1 at commit e7f881e, 163.3 at commit 748f196, 161.1 at commit f9d054e
 
 The whole ``.ci/run`` of commit 32959cf took 51.6 core-minutes (50.8 of user time and 0.8 of system time, from ``time bash .ci/run``). On 2 cores that is about 26 minutes of signoff. The offset bench leaves CI in step 7, which frees its 22.7 core-minutes for the read rows.
 
@@ -192,3 +192,5 @@ The write through the column's own driver adds ``write_cycle``, ``write_release`
      - DRC, LVS and extraction of ten cells (18 s), spec (558 s), faults (2052 s)
 
 The whole run took 46 min 33 s and 163.3 core-minutes (9621 s of user time and 174 s of system time, from ``/usr/bin/time``), against 147.0 at commit 88dcb3c. It stays under 180 core-minutes, with 17 to spare. The ``.ci/run`` of commit e13623e, which had the write rows but not the new read load, took 171.3 core-minutes while other simulations shared the machine, so that figure is not comparable.
+
+With the wider bitcell, the write rows' mismatch twins and the read bench's column standing as column 7, the ``.ci/run`` of commit f9d054e on a clean clone of the same machine took 45 min 27 s and 161.1 core-minutes (9495 s of user time and 170 s of system time, from ``/usr/bin/time``). Its stages took 210 s for pytest (558 tests and two expected failures), 550 s for spec and 1931 s for faults. A second run of the same work at commit 325292c had cost 13 core-minutes more than the first, so the margin to 180 is smaller than the 19 core-minutes that this figure leaves.
