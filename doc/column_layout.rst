@@ -77,7 +77,7 @@ Fault
 Results
 ~~~~~~~
 
-The outlines and areas are those of the drawing at the sizes of the working tree over commit d5b40d1, the layouts of ``make`` there. The other figures come from ``.ci/run`` on a clean clone of commit 1916976, with MDR at L 0.50 um. The column's pex runs with ``parasitics = "rc"``, the pair's with ``"c"``.
+The outlines and areas are those of the drawing of ``make`` at commit 127d239. The other figures come from ``.ci/run`` on a clean clone of commit 1916976, with MDR at L 0.50 um. The column's pex runs with ``parasitics = "rc"``, the pair's with ``"c"``.
 
 .. list-table::
    :header-rows: 1

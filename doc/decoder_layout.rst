@@ -174,7 +174,7 @@ We chose the set that draws 354 pA, below the 400 pA we aimed at, and leaves abo
 Results
 ~~~~~~~
 
-The outline and area are those of the drawing at the sizes of the working tree over commit d5b40d1, the layouts of ``make`` there. The other layout figures come from ``signoff run signoff/array8x8.toml --only drawn`` on the working tree of 2026-12-23, with ``parasitics = "rc"``. The other cells, ``array8x8`` with this decoder among them, stayed clean in the same run. The simulated figures come from ``python3 -m pytest tests/test_decoder.py -s`` on the extraction of ``signoff extract signoff/array8x8.toml decoder`` of the same tree. The transient steps the address from 0 to 7 and back to 0, 1.2 ns a step with 50 ps edges, with 15 fF on every SEL. It takes about 5 s of processor time at one thread, and the same deck with 2 ns steps and a 2 ps time step moved no figure by more than 0.3 ps. The standby ``.op`` puts a high address bit on the supply, as the array's standby bench does with its inputs, so that the current includes what the NAND3s draw through the true lines.
+The outline and area are those of the drawing of ``make`` at commit 127d239. The other layout figures come from ``signoff run signoff/array8x8.toml --only drawn`` on the working tree of 2026-12-23, with ``parasitics = "rc"``. The other cells, ``array8x8`` with this decoder among them, stayed clean in the same run. The simulated figures come from ``python3 -m pytest tests/test_decoder.py -s`` on the extraction of ``signoff extract signoff/array8x8.toml decoder`` of the same tree. The transient steps the address from 0 to 7 and back to 0, 1.2 ns a step with 50 ps edges, with 15 fF on every SEL. It takes about 5 s of processor time at one thread, and the same deck with 2 ns steps and a 2 ps time step moved no figure by more than 0.3 ps. The standby ``.op`` puts a high address bit on the supply, as the array's standby bench does with its inputs, so that the current includes what the NAND3s draw through the true lines.
 
 .. list-table::
    :header-rows: 1

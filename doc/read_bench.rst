@@ -19,7 +19,7 @@ The deck's column stands as column 7, the array's last, beside the replica. In t
 
 Without the VSS line, column 7's REF coupled 0.54 fF to RBLR and had no quiet neighbour, and it read 1 with 69.4 mV at ISO's fall at fs without mismatch, against 83.6 mV in columns 1 to 6. With the deck's column standing as that column 7, ``bitline_swing_read1`` gave 45.01 mV at fs and 46.54 mV at ss over 40 samples (``signoff sim signoff/array8x8.toml read`` at each corner on the tree of commit 49b5695).
 
-``benches/studies/array_read.py`` reads row 7 of the whole extracted array in every column at fs and ss without mismatch, every cell at the read value, and runs the deck beside it. The array is extracted with capacitance only, which drops ISO about 13 ps earlier than the replica's resistive extraction does, so the study also runs the deck with the replica extracted as the array has it. The table gives RBL less REF at ISO's fall, from ``python3 benches/studies/array_read.py -j 4`` on the tree of this change.
+``benches/studies/array_read.py`` reads row 7 of the whole extracted array in every column at fs and ss without mismatch, every cell at the read value, and runs the deck beside it. The array is extracted with capacitance only, which drops ISO about 13 ps earlier than the replica's resistive extraction does, so the study also runs the deck with the replica extracted as the array has it. The table gives RBL less REF at ISO's fall, from ``python3 benches/studies/array_read.py -j 4`` on a copy of the tree of commit f9d054e. The fs rows came out the same to the printed 0.01 mV when the study ran again on the working tree over commit 9995658, with the runner that it now shares with ``jabtile.sizing``.
 
 .. list-table:: RBL less REF at ISO's fall without mismatch (mV)
    :header-rows: 1
@@ -60,7 +60,7 @@ For read 1, column 7 is the weakest column, and the deck matches it within 0.21 
 RD and SEN
 ----------
 
-The selected VVSS follows RD, and the replica times ISO's fall from SEN. The swing rows assume that RD and SEN cross half the supply together at the array's pins. A lag of RD behind SEN shortens the bitlines' time before the latch samples. At fs without mismatch the deck's read-1 figure falls from 85.41 to 78.14 and 70.75 mV for lags of 20 and 40 ps, 0.37 mV a picosecond, and read 0 loses 0.31 mV a picosecond (``signoff sim signoff/array8x8.toml read --corner fs --samples 0`` on copies of the deck with RD delayed, on the tree of this change). With ``bitline_swing_read1`` 3.40 mV above its limit at fs, RD may lag SEN by about 9 ps, and the read cycle allows 5 ps. RD fans out to eight row drivers and SEN to the replica alone, so the controller must drive RD harder than SEN or launch it earlier.
+The selected VVSS follows RD, and the replica times ISO's fall from SEN. The swing rows assume that RD and SEN cross half the supply together at the array's pins. A lag of RD behind SEN shortens the bitlines' time before the latch samples. At fs without mismatch the deck's read-1 figure falls from 85.41 to 78.14 and 70.75 mV for lags of 20 and 40 ps, 0.37 mV a picosecond, and read 0 loses 0.31 mV a picosecond (``signoff sim signoff/array8x8.toml read --corner fs --samples 0`` on copies of the deck with RD delayed, on the tree of commit f9d054e). With ``bitline_swing_read1`` 3.40 mV above its limit at fs, RD may lag SEN by about 9 ps, and the read cycle allows 5 ps. RD fans out to eight row drivers and SEN to the replica alone, so the controller must drive RD harder than SEN or launch it earlier.
 
 One run
 -------
@@ -106,7 +106,7 @@ The deck uses ngspice's KLU solver. On a tt read with the replica's first schema
 Results
 -------
 
-The rows below come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the tree of this change, with the deck's column standing as column 7, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
+The rows below come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` in the ``.ci/run`` of commit f9d054e, with the deck's column standing as column 7, 40 samples a corner. The swing and offset rows are mean less or plus three sigma, and the common-mode and access rows hold every sample.
 
 .. list-table::
    :header-rows: 1

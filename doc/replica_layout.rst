@@ -94,7 +94,7 @@ A VSS line on third metal runs up the rows 0.05 um inside the left edge, where a
 Results
 ~~~~~~~
 
-The outline and area are those of the drawing at the sizes of the working tree over commit d5b40d1, the layouts of ``make`` there. The other figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` and ``signoff extract signoff/array8x8.toml replica`` on the work tree of the change that added the replica, with ``parasitics = "rc"``. The other cells stayed clean in the same run.
+The outline and area are those of the drawing of ``make`` at commit 127d239. The other figures come from ``signoff run signoff/array8x8.toml --only drc,lvs,pex`` and ``signoff extract signoff/array8x8.toml replica`` on the work tree of the change that added the replica, with ``parasitics = "rc"``. The other cells stayed clean in the same run.
 
 .. list-table::
    :header-rows: 1

@@ -91,7 +91,7 @@ The mirrored pair ``pr9t2`` is what the array steps. Row 1 is row 0 mirrored abo
      - 5.06 x 9.82
      - 24.84
 
-The outlines are signoff's ``pr9t.area_um2`` (29.348) and ``pr9t2.area_um2`` (53.636) in ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the working tree over commit d5b40d1. At minimum devices with MDR at L 1.06 um the cell was 4.60 x 5.10 um, 23.46 um2, and 19.37 um2 a bit when stepped. The stepped figure takes the pitch between the two VSS rails of the drawn pair.
+The outlines are signoff's ``pr9t.area_um2`` (29.348) and ``pr9t2.area_um2`` (53.636) in ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the tree of commit 127d239. At minimum devices with MDR at L 1.06 um the cell was 4.60 x 5.10 um, 23.46 um2, and 19.37 um2 a bit when stepped. The stepped figure takes the pitch between the two VSS rails of the drawn pair.
 
 The project row ``pair_spread`` holds the standby current of the four stored words of the extracted pair within 10 %, with WBL low and high, at every corner and at -40, 25 and 125 °C. The signoff run of the write table below gave 0.027 % to 2.202 % over the 30 values, the worst at sf, -40 °C. Words 01 and 10 draw the same current to within 0.1 %, so the mirror adds nothing. The spread comes from the cells' own small imbalance, which the two rows add up in words 00 and 11.
 
@@ -638,7 +638,7 @@ Read butterfly
 
 The worst point is fs at 125 °C, 403.78 mV extracted and 402.63 mV on the schematic, against the limit of 250 mV. The figures are from ``signoff sim -j 3 signoff/array8x8.toml read_snm``, with and without ``--schematic``, on the working tree on top of commit b5e4397.
 
-The read SNM equals the hold SNM to the printed 0.01 mV. In the butterfly files at tt, 25 °C, on the cell with the pull-downs at 1 um (see Writing 1 when cold), the two differ by at most 2 nV, and the read square is the larger by up to 1.97 nV with RBL at VDD. At these sizes the lobe with QB high is the smaller one, and MDR's gate leaks out of a high QB in hold but not in read. At minimum devices the lobe with QB low was the smaller, and the read square lay 0.05 to 0.52 µV below the hold square. Either way the difference agrees with a hand bound. A lone MDR at L 0.50 um passes 11.05 pA into a low QB with RBL at VDD and 4.92 pA with RBL at VSS (``.op`` of the device alone at tt, 25 °C). The second inverter holds QB with an output conductance of at least 7.98 µS on the extracted cell, so QB moves by at most 1.4 µV, and the largest move in the extracted butterfly is 0.451 µV. The square moves by no more than QB does. ``tests/test_read_snm.py`` runs both benches at tt, 25 °C and holds these relations.
+The read SNM equals the hold SNM to the printed 0.01 mV. In the butterfly files at tt, 25 °C, on the cell with the pull-downs at 1 um (see Writing 1 when cold), the two differ by at most 2 nV, and the read square is the larger by up to 1.97 nV with RBL at VDD. At these sizes the lobe with QB high is the smaller one, and MDR's gate leaks out of a high QB in hold but not in read. At minimum devices the lobe with QB low was the smaller, and the read square lay 0.05 to 0.52 µV below the hold square. Either way the difference agrees with a hand bound. A lone MDR at L 0.50 um passes 11.05 pA into a low QB with RBL at VDD and 4.92 pA with RBL at VSS (``.op`` of the device alone at tt, 25 °C). The second inverter holds QB with an output conductance of at least 7.98 µS on the extracted cell, so QB moves by at most 1.4 µV, and the largest move in the extracted butterfly is 0.451 µV. The square moves by no more than QB does. These figures come from ``signoff sim signoff/array8x8.toml snm read_snm --corner tt --at temp=25`` on the working tree that became commit 127d239, as ``tests/test_read_snm.py`` runs it, which holds these relations.
 
 Row driver
 ----------
@@ -711,7 +711,7 @@ WBL must hold the written level until AC1 is off. Q floats while the row's power
 
 ``benches/write_cycle.sp`` writes row 7 of the extracted column through its own driver and the extracted row driver in the planned cycle, with 1 and with 0, each into cells that hold the other value. The seven other columns of the row draw from WL, WLPU, WLPD and VVSS through current-controlled sources that copy this column's pin currents, so the row driver sees a whole row. After the next cycle, which is idle, every cell of the column must hold its value. The project row ``write_cycle`` counts the cells that do not, and ``write_release`` holds the time from WL falling through a tenth of the supply to WBL falling through nine tenths when writing 1. ``write_flip`` holds QB's fall from the supply, in percent of the supply, as WL falls through half the supply when writing 1, so that the cell must have flipped while the word line is high. ``write_cycle_mismatch`` and ``write_flip_mismatch`` hold the same two figures over 10 samples at ss, -40 °C.
 
-.. list-table:: Write rows, ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the working tree over commit d5b40d1
+.. list-table:: Write rows, ``signoff run signoff/array8x8.toml --only drc,lvs,pex,spec`` on the tree of commit 127d239
    :header-rows: 1
 
    * - Row

@@ -35,3 +35,13 @@ def test_a_configuration_without_the_resistive_replica_fails(tmp_path, monkeypat
     monkeypatch.chdir(tmp_path)
     with pytest.raises(array_read.StudyError):
         array_read.replica_config(tmp_path / "runs", "c")
+
+
+@pytest.mark.parametrize("columns", [[0.080, 0.070], [0.070, 0.080]])
+def test_the_weakest_read_1_has_the_least_differential(columns):
+    assert array_read.weakest(columns, 1) == columns.index(0.070)
+
+
+@pytest.mark.parametrize("columns", [[-0.090, -0.100], [-0.100, -0.090]])
+def test_the_weakest_read_0_is_the_least_negative(columns):
+    assert array_read.weakest(columns, 0) == columns.index(-0.090)

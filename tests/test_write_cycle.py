@@ -11,7 +11,8 @@ TICK_PS = 1250
 
 def run(config, out):
     return subprocess.run(["signoff", "sim", "-j", "2", str(config), "write_cycle", "--corner", "tt",
-                           "--at", "temp=25", "--samples", "0", "--out", str(out)], capture_output=True, text=True, timeout=600)
+                           "--at", "temp=25", "--samples", "0", "--out", str(out)],
+                          capture_output=True, text=True, timeout=600)
 
 
 def sim(config, out, misses=False):

@@ -5,7 +5,6 @@ Run from the project's root after `make` as `python3 benches/studies/array_read.
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -15,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path[:0] = [str(ROOT)]
 
-from jabtile import rules  # noqa: E402
+from jabtile import rules, sizing  # noqa: E402
 
 ARRAY = Path("build") / "extracted" / "array8x8.spice"
 CONFIG = Path("signoff") / "array8x8.toml"
@@ -65,21 +64,6 @@ def array_deck(process, vdd, temp, value, netlist):
     return "\n".join(lines) + "\n"
 
 
-def ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    kit_init = (rules.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(kit_init + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
-    env = dict(os.environ, PDK=rules.KIT, PDK_ROOT=str(rules.pdk_root().parent))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or "rror" in result.stdout:
-        raise StudyError(f"ngspice failed in {folder}")
-    return log
-
-
 def measures(log, names):
     found = {}
     for name in names:
@@ -92,10 +76,15 @@ def measures(log, names):
 
 def array_read(process, value, netlist, runs):
     vdd, temp = CORNERS[process]
-    log = ngspice(runs / f"array_{process}_{value}", array_deck(process, vdd, temp, value, netlist))
+    log = sizing.simulate(runs / f"array_{process}_{value}", array_deck(process, vdd, temp, value, netlist))
     names = ["iso_fall"] + [f"{line}{column}" for column in range(COLUMNS) for line in ("rbl", "ref")]
     found = measures(log, names)
     return found["iso_fall"], [found[f"rbl{column}"] - found[f"ref{column}"] for column in range(COLUMNS)]
+
+
+def weakest(columns, value):
+    """The column with the least differential for read 1, and the least negative one for read 0."""
+    return min(range(len(columns)), key=lambda column: columns[column] if value else -columns[column])
 
 
 def replica_config(runs, parasitics):
@@ -159,11 +148,10 @@ def main(argv=None):
             print(f"{process} read {value}: array columns 0 to 7 {row}, ISO {1e9 * iso:.4f}")
             print(f"{process} read {value}: bench, replica rc {1e3 * rc[1]:7.2f}, ISO {1e9 * rc[0]:.4f}; "
                   f"replica c {1e3 * c[1]:7.2f}, ISO {1e9 * c[0]:.4f}")
-            # the weakest column has the least differential for read 1 and the least negative for read 0
-            weakest = min(range(COLUMNS), key=lambda column: columns[column] if value else -columns[column])
+            column = weakest(columns, value)
             print(f"{process} read {value}: column 7 less the bench with the replica as the array has it "
-                  f"{1e3 * (columns[7] - c[1]):+.2f} mV; weakest column {weakest}, "
-                  f"{1e3 * (columns[weakest] - c[1]):+.2f} mV")
+                  f"{1e3 * (columns[7] - c[1]):+.2f} mV; weakest column {column}, "
+                  f"{1e3 * (columns[column] - c[1]):+.2f} mV")
     return 0
 
 
