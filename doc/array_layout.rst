@@ -99,7 +99,7 @@ DIN must stay set until PG falls. A WR shorter than two ticks is outside what th
    * - 0
      - PRE falls and releases RBL and REF.
    * - 1
-     - RD and SEN rise. RD raises the addressed row's VVSS, and the replica drops ISO and then raises SAE. RD must cross half the supply at the array's pins no later than 5 ps after SEN (``doc/read_bench.rst``).
+     - RD and SEN rise. RD raises the addressed row's VVSS, and the replica drops ISO and then raises SAE. RD and SEN must reach the array's pins with edges of 40 ps from rail to rail, as in the read bench, and RD must cross half the supply there no later than 5 ps after SEN (``doc/read_bench.rst``). An RD driven straight from a kit buffer rises too slowly and fails ``bitline_swing_read1`` at fs.
    * - 3
      - SEN falls, SAE follows, and DOUT is valid.
    * - 4

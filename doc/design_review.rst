@@ -319,3 +319,9 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - A VSS line in the replica beside column 7, the read bench's column standing as column 7, and RD at most 5 ps behind SEN.
      - the swing rows; ``benches/studies/array_read.py``
      - met, ``bitline_swing_read1`` 53.40 mV at fs (``doc/read_bench.rst``)
+   * - 43
+     - The read cycle bounded RD's crossing, not its edge, and RD from a kit buffer reads 1 below the swing row at fs.
+     - medium
+     - 40 ps edges at the array's pins, in the read cycle.
+     - the swing rows
+     - open, for the controller

@@ -60,7 +60,7 @@ For read 1, column 7 is the weakest column, and the deck matches it within 0.21 
 RD and SEN
 ----------
 
-The selected VVSS follows RD, and the replica times ISO's fall from SEN. The swing rows assume that RD and SEN cross half the supply together at the array's pins. A lag of RD behind SEN shortens the bitlines' time before the latch samples. At fs without mismatch the deck's read-1 figure falls from 85.41 to 78.14 and 70.75 mV for lags of 20 and 40 ps, 0.37 mV a picosecond, and read 0 loses 0.31 mV a picosecond (``signoff sim signoff/array8x8.toml read --corner fs --samples 0`` on copies of the deck with RD delayed, on the tree of commit f9d054e). With ``bitline_swing_read1`` 3.40 mV above its limit at fs, RD may lag SEN by about 9 ps, and the read cycle allows 5 ps. RD fans out to eight row drivers and SEN to the replica alone, so the controller must drive RD harder than SEN or launch it earlier.
+The selected VVSS follows RD, and the replica times ISO's fall from SEN. The swing rows assume that RD and SEN cross half the supply together at the array's pins. A lag of RD behind SEN shortens the bitlines' time before the latch samples. At fs without mismatch the deck's read-1 figure falls from 85.41 to 78.14 and 70.75 mV for lags of 20 and 40 ps, 0.37 mV a picosecond, and read 0 loses 0.31 mV a picosecond (``signoff sim signoff/array8x8.toml read --corner fs --samples 0`` on copies of the deck with RD delayed, on the tree of commit f9d054e). With ``bitline_swing_read1`` 3.40 mV above its limit at fs, RD may lag SEN by about 9 ps, and the read cycle allows 5 ps. RD fans out to eight row drivers and SEN to the replica alone, so the controller must drive RD harder than SEN or launch it earlier. The swing rows also need both edges to reach the pins in 40 ps from rail to rail, as the deck has them, and an RD driven straight from a kit sg13g2_buf_4 rises there in 87.5 ps from 10 to 90 %, which takes ``bitline_swing_read1`` to 46.82 mV at fs (an ngspice run of the whole extracted array with kit buffers on its inputs, and ``signoff sim signoff/array8x8.toml read --corner fs`` on a copy of the deck with RD's ramp widened to that edge, both on the tree of commit 0698a24).
 
 One run
 -------
