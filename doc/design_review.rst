@@ -320,8 +320,8 @@ These rows carry the findings of ``shared/design-review.md`` that came with the 
      - the swing rows; ``benches/studies/array_read.py``
      - met, ``bitline_swing_read1`` 53.40 mV at fs (``doc/read_bench.rst``)
    * - 43
-     - The read cycle bounded RD's crossing, not its edge, and RD from a kit buffer reads 1 below the swing row at fs.
+     - The read cycle bounded RD's crossing, not its edge, so RD from a kit buffer missed the read-1 swing at fs.
      - medium
      - 40 ps edges at the array's pins, in the read cycle.
-     - the swing rows
-     - open, for the controller
+     - ``read_access`` through the controller
+     - open, ``array8x8:spec:read_access``
